@@ -1,0 +1,22 @@
+RecolBoost offset bench: CDS output of dark rows, one mismatch sample a run
+* One channel on the sequencer, two dark rows (no light: no charge is transferred). signoff draws each run's
+* mismatch (the row's samples = 30, fixed seeds); the post script (recolboost.post offset) prints the signed
+* CDS output OUTR - OUTS of the last row at the ADC read, cds_offset_mv, whose sigma over the samples is the
+* column-to-column offset. No trim.
+.param vlogic=1.8 blen=6
+.include rcb_top.spice
+XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
+* The photodiode wells start empty (at the pinning voltage); the DC solution leaves them undefined.
+.ic v(s)=1.2
+.options reltol=1e-4 method=gear
+.tran 0.5n 4.1u 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+let tx = v(xa.txh)
+let shs = v(xa.xcol.shs)
+wrdata offset.txt tx shs outr outs
+.endc
+.end

@@ -1,0 +1,271 @@
+"""Post-processing of the benches' wrdata files: ``python3 -m recolboost.post BENCH FILE``.
+
+Each sub-command reads one file written by its deck, prints its figures as ``name = value`` lines
+on stdout (nothing else), sends diagnostics to stderr, and exits non-zero if any figure cannot be
+made. All figures are computed before anything is printed, so a failed run prints no figure.
+
+Gate signals (tx, shs, shr) are thresholded at 50 % of each signal's own maximum in the file.
+
+Sub-commands and the vectors they read (names after normalisation, see recolboost.wave):
+
+- settle: time, tx_b, shs_b, hs_b, hr_b, shr_b, fd_b, vbn_b, vbb_b, tx_n, shs_n, hs_n, hr_n,
+  shr_n, fd_n (_b boosted channel, _n the same channel with boost_len = 0). Per channel, in the
+  last row: t_tx = last TX rise; the window ends at the first SHS fall after it; the reset-sample
+  edge is the last SHR fall before t_tx. Prints settle_ns, settle_noboost_ns, boost_ratio,
+  hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv,
+  vbb_excursion_mv.
+- ramp: time, tx, shs, fd, outr, outs, col. One row per TX rise, the first discarded. Prints
+  fd_step_mv_rK and cds_mv_rK for the kept rows K = 1.., cds_gain, inl_pct, col_min_v (the lowest
+  COL from the first kept row's TX rise to the end of the record).
+- power: time, i_vdda, v_vdda, i_vdl, v_vdl (currents into the circuit, positive), over the last
+  --window-us (4 us, two rows). Prints power_uw, power_vdda_uw, power_vdl_uw.
+- offset: time, tx, shs, outr, outs. Prints cds_offset_mv, OUTR - OUTS 90 ns after the last SHS
+  fall (signed).
+- powerup: see recolboost.powerup (time, rstn, the six 1.8 V controls, and per case ah al lh ll
+  the supplies and every control's shifter outputs). Prints rows_to_valid, undefined_controls,
+  idle_wrong_controls, rows_recorded and rows_to_valid_<case>.
+- noise FOLDER --temp C: the noise bench's files in FOLDER (see recolboost.noise): noise_col.txt
+  (frequency, onoise_spectrum and the lines of the hold-node TG halves, the select device and
+  the reset device (held on for FD's DC level; its noise is the reset noise that CDS cancels) at HS),
+  noise_out.txt (frequency, onoise_spectrum, the lines of one output half's follower and current
+  source at OUTR), noise_op.txt ("name = value" lines: ron_sel, gm_sf, c_col). Prints noise_uv (an
+  estimate) and its parts noise_col_uv, noise_hold_uv, noise_sel_uv, noise_out_uv.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+
+import numpy as np
+
+from .measure import (MeasureError, crossing, crossings, endpoint_fit, excursion, residual,
+                      settle_time, value_at, window, average_power, cds_rows)
+from .noise import NoiseError
+from .powerup import PowerupError, cmd_powerup
+from .wave import WaveError, read_wrdata
+
+READ_DELAY = 90e-9      # ADC read after SHS falls (1.99 us in a 2 us row)
+FD_BEFORE = 5e-9        # FD level taken this long before TX rises
+FD_AFTER = 10e-9        # FD level taken this long before SHS falls (settled, as HS)
+REF_BEFORE_SHR = 20e-9  # bias-line reference this long before SHR rises
+RESIDUAL_SPAN = 300e-9  # longest tail used for the HR residual
+
+
+class PostError(ValueError):
+    """The bench file does not hold what its sub-command needs."""
+
+
+def _need(w, *names):
+    missing = [n for n in names if n not in w]
+    if missing:
+        raise PostError(f"missing vector(s): {', '.join(missing)}; file has: "
+                        f"{', '.join(sorted(w))}")
+    return [w[n] for n in names]
+
+
+def _threshold(sig, name):
+    top = float(np.max(sig))
+    if not top > 0.0:
+        raise PostError(f"gate signal '{name}' never goes positive (max {top:.6g} V)")
+    return 0.5 * top
+
+
+def _fd_step(t, fd, t_rise, t_shs_fall):
+    """FD before the transfer minus FD at the end of the signal sample. FD follows the column through
+    the follower's gate-source capacitance until the column settles, so it is read where HS is."""
+    return value_at(t, fd, t_rise - FD_BEFORE) - value_at(t, fd, t_shs_fall - FD_AFTER)
+
+
+def _settle_channel(w, sfx):
+    t = w["time"]
+    tx, shs, hs, hr, shr, fd = _need(w, *(f"{n}_{sfx}" for n in
+                                          ("tx", "shs", "hs", "hr", "shr", "fd")))
+    thr_tx = _threshold(tx, f"tx_{sfx}")
+    thr_shs = _threshold(shs, f"shs_{sfx}")
+    thr_shr = _threshold(shr, f"shr_{sfx}")
+    t_tx = crossing(t, tx, thr_tx, "rise", nth=-1)
+    t_shs = crossing(t, shs, thr_shs, "fall", after=t_tx)
+    t_shr_fall = crossing(t, shr, thr_shr, "fall", before=t_tx, nth=-1)
+    t_shr_rise = crossing(t, shr, thr_shr, "rise", before=t_shr_fall, nth=-1)
+    settle = settle_time(t, hs, t_tx, t_shs)
+    span = min(RESIDUAL_SPAN, 0.5 * (t_shr_fall - t_shr_rise))
+    res = residual(t, hr, t_shr_fall, span=span)
+    step = _fd_step(t, fd, t_tx, t_shs)
+    return dict(t_tx=t_tx, t_shs=t_shs, t_shr_rise=t_shr_rise, t_shr_fall=t_shr_fall,
+                settle=settle, residual=res, fd_step=step)
+
+
+def cmd_settle(w):
+    t = w["time"]
+    b = _settle_channel(w, "b")
+    n = _settle_channel(w, "n")
+    vbn, vbb = _need(w, "vbn_b", "vbb_b")
+    t_ref = b["t_shr_rise"] - REF_BEFORE_SHR
+    exc_vbn = excursion(t, vbn, t_ref, b["t_shr_rise"], b["t_shs"])
+    exc_vbb = excursion(t, vbb, t_ref, b["t_shr_rise"], b["t_shs"])
+    if not n["settle"] > 0.0:
+        raise PostError("boost-off channel settles in zero time: no boost ratio")
+    print(f"post settle: boosted TX rise {b['t_tx']:.9g} s, SHS fall {b['t_shs']:.9g} s, "
+          f"SHR edge {b['t_shr_fall']:.9g} s", file=sys.stderr)
+    return [
+        ("settle_ns", b["settle"] * 1e9),
+        ("settle_noboost_ns", n["settle"] * 1e9),
+        ("boost_ratio", b["settle"] / n["settle"]),
+        ("hr_residual_mv", b["residual"] * 1e3),
+        ("hr_residual_noboost_mv", n["residual"] * 1e3),
+        ("fd_step_mv", b["fd_step"] * 1e3),
+        ("fd_step_noboost_mv", n["fd_step"] * 1e3),
+        ("vbn_excursion_mv", exc_vbn * 1e3),
+        ("vbb_excursion_mv", exc_vbb * 1e3),
+    ]
+
+
+def cmd_ramp(w):
+    t, tx, shs, fd, outr, outs, col = _need(w, "time", "tx", "shs", "fd", "outr", "outs", "col")
+    thr_tx = _threshold(tx, "tx")
+    thr_shs = _threshold(shs, "shs")
+    rises = crossings(t, tx, thr_tx, "rise")
+    if len(rises) < 4:
+        raise PostError(f"{len(rises)} TX rising edges: need the discarded first row and at "
+                        "least 3 kept rows")
+    steps, reads = [], []
+    for k, t_rise in enumerate(rises):
+        t_shs = crossing(t, shs, thr_shs, "fall", after=t_rise)
+        t_read = t_shs + READ_DELAY
+        if k == 0:
+            continue
+        steps.append(_fd_step(t, fd, t_rise, t_shs))
+        reads.append(t_read)
+    cds = cds_rows(t, outr, outs, reads)
+    gain, inl = endpoint_fit(steps, cds)
+    # the column floor of the kept rows: from the first kept transfer to the end of the record
+    _, col_after = window(t, col, float(rises[1]), float(t[-1]))
+    figs = [(f"fd_step_mv_r{k}", s * 1e3) for k, s in enumerate(steps, start=1)]
+    figs += [(f"cds_mv_r{k}", c * 1e3) for k, c in enumerate(cds, start=1)]
+    figs += [("cds_gain", gain), ("inl_pct", inl), ("col_min_v", float(np.min(col_after)))]
+    return figs
+
+
+def cmd_power(w, window_s=4e-6):
+    t = w["time"]
+    i_vdda, v_vdda, i_vdl, v_vdl = _need(w, "i_vdda", "v_vdda", "i_vdl", "v_vdl")
+    t1 = float(t[-1])
+    t0 = t1 - window_s
+    if t0 < t[0]:
+        raise PostError(f"record is {t1 - t[0]:.6g} s long, the power window needs {window_s:.6g} s")
+    p_a = average_power(t, [(v_vdda, i_vdda)], t0, t1)
+    p_l = average_power(t, [(v_vdl, i_vdl)], t0, t1)
+    return [("power_uw", (p_a + p_l) * 1e6), ("power_vdda_uw", p_a * 1e6),
+            ("power_vdl_uw", p_l * 1e6)]
+
+
+def cmd_offset(w):
+    t, tx, shs, outr, outs = _need(w, "time", "tx", "shs", "outr", "outs")
+    t_shs = crossing(t, shs, _threshold(shs, "shs"), "fall", nth=-1)
+    crossing(t, tx, _threshold(tx, "tx"), "rise", before=t_shs, nth=-1)  # a row must precede it
+    cds = cds_rows(t, outr, outs, [t_shs + READ_DELAY])[0]
+    return [("cds_offset_mv", cds * 1e3)]
+
+
+CDS_DT = 1.1e-6          # between the reset-sample edge (0.80 us) and the signal-sample edge (1.90 us)
+HOLD_CAP = 1.0e-12       # each rcb_sh hold cap (22.2 x 22.2 um cap_mim_m3_1)
+COL_SWITCH_LINES = ("onoise.m.xa.xcol.xsh.xns.msky130_fd_pr__nfet_g5v0d10v5",
+                    "onoise.m.xa.xcol.xsh.xps.msky130_fd_pr__pfet_g5v0d10v5",
+                    "onoise.m.xa.xcol.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5",
+                    "onoise.m.xa.xcol.xpix.xrst.msky130_fd_pr__nfet_g5v0d10v5")
+OUT_HALF_LINES = ("onoise.m.xa.xcol.xout.xfr.msky130_fd_pr__pfet_g5v0d10v5",
+                  "onoise.m.xa.xcol.xout.xcr.msky130_fd_pr__pfet_g5v0d10v5")
+
+
+def read_values(path, names):
+    """The 'name = number' lines of a file that ngspice's print wrote; every name must be there once."""
+    try:
+        text = open(path, encoding="ascii").read()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise PostError(f"{path}: cannot read: {exc}") from None
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split("=")
+        if len(parts) != 2:
+            raise PostError(f"{path}: not a 'name = value' line: {line!r}")
+        try:
+            found.setdefault(parts[0].strip().lower(), []).append(float(parts[1]))
+        except ValueError:
+            raise PostError(f"{path}: not a number: {line!r}") from None
+    out = {}
+    for name in names:
+        if len(found.get(name, [])) != 1 or not np.isfinite(found[name][0]):
+            raise PostError(f"{path}: needs one finite value of {name}")
+        out[name] = found[name][0]
+    return out
+
+
+def cmd_noise(folder, temp_c):
+    import os
+    from . import noise
+    col = read_wrdata(os.path.join(folder, "noise_col.txt"), scale="frequency")
+    out = read_wrdata(os.path.join(folder, "noise_out.txt"), scale="frequency")
+    op = read_values(os.path.join(folder, "noise_op.txt"), ("ron_sel", "gm_sf", "c_col"))
+    total, *switches = _need(col, "onoise_spectrum", *COL_SWITCH_LINES)
+    psd_col = noise.column_psd_without(total, *switches)
+    half = sum(d ** 2 for d in _need(out, *OUT_HALF_LINES))
+    if not (op["ron_sel"] > 0 and op["gm_sf"] > 0 and op["c_col"] > 0):
+        raise PostError("ron_sel, gm_sf and c_col must be positive")
+    parts = {
+        "col": noise.cds_integral(col["frequency"], psd_col, CDS_DT),
+        "hold": 2 * noise.ktc(HOLD_CAP, temp_c),
+        "sel": 2 * noise.ktc(op["c_col"], temp_c) * op["ron_sel"] * op["gm_sf"],
+        "out": 2 * noise.integrate_psd(out["frequency"], half),
+    }
+    figs = [("noise_uv", noise.cds_noise(parts) * 1e6)]
+    figs += [(f"noise_{k}_uv", np.sqrt(v) * 1e6) for k, v in parts.items()]
+    return figs
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m recolboost.post",
+                                 description="Figures of a RecolBoost bench from its wrdata file.")
+    sub = ap.add_subparsers(dest="bench", required=True)
+    for name in ("settle", "ramp", "offset", "powerup"):
+        sub.add_parser(name).add_argument("file")
+    pp = sub.add_parser("power")
+    pp.add_argument("file")
+    pp.add_argument("--window-us", type=float, default=4.0,
+                    help="averaging window ending at the last sample (default 4 us = 2 rows)")
+    pn = sub.add_parser("noise")
+    pn.add_argument("folder")
+    pn.add_argument("--temp", type=float, required=True, help="the corner's temperature, C")
+    args = ap.parse_args(argv)
+    try:
+        if args.bench == "noise":
+            figs = cmd_noise(args.folder, args.temp)
+        else:
+            w = read_wrdata(args.file)
+        if args.bench == "noise":
+            pass
+        elif args.bench == "settle":
+            figs = cmd_settle(w)
+        elif args.bench == "ramp":
+            figs = cmd_ramp(w)
+        elif args.bench == "powerup":
+            figs = cmd_powerup(w)
+        elif args.bench == "power":
+            figs = cmd_power(w, args.window_us * 1e-6)
+        else:
+            figs = cmd_offset(w)
+        bad = [n for n, v in figs if not np.isfinite(v)]
+        if bad:
+            raise PostError(f"non-finite figure(s): {', '.join(bad)}")
+    except (WaveError, MeasureError, PostError, NoiseError, PowerupError) as exc:
+        print(f"post {args.bench}: error: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs:
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

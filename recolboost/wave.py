@@ -1,0 +1,126 @@
+"""Reader for ngspice ``wrdata`` tables.
+
+The benches write their waveforms with::
+
+    set wr_singlescale
+    set wr_vecnames
+    option numdgt=12
+    wrdata FILE vec1 vec2 ...
+
+which gives a whitespace table: one header line with the vector names (the scale ``time`` first),
+then one row of numbers per time point. Time steps are not even. ``read_wrdata`` returns a dict
+``{name: numpy array}`` with normalised names (see ``normalise_name``) and refuses anything that
+is not a complete, finite, strictly time-ordered table.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+
+import numpy as np
+
+__all__ = ["WaveError", "normalise_name", "read_wrdata", "MIN_ROWS"]
+
+MIN_ROWS = 10
+
+_V_RE = re.compile(r"^v\((.+)\)$")
+_BRANCH_RE = re.compile(r"^(.+)#branch$")
+
+
+class WaveError(ValueError):
+    """The waveform file is missing, empty or malformed."""
+
+
+def normalise_name(name: str) -> str:
+    """Lower-case a vector name and drop the ``v(...)`` wrapper.
+
+    ``V(HS_B)`` -> ``hs_b``; ``hs_b`` -> ``hs_b``; ``i(vdda)`` stays ``i(vdda)``;
+    ``vdda#branch`` -> ``i(vdda)``; a differential ``v(a,b)`` becomes ``a,b``.
+    """
+    n = name.strip().lower()
+    m = _V_RE.match(n)
+    if m:
+        return m.group(1).strip()
+    m = _BRANCH_RE.match(n)
+    if m:
+        return f"i({m.group(1)})"
+    return n
+
+
+def _is_number(tok: str) -> bool:
+    try:
+        float(tok)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, min_rows: int = MIN_ROWS, scale: str = "time") -> dict[str, np.ndarray]:
+    """Read a ``wrdata`` table written with ``wr_singlescale`` and ``wr_vecnames``.
+
+    Returns ``{normalised name: float array}``, the scale (``'time'``, or ``'frequency'`` for a
+    noise table) included.
+    Raises ``WaveError`` on: a missing or unreadable file, an empty file, a header that is
+    missing, holds no ``time`` or repeats a name, a row with the wrong number of columns,
+    a non-numeric token, a nan or inf, time not strictly increasing, fewer than ``min_rows`` rows.
+    """
+    path = os.fspath(path)
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            text = fh.read()
+    except FileNotFoundError:
+        raise WaveError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise WaveError(f"{path}: cannot read: {exc}") from None
+
+    lines = [(no, ln.split()) for no, ln in enumerate(text.splitlines(), start=1) if ln.strip()]
+    if not lines:
+        raise WaveError(f"{path}: empty file")
+
+    head_no, header = lines[0]
+    if any(_is_number(tok) for tok in header):
+        raise WaveError(f"{path}: line {head_no}: no header of vector names "
+                        "(write the deck with 'set wr_vecnames')")
+    names = [normalise_name(tok) for tok in header]
+    if scale not in names:
+        raise WaveError(f"{path}: header has no '{scale}' vector: {' '.join(header)}")
+    seen = set()
+    for n in names:
+        if n in seen:
+            raise WaveError(f"{path}: vector '{n}' appears twice in the header "
+                            "(was 'wr_singlescale' set?)")
+        seen.add(n)
+
+    rows = lines[1:]
+    ncol = len(names)
+    for no, toks in rows:
+        if len(toks) != ncol:
+            raise WaveError(f"{path}: line {no}: {len(toks)} columns, header has {ncol}")
+    if len(rows) < min_rows:
+        raise WaveError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+
+    flat = [tok for _, toks in rows for tok in toks]
+    try:
+        data = np.array(flat, dtype=float).reshape(len(rows), ncol)
+    except ValueError:
+        for no, toks in rows:
+            for tok in toks:
+                if not _is_number(tok):
+                    raise WaveError(f"{path}: line {no}: not a number: '{tok}'") from None
+        raise WaveError(f"{path}: unreadable numbers") from None  # pragma: no cover
+
+    bad = ~np.isfinite(data)
+    if bad.any():
+        r, c = np.argwhere(bad)[0]
+        raise WaveError(f"{path}: line {rows[r][0]}: non-finite value in '{names[c]}': "
+                        f"{rows[r][1][c]}")
+
+    out = {n: data[:, k].copy() for k, n in enumerate(names)}
+    t = out[scale]
+    dt = np.diff(t)
+    if (dt <= 0).any():
+        r = int(np.argmax(dt <= 0)) + 1
+        raise WaveError(f"{path}: line {rows[r][0]}: {scale} not increasing "
+                        f"({t[r - 1]:.12g} then {t[r]:.12g})")
+    return out

@@ -1,0 +1,313 @@
+"""Tests of the command line (python3 -m recolboost.post BENCH FILE) on synthetic wrdata files
+with known answers, written in the format ngspice's wrdata gives (see tests/cases/)."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from recolboost.post import main
+
+ROOT = Path(__file__).resolve().parent.parent
+ROW = 2e-6
+EDGE = 1e-9     # gate edges of the synthetic files; 50 % points at the edge's middle
+HIGH = 3.3
+
+
+def write_wrdata(path, vecs):
+    """Write {name: array} as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(vecs)
+    data = np.column_stack([vecs[n] for n in names])
+    with open(path, "w") as fh:
+        fh.write(" " + "".join(f"{n:<20s}" for n in names) + "\n")
+        for row in data:
+            fh.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
+    return path
+
+
+def grid(t1, seed, breaks):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.1e-9, 1.0e-9, size=int(t1 / 0.1e-9) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t1]
+    return np.unique(np.concatenate((t, [t1], breaks)))
+
+
+def gate(t, spans):
+    """Sum of 0..HIGH trapezoid pulses, one per (t_rise, t_fall)."""
+    out = np.zeros_like(t)
+    for r, f in spans:
+        out += np.interp(t, [r, r + EDGE, f, f + EDGE], [0, HIGH, HIGH, 0], left=0, right=0)
+    return out
+
+
+def gate_breaks(spans):
+    return [x for r, f in spans for x in (r, r + EDGE, f, f + EDGE)]
+
+
+def run_cli(*args):
+    """Run the real command line; returns (exit code, stdout, stderr)."""
+    p = subprocess.run([sys.executable, "-m", "recolboost.post", *map(str, args)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return p.returncode, p.stdout, p.stderr
+
+
+def figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        name, eq, value = line.partition(" = ")
+        assert eq, f"stdout line is not 'name = value': {line!r}"
+        out[name] = float(value)
+    return out
+
+
+def garble(path, line_no, old, new):
+    lines = Path(path).read_text().splitlines(keepends=True)
+    assert old in lines[line_no]
+    lines[line_no] = lines[line_no].replace(old, new, 1)
+    Path(path).write_text("".join(lines))
+
+
+# ---------------------------------------------------------------- settle
+
+SETTLE = dict(
+    # boosted: HS falls 0.4 V with tau 25 ns; HR decays +0.2 V with tau 100 ns from SHR rise
+    b=dict(tau_hs=25e-9, a_hs=0.4, hr_b=0.2, tau_hr=100e-9, fd_step=0.5),
+    # boost off: tau 60 ns; HR approaches from below
+    n=dict(tau_hs=60e-9, a_hs=0.4, hr_b=-0.1, tau_hr=120e-9, fd_step=0.48),
+)
+
+
+def settle_file(path, seed=1, still=True):
+    rows = [0.0, ROW]
+    spans = {s: [(r + c0 * 1e-8, r + c1 * 1e-8) for r in rows]
+             for s, (c0, c1) in dict(shr=(23, 80), tx=(84, 90), shs=(84, 190)).items()}
+    t_kick = [ROW + 0.33e-6, ROW + 0.93e-6, 0.5e-6]
+    kick_breaks = [x for k in t_kick for x in (k - 10e-9, k, k + 10e-9)]
+    shift = [ROW + 0.10e-6, ROW + 0.11e-6]     # a 1 mV bias shift before the reference instant
+    breaks = sum((gate_breaks(v) for v in spans.values()), []) + kick_breaks + shift
+    t = grid(2 * ROW, seed, breaks)
+    vecs = {"time": t}
+    t_tx = ROW + 0.84e-6
+    for sfx, p in SETTLE.items():
+        vecs[f"tx_{sfx}"] = gate(t, spans["tx"])
+        vecs[f"shs_{sfx}"] = gate(t, spans["shs"])
+        vecs[f"shr_{sfx}"] = gate(t, spans["shr"])
+        dt = np.clip(t - t_tx, 0, None)
+        hs = 0.8 - p["a_hs"] * (1 - np.exp(-dt / p["tau_hs"]))
+        if not still:  # a slow drift of 0.3 mV per 100 ns: never final
+            hs = hs - 3e-3 * dt / 1e-6
+        vecs[f"hs_{sfx}"] = hs
+        t_shr = ROW + 0.23e-6
+        vecs[f"hr_{sfx}"] = 0.8 + p["hr_b"] * np.exp(-np.clip(t - t_shr, 0, None) / p["tau_hr"])
+        vecs[f"fd_{sfx}"] = 2.0 - p["fd_step"] * np.clip((t - t_tx) / 50e-9, 0, 1)
+        if sfx == "b":
+            def kicks(amps):
+                return 0.9 + np.interp(t, shift, [0, 1e-3]) + sum(np.interp(t, [k - 10e-9, k, k + 10e-9], [0, a, 0], left=0, right=0)
+                                 for k, a in zip(t_kick, amps))
+            # in the window: +3 mV then -5 mV (VBN), +7 mV then -2 mV (VBB); 50 mV one row
+            # before; both measured from the level 20 ns before SHR rises (after the 1 mV shift)
+            vecs["vbn_b"] = kicks([3e-3, -5e-3, 50e-3])
+            vecs["vbb_b"] = kicks([7e-3, -2e-3, 50e-3])
+    return write_wrdata(path, vecs)
+
+
+def settle_expected():
+    t_tx = ROW + 0.84e-6 + EDGE / 2
+    t_shr_edge = ROW + 0.80e-6 + EDGE / 2
+    exp = {}
+    for sfx, key in (("b", ""), ("n", "_noboost")):
+        p = SETTLE[sfx]
+        # HS started at the TX pulse start (0.5 ns before its 50 % point)
+        exp[f"settle{key}_ns"] = (p["tau_hs"] * math.log(p["a_hs"] / 1e-3) - EDGE / 2) * 1e9
+        exp[f"hr_residual{key}_mv"] = p["hr_b"] * math.exp(
+            -(t_shr_edge - (ROW + 0.23e-6)) / p["tau_hr"]) * 1e3
+        exp[f"fd_step{key}_mv"] = p["fd_step"] * 1e3
+    exp["boost_ratio"] = exp["settle_ns"] / exp["settle_noboost_ns"]
+    exp["vbn_excursion_mv"] = 5.0
+    exp["vbb_excursion_mv"] = 7.0
+    return exp
+
+
+def test_settle_known_answers(tmp_path):
+    f = settle_file(tmp_path / "settle.txt")
+    code, out, err = run_cli("settle", f)
+    assert code == 0, err
+    got = figures(out)
+    exp = settle_expected()
+    assert list(got) == ["settle_ns", "settle_noboost_ns", "boost_ratio", "hr_residual_mv",
+                         "hr_residual_noboost_mv", "fd_step_mv", "fd_step_noboost_mv",
+                         "vbn_excursion_mv", "vbb_excursion_mv"]
+    for name, value in exp.items():
+        tol = 0.02 if "residual" in name else 1e-3
+        assert got[name] == pytest.approx(value, rel=tol), name
+    assert got["hr_residual_mv"] > 0 > got["hr_residual_noboost_mv"]
+
+
+def test_settle_fails_when_hs_not_final(tmp_path, capsys):
+    f = settle_file(tmp_path / "settle.txt", still=False)
+    assert main(["settle", str(f)]) != 0
+    cap = capsys.readouterr()
+    assert cap.out == ""
+    assert "not settled" in cap.err
+
+
+def test_settle_fails_on_missing_vector(tmp_path, capsys):
+    f = settle_file(tmp_path / "settle.txt")
+    garble(f, 0, "vbb_b", "vbx_b")
+    assert main(["settle", str(f)]) != 0
+    cap = capsys.readouterr()
+    assert cap.out == "" and "vbb_b" in cap.err
+
+
+def test_settle_garbled_file(tmp_path):
+    f = settle_file(tmp_path / "settle.txt")
+    garble(f, 100, "e", "x")
+    code, out, err = run_cli("settle", f)
+    assert code != 0 and out == "" and "not a number" in err
+
+
+def test_missing_and_empty_file(tmp_path):
+    code, out, err = run_cli("settle", tmp_path / "none.txt")
+    assert code != 0 and out == "" and "no such file" in err
+    (tmp_path / "empty.txt").write_text("")
+    code, out, err = run_cli("ramp", tmp_path / "empty.txt")
+    assert code != 0 and out == "" and "empty" in err
+
+
+# ---------------------------------------------------------------- ramp
+
+RAMP_STEPS = [0.6, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.25]   # first row discarded
+
+
+def ramp_cds(s):
+    return 0.003 + 0.76 * s + 0.02 * s * s
+
+
+def ramp_file(path, seed=2, steps=RAMP_STEPS):
+    n = len(steps)
+    tx_sp = [(k * ROW + 0.84e-6, k * ROW + 0.90e-6) for k in range(n)]
+    shs_sp = [(k * ROW + 0.84e-6, k * ROW + 1.90e-6) for k in range(n)]
+    fd_pts, cds_pts = [(0.0, 2.0)], [(0.0, 0.0)]
+    for k, s in enumerate(steps):
+        r = k * ROW
+        fd_pts += [(r + 0.02e-6, fd_pts[-1][1]), (r + 0.03e-6, 2.0), (r + 0.84e-6, 2.0),
+                   (r + 0.88e-6, 2.0 - s)]
+        cds_pts += [(r + 0.10e-6, cds_pts[-1][1]), (r + 0.12e-6, 0.0), (r + 1.00e-6, 0.0),
+                    (r + 1.02e-6, ramp_cds(s))]
+    breaks = gate_breaks(tx_sp) + gate_breaks(shs_sp) + [p[0] for p in fd_pts + cds_pts]
+    t = grid(n * ROW, seed, breaks)
+    fd = np.interp(t, *zip(*fd_pts))
+    cds = np.interp(t, *zip(*cds_pts))
+    outr = 1.9 + 0.05 * np.sin(2 * np.pi * t / 0.7e-6)
+    vecs = {"time": t, "tx": gate(t, tx_sp), "shs": gate(t, shs_sp), "fd": fd,
+            "outr": outr, "outs": outr - cds, "col": 0.8 - 0.76 * (2.0 - fd)}
+    return write_wrdata(path, vecs)
+
+
+def test_ramp_known_answers(tmp_path):
+    f = ramp_file(tmp_path / "ramp.txt")
+    code, out, err = run_cli("ramp", f)
+    assert code == 0, err
+    got = figures(out)
+    kept = RAMP_STEPS[1:]
+    names = ([f"fd_step_mv_r{k}" for k in range(1, 8)] + [f"cds_mv_r{k}" for k in range(1, 8)]
+             + ["cds_gain", "inl_pct", "col_min_v"])
+    assert list(got) == names
+    for k, s in enumerate(kept, start=1):
+        assert got[f"fd_step_mv_r{k}"] == pytest.approx(s * 1e3, abs=1e-6)
+        assert got[f"cds_mv_r{k}"] == pytest.approx(ramp_cds(s) * 1e3, rel=1e-9)
+    assert got["cds_gain"] == pytest.approx(0.77, rel=1e-9)      # positive: OUTR - OUTS grows
+    assert got["inl_pct"] == pytest.approx(0.00125 / 0.385 * 100, rel=1e-6)
+    # the discarded first row goes lower (0.344 V); the kept rows reach 0.8 - 0.76*0.5
+    assert got["col_min_v"] == pytest.approx(0.42, rel=1e-9)
+
+
+def test_ramp_sign_of_cds(tmp_path):
+    """OUTS above OUTR (a swapped pair) gives a negative gain, not a silently positive one."""
+    f = ramp_file(tmp_path / "ramp.txt")
+    text = Path(f).read_text().replace("outr", "tmpx", 1).replace("outs", "outr", 1)
+    Path(f).write_text(text.replace("tmpx", "outs", 1))
+    code, out, err = run_cli("ramp", f)
+    assert code == 0, err
+    assert figures(out)["cds_gain"] == pytest.approx(-0.77, rel=1e-9)
+
+
+def test_ramp_too_few_rows_and_garbled(tmp_path, capsys):
+    f = ramp_file(tmp_path / "ramp.txt", steps=[0.3, 0.0, 0.5])
+    assert main(["ramp", str(f)]) != 0
+    assert capsys.readouterr().out == ""
+    f = ramp_file(tmp_path / "ramp2.txt")
+    lines = Path(f).read_text().splitlines(keepends=True)
+    lines[500] = lines[500].split(None, 3)[0] + "\n"   # a short row
+    Path(f).write_text("".join(lines))
+    code, out, err = run_cli("ramp", f)
+    assert code != 0 and out == "" and "columns" in err
+
+
+# ---------------------------------------------------------------- power
+
+
+def power_file(path, seed=3):
+    pulses = [0.5e-6, 2.5e-6, 4.5e-6]          # the first one is outside the last two rows
+    breaks = [x for p in pulses for x in (p, p + 1e-9, p + 80e-9, p + 81e-9)]
+    t = grid(6e-6, seed, breaks)
+    i_a = 30e-6 + sum(np.interp(t, [p, p + 1e-9, p + 80e-9, p + 81e-9],
+                                [0, a, a, 0], left=0, right=0)
+                      for p, a in zip(pulses, [3e-3, 300e-6, 300e-6]))
+    vecs = {"time": t, "i_vdda": i_a, "v_vdda": np.full_like(t, 3.3),
+            "i_vdl": np.full_like(t, 2e-6), "v_vdl": np.full_like(t, 1.8)}
+    return write_wrdata(path, vecs)
+
+
+def test_power_known_answers(tmp_path):
+    code, out, err = run_cli("power", power_file(tmp_path / "power.txt"))
+    assert code == 0, err
+    got = figures(out)
+    assert list(got) == ["power_uw", "power_vdda_uw", "power_vdl_uw"]
+    assert got["power_vdda_uw"] == pytest.approx(3.3 * 42.0, rel=1e-6)
+    assert got["power_vdl_uw"] == pytest.approx(1.8 * 2.0, rel=1e-6)
+    assert got["power_uw"] == pytest.approx(3.3 * 42.0 + 3.6, rel=1e-6)
+
+
+def test_power_short_record_and_garbled(tmp_path, capsys):
+    f = power_file(tmp_path / "power.txt")
+    assert main(["power", str(f), "--window-us", "8"]) != 0
+    assert capsys.readouterr().out == ""
+    garble(f, 40, " ", " nan ")
+    code, out, err = run_cli("power", f)
+    assert code != 0 and out == ""
+
+
+# ---------------------------------------------------------------- offset
+
+
+def offset_file(path, seed=4, last_mv=-2.5):
+    tx_sp = [(k * ROW + 0.84e-6, k * ROW + 0.90e-6) for k in range(2)]
+    shs_sp = [(k * ROW + 0.84e-6, k * ROW + 1.90e-6) for k in range(2)]
+    pts = [(0.0, 0.0), (1.0e-6, 0.0), (1.02e-6, 4e-3), (ROW + 1.0e-6, 4e-3),
+           (ROW + 1.02e-6, last_mv * 1e-3), (2 * ROW, last_mv * 1e-3)]
+    t = grid(2 * ROW, seed, gate_breaks(tx_sp) + gate_breaks(shs_sp) + [p[0] for p in pts])
+    outr = np.full_like(t, 1.95)
+    vecs = {"time": t, "tx": gate(t, tx_sp), "shs": gate(t, shs_sp), "outr": outr,
+            "outs": outr - np.interp(t, *zip(*pts))}
+    return write_wrdata(path, vecs)
+
+
+@pytest.mark.parametrize("last_mv", [-2.5, 1.7])
+def test_offset_last_row_signed(tmp_path, last_mv):
+    code, out, err = run_cli("offset", offset_file(tmp_path / "offset.txt", last_mv=last_mv))
+    assert code == 0, err
+    assert figures(out) == {"cds_offset_mv": pytest.approx(last_mv, rel=1e-9)}
+
+
+def test_offset_garbled_and_bad_bench(tmp_path):
+    f = offset_file(tmp_path / "offset.txt")
+    garble(f, 0, "time", "tyme")
+    code, out, err = run_cli("offset", f)
+    assert code != 0 and out == "" and "time" in err
+    code, out, _ = run_cli("nosuchbench", f)
+    assert code != 0 and out == ""
