@@ -6,8 +6,6 @@ RecolBoost offset bench: CDS output of dark rows, one mismatch sample a run
 .param vlogic=1.8 blen=6
 .include rcb_top.spice
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
-* The photodiode wells start empty (at the pinning voltage); the DC solution leaves them undefined.
-.ic v(s)=1.2
 .options reltol=1e-4 method=gear
 .tran 0.5n 4.1u 0 2n
 .control

@@ -9,8 +9,6 @@ IL s 0 pwl(0 0 350n 0 351n {q100*2.5/300n} 650n {q100*2.5/300n} 651n 0
 + 2350n 0 2351n {q100*2.5/300n} 2650n {q100*2.5/300n} 2651n 0
 + 4350n 0 4351n {q100*2.5/300n} 4650n {q100*2.5/300n} 4651n 0)
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
-* The photodiode wells start empty (at the pinning voltage); the DC solution leaves them undefined.
-.ic v(s)=1.2
 .options reltol=1e-4 method=gear
 .tran 0.5n 6.05u 0 2n
 .control

@@ -16,8 +16,6 @@ IL s 0 pwl(0 0
 + 12350n 0 12351n {q100*5/300n} 12650n {q100*5/300n} 12651n 0
 + 14350n 0 14351n {q100*2.5/300n} 14650n {q100*2.5/300n} 14651n 0)
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
-* The photodiode wells start empty (at the pinning voltage); the DC solution leaves them undefined.
-.ic v(s)=1.2
 .options reltol=1e-4 method=gear
 .tran 0.5n 16.1u 0 2n
 .control

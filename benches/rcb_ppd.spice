@@ -15,8 +15,10 @@ CSTO S VSS {cs}
 BTR PD S I = 1m*max(V(PD)-V(S),0)*min(max((vpin-V(S))/0.02,0),1)
 BRX PD S I = 1m*min(V(PD)-V(S),0)*min(max((1.0-V(TX))/0.5,0),1)
 BRP PD VP I = 1m*max(V(PD)-V(S),0)*min(max((1.0-V(TX))/0.5,0),1)
-* 1 Tohm leaks define the DC point (an empty well at VPIN) and draw nothing measurable.
+* Start: the well starts empty. For the first 10 ns (the operating point included) a 1 mS path holds S at
+* VPIN; then it opens for good (a pwl in a B-source extrapolates past its last point, hence the point at
+* 1 s). Without it the operating point left S wherever ngspice's gmin put it (a 1 Tohm leak is no DC path).
 VPIN VP VSS {vpin}
-RLS S VP 1T
+BST0 S VP I = 1m*(V(S)-V(VP))*pwl(time, 0, 1, 10n, 1, 11n, 0, 1, 0)
 RLP PD S 1T
 .ends rcb_ppd

@@ -15,6 +15,11 @@ VDL vdl_s 0 {vlogic}
 RDL vdl_s vdl 0.5
 VDLS vdls_s 0 {vlogic}
 RDLS vdls_s vdls 0.5
+* Each supply's on-chip decoupling (a 0.5 ohm source with nothing but device capacitance on its node made a
+* ~1 ps pole that stopped the solver: 'timestep too small' on the VDLS branch at fs_cold).
+CDDA vdda 0 100p
+CDL vdl 0 20p
+CDLS vdls 0 20p
 VCK ck_s 0 sin({vlogic/2} {vlogic/2} 100meg 0 0 180)
 RCK ck_s clk 50
 VRN rn_s 0 pwl(0 0 45n 0 46n {vlogic})

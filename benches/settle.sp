@@ -22,8 +22,6 @@ XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
 * VSS, which is what the sequencer drives with boost_len = 0.
 XBOFF 0 0 0 vdls vdls bst_off sky130_fd_sc_hd__buf_2
 XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harness
-* The photodiode wells start empty (at the pinning voltage); the DC solution leaves them undefined.
-.ic v(sb)=1.2 v(sn)=1.2
 .options reltol=1e-5 method=gear
 .tran 0.2n 4.1u 0 1n
 .control

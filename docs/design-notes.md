@@ -18,9 +18,12 @@ folder that drove the gates from ideal sources (design exploration only, not par
   come out at the next transfer, as in a real pinned photodiode). A constant transfer-gate pedestal of
   ~90-160 mV remains (the thick-oxide TX channel charge); it is common to every row and the gain and INL
   are taken against the measured FD steps.
-- **The first row was not dark (settle, tt).** The photodiode well has no DC path, and the operating
-  point left it far below the pinning voltage, so 1 V of charge moved in row 0. Fix: `.ic` starts each
-  well empty (at the pinning voltage) in every channel deck.
+- **The first row was not dark (settle, tt).** The photodiode well had only a 1 Tohm leak to the
+  pinning voltage, as weak as ngspice's gmin to ground, so the operating point left the well half full
+  and 1 V of charge moved in row 0. First fix: `.ic` on each well. That made the settle bench at fs_cold
+  crawl (0.5 us of simulated time took over 4 min; the whole run hit signoff's 30 min limit), while the same
+  deck without `.ic` took 47 s for 0.5 us. Fix: the photodiode model holds its well at the pinning voltage
+  through 1 mS for the first 10 ns (the operating point included), then that path opens for good.
 - **FD step read too early.** Read 30 ns after TX falls, FD was still following the boosted column through
   the follower's gate-source capacitance (466 vs 480 mV). Fix: FD is read where HS is, 10 ns before SHS
   falls.
