@@ -1,9 +1,11 @@
 RecolBoost ramp bench: the channel reads a ramp of diffusion steps over eight rows
-* One channel on the sequencer, eight 2 us rows. The light gives FD steps of 300 (row 0, discarded), then
-* 0, 100, 200, 300, 400, 500 and 250 mV. The post script (recolboost.post ramp) finds each row by TX rising,
+* One channel on the sequencer, eight 2 us rows. The light gives signal steps on FD of ~300 mV (row 0,
+* discarded), then ~0, 100, 200, 300, 400, 500 and 250 mV, on top of the transfer gate's own pedestal
+* (~90-230 mV with the corner, common to every row): the kept rows span the 500 mV signal swing. The
+* measured FD step of each row is the x of the fit. The post script (recolboost.post ramp) finds each row by TX rising,
 * measures the FD step and the CDS output OUTR - OUTS at the ADC read (90 ns after SHS falls), and prints
 * the endpoint gain cds_gain, the endpoint INL inl_pct and the column floor col_min_v.
-.param vlogic=1.8 blen=6 q100=0.51f
+.param vlogic=1.8 blen=6 q100=0.64f
 .include rcb_top.spice
 * Light: charge per row, integrated while TX is off (0.3-0.6 us of each row).
 IL s 0 pwl(0 0
