@@ -2,7 +2,8 @@ RecolBoost settle bench: signal-sample settling after a 500 mV diffusion step, w
 * Two identical channels side by side on one sequencer: XB with the default boost length, XN with its
 * boost input held off (boost_len = 0). Two rows; the figures come from the second. The post script
 * (recolboost.post settle) measures settle_ns and settle_noboost_ns from TX rising at the pixel gate, the
-* boost ratio, HR's residual at the reset-sample edge (R4), the FD step, and the VBN/VBB excursions (R1).
+* boost ratio, HR's residual at the reset-sample edge (R4), the FD step, the VBN/VBB excursions and the
+* nominal sink's current at both sampling edges, with and without boost (R1).
 * Solver: reltol 1e-5 and a 1 ns maximum step, so the 1 mV band is not numerical noise (R6).
 .param vlogic=1.8 blen=6 qsig=2.72f
 .include rcb_top.spice
@@ -28,6 +29,7 @@ XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harne
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save all @m.xb.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xn.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
 let tx_b = v(xb.txh)
 let shs_b = v(xb.xcol.shs)
@@ -43,6 +45,8 @@ let shr_n = v(xn.xcol.shr)
 let hs_n = v(xn.xcol.hs)
 let hr_n = v(xn.xcol.hr)
 let fd_n = v(xn.xcol.xpix.fd)
-wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b tx_n shs_n shr_n hs_n hr_n fd_n
+let inom_b = @m.xb.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
+let inom_n = @m.xn.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b inom_b tx_n shs_n shr_n hs_n hr_n fd_n inom_n
 .endc
 .end

@@ -13,7 +13,8 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
   last row: t_tx = last TX rise; the window ends at the first SHS fall after it; the reset-sample
   edge is the last SHR fall before t_tx. Prints settle_ns, settle_noboost_ns, boost_ratio,
   hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv,
-  vbb_excursion_mv.
+  vbb_excursion_mv, and the nominal sink's current (vectors inom_b, inom_n) at the reset-sample
+  and signal-sample edges: inom_shr_ua, inom_shs_ua, inom_shr_noboost_ua, inom_shs_noboost_ua (R1).
 - ramp: time, tx, shs, fd, outr, outs, col. One row per TX rise, the first discarded. Prints
   fd_step_mv_rK and cds_mv_rK for the kept rows K = 1.., cds_gain, inl_pct, col_min_v (the lowest
   COL from the first kept row's TX rise to the end of the record).
@@ -79,8 +80,8 @@ def _fd_step(t, fd, t_rise, t_shs_fall):
 
 def _settle_channel(w, sfx):
     t = w["time"]
-    tx, shs, hs, hr, shr, fd = _need(w, *(f"{n}_{sfx}" for n in
-                                          ("tx", "shs", "hs", "hr", "shr", "fd")))
+    tx, shs, hs, hr, shr, fd, inom = _need(w, *(f"{n}_{sfx}" for n in
+                                                ("tx", "shs", "hs", "hr", "shr", "fd", "inom")))
     thr_tx = _threshold(tx, f"tx_{sfx}")
     thr_shs = _threshold(shs, f"shs_{sfx}")
     thr_shr = _threshold(shr, f"shr_{sfx}")
@@ -93,7 +94,8 @@ def _settle_channel(w, sfx):
     res = residual(t, hr, t_shr_fall, span=span)
     step = _fd_step(t, fd, t_tx, t_shs)
     return dict(t_tx=t_tx, t_shs=t_shs, t_shr_rise=t_shr_rise, t_shr_fall=t_shr_fall,
-                settle=settle, residual=res, fd_step=step)
+                settle=settle, residual=res, fd_step=step,
+                inom_shr=value_at(t, inom, t_shr_fall), inom_shs=value_at(t, inom, t_shs))
 
 
 def cmd_settle(w):
@@ -118,6 +120,10 @@ def cmd_settle(w):
         ("fd_step_noboost_mv", n["fd_step"] * 1e3),
         ("vbn_excursion_mv", exc_vbn * 1e3),
         ("vbb_excursion_mv", exc_vbb * 1e3),
+        ("inom_shr_ua", b["inom_shr"] * 1e6),
+        ("inom_shs_ua", b["inom_shs"] * 1e6),
+        ("inom_shr_noboost_ua", n["inom_shr"] * 1e6),
+        ("inom_shs_noboost_ua", n["inom_shs"] * 1e6),
     ]
 
 

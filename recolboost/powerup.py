@@ -1,6 +1,6 @@
 """Figures of the power-up bench (benches/powerup.sp, design review R8).
 
-    python3 -m recolboost.powerup FILE
+    python3 -m recolboost.post powerup FILE
 
 FILE is the deck's wrdata table. Vectors (names after normalisation, see recolboost.wave):
 
@@ -48,13 +48,12 @@ latch's start (OUT high for Q high, low for Q low) when its VDL begins to rise.
 
 from __future__ import annotations
 
-import argparse
 import sys
 
 import numpy as np
 
 from .measure import MeasureError, crossings, value_at
-from .wave import WaveError, read_wrdata
+
 
 __all__ = ["PowerupError", "CASES", "CONTROLS", "cmd_powerup", "main"]
 
@@ -258,22 +257,3 @@ def cmd_powerup(w):
     figs += [("undefined_controls", float(undefined)), ("idle_wrong_controls", float(idle_wrong)),
              ("rows_recorded", float(n_rows))]
     return figs + figs_case
-
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m recolboost.powerup",
-                                 description="Figures of the RecolBoost power-up bench.")
-    ap.add_argument("file")
-    args = ap.parse_args(argv)
-    try:
-        figs = cmd_powerup(read_wrdata(args.file))
-    except (WaveError, MeasureError, PowerupError) as exc:
-        print(f"powerup: error: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figs:
-        print(f"{name} = {value:.9g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from recolboost.post import main
+from helpers import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW = 2e-6
@@ -17,15 +18,6 @@ EDGE = 1e-9     # gate edges of the synthetic files; 50 % points at the edge's m
 HIGH = 3.3
 
 
-def write_wrdata(path, vecs):
-    """Write {name: array} as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(vecs)
-    data = np.column_stack([vecs[n] for n in names])
-    with open(path, "w") as fh:
-        fh.write(" " + "".join(f"{n:<20s}" for n in names) + "\n")
-        for row in data:
-            fh.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
-    return path
 
 
 def grid(t1, seed, breaks):
@@ -81,6 +73,9 @@ SETTLE = dict(
 )
 
 
+INOM_SLOPE = dict(b=1.0, n=2.0)   # uA per us
+
+
 def settle_file(path, seed=1, still=True):
     rows = [0.0, ROW]
     spans = {s: [(r + c0 * 1e-8, r + c1 * 1e-8) for r in rows]
@@ -104,6 +99,9 @@ def settle_file(path, seed=1, still=True):
         t_shr = ROW + 0.23e-6
         vecs[f"hr_{sfx}"] = 0.8 + p["hr_b"] * np.exp(-np.clip(t - t_shr, 0, None) / p["tau_hr"])
         vecs[f"fd_{sfx}"] = 2.0 - p["fd_step"] * np.clip((t - t_tx) / 50e-9, 0, 1)
+        # the nominal sink's current: 5 uA plus a known ramp (1 uA/us boosted, 2 uA/us boost off), so
+        # the two sampling edges read different values
+        vecs[f"inom_{sfx}"] = 5e-6 + INOM_SLOPE[sfx] * (t - ROW)
         if sfx == "b":
             def kicks(amps):
                 return 0.9 + np.interp(t, shift, [0, 1e-3]) + sum(np.interp(t, [k - 10e-9, k, k + 10e-9], [0, a, 0], left=0, right=0)
@@ -126,6 +124,8 @@ def settle_expected():
         exp[f"hr_residual{key}_mv"] = p["hr_b"] * math.exp(
             -(t_shr_edge - (ROW + 0.23e-6)) / p["tau_hr"]) * 1e3
         exp[f"fd_step{key}_mv"] = p["fd_step"] * 1e3
+        exp[f"inom_shr{key}_ua"] = 5.0 + INOM_SLOPE[sfx] * (0.80 + EDGE / 2 * 1e6)
+        exp[f"inom_shs{key}_ua"] = 5.0 + INOM_SLOPE[sfx] * (1.90 + EDGE / 2 * 1e6)
     exp["boost_ratio"] = exp["settle_ns"] / exp["settle_noboost_ns"]
     exp["vbn_excursion_mv"] = 5.0
     exp["vbb_excursion_mv"] = 7.0
@@ -140,7 +140,8 @@ def test_settle_known_answers(tmp_path):
     exp = settle_expected()
     assert list(got) == ["settle_ns", "settle_noboost_ns", "boost_ratio", "hr_residual_mv",
                          "hr_residual_noboost_mv", "fd_step_mv", "fd_step_noboost_mv",
-                         "vbn_excursion_mv", "vbb_excursion_mv"]
+                         "vbn_excursion_mv", "vbb_excursion_mv", "inom_shr_ua", "inom_shs_ua",
+                         "inom_shr_noboost_ua", "inom_shs_noboost_ua"]
     for name, value in exp.items():
         tol = 0.02 if "residual" in name else 1e-3
         assert got[name] == pytest.approx(value, rel=tol), name

@@ -11,7 +11,9 @@ import numpy as np
 import pytest
 
 from recolboost import powerup
-from recolboost.powerup import CASES, CONTROLS, PowerupError, cmd_powerup, main
+from recolboost.post import main
+from recolboost.powerup import CASES, CONTROLS, PowerupError, cmd_powerup
+from helpers import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLE = 10e-9
@@ -85,18 +87,10 @@ def figs(w):
     return dict(cmd_powerup(w))
 
 
-def write_wrdata(path, vecs):
-    names = list(vecs)
-    data = np.column_stack([vecs[n] for n in names])
-    with open(path, "w") as fh:
-        fh.write(" " + "".join(f"{n:<20s}" for n in names) + "\n")
-        for row in data:
-            fh.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
-    return path
 
 
 def run_cli(*args):
-    p = subprocess.run([sys.executable, "-m", "recolboost.powerup", *map(str, args)],
+    p = subprocess.run([sys.executable, "-m", "recolboost.post", "powerup", *map(str, args)],
                        cwd=ROOT, capture_output=True, text=True, timeout=120)
     return p.returncode, p.stdout, p.stderr
 
@@ -299,5 +293,5 @@ def test_main_returns_1_on_missing_vector(tmp_path, capsys):
     w = record()
     del w["shsb_ah"]
     path = write_wrdata(tmp_path / "p.txt", w)
-    assert main([str(path)]) == 1
+    assert main(["powerup", str(path)]) == 1
     assert capsys.readouterr().out == ""

@@ -61,7 +61,30 @@ R/C, VDL 1.62 V), ff_hot (ff, 3.6 V, 85 C, low R/C, VDL 1.98 V).
 
 ## Results
 
-RESULTS_TABLE
+Run: the whole `signoff run signoff/recolboost.toml` of `.ci/run` in a fresh clone, 2026-12-22
+(verdict SIGNOFF OPEN: every transistor row met; the rows of parts not built yet are open, see below).
+
+| row | limit | tt | fs_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| function (ramp.cds_gain, V/V) | 0.5-1.0 | 0.840 | 0.836 | 0.813 | 0.843 | schematic |
+| settle (settle.settle_ns, 500 mV step) | <= 400 ns (stretch 300) | 253 | 224 | 338 | 333 | schematic |
+| settle with boost held off (settle_noboost_ns) | - | 579 | 569 | 671 | 595 | schematic |
+| boost_ratio | <= 0.6 at tt | 0.436 | (0.394) | (0.504) | (0.560) | schematic |
+| inl (ramp.inl_pct, endpoint) | <= 1.5 % | 0.28 | 0.06 | 0.50 | 0.39 | schematic |
+| noise (noise.noise_uv, estimate from .noise) | <= 300 uV (stretch 200) | 241 | - | - | - | schematic, estimate |
+| offset (sigma of cds_offset_mv, 30 fixed seeds) | <= 4 mV | 3.28 | - | - | - | schematic |
+| power (power.power_uw, 2 us row) | <= 230 uW | 95.7 | - | - | - | schematic |
+| model settling error | <= 15 % | not built | | | | - |
+| sequencer bench, reset test, flow slack and routing | 0 failures, >= 0 ns | not built | | | | - |
+| project: RST row line peak (rsth_max) | <= 5.0 V | 4.30 | 3.99 | 3.99 | 4.58 | schematic |
+| project: RST lift above VDDA (rsth_lift) | >= 0.8 V | 1.00 | 0.99 | 0.99 | 0.98 | schematic |
+| project: shifter delay at fs_cold, VDDA 3.6 V (R7) | <= 5 ns | | 1.86 | | | schematic |
+| project: settle bench FD step (fd_step) | 475-525 mV | 498 | 493 | 499 | 507 | schematic |
+| project: power-up rows to valid / undefined / idle-wrong controls (R8) | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | schematic |
+| column floor (ramp.col_min_v) | - | 1.30 V | 0.83 V | 1.06 V | 1.65 V | schematic |
+
+Noise parts (tt): column through the CDS filter 209 uV (mostly the pixel follower's 1/f), hold caps'
+kT/C 91 uV, select device 16 uV, output pair 78 uV.
 
 ## Notes
 

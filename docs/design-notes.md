@@ -87,3 +87,12 @@ folder that drove the gates from ideal sources (design exploration only, not par
   starts the outputs at 0; the reset test (not built yet) must take rst_n low after time 0.
 - **An adc_bridge with in_low < in_high could pass an X to the clock** (0 -> X -> 1 is two rising edges in
   Verilog). Fix: in_low = in_high = vlogic / 2.
+
+## CI
+
+- The whole `.ci/run` in a fresh clone (8 cores, 2026-12-22): 849 s, of which `signoff run` 691 s for the
+  rows and 141 s for the planted fault; last line SIGNOFF OPEN (every transistor row met; the model and
+  sequencer-flow rows are on the pending list). pytest: 78 passed.
+- Each bench's time at tt inside that run (8 runs sharing the cores): settle 239 s (362 s at fs_cold),
+  ramp 194 s (218 s at fs_cold), powerup 195 s, power 72 s, offset 55 s a sample (30 samples), rstdrv
+  23 s, noise 2 s; ls (fs_cold at 3.6 V) 3 s. Alone on the machine: settle 162 s, ramp 123 s at tt.
