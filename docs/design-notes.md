@@ -92,7 +92,19 @@ folder that drove the gates from ideal sources (design exploration only, not par
 
 - The whole `.ci/run` in a fresh clone (8 cores, 2026-12-22): 849 s, of which `signoff run` 691 s for the
   rows and 141 s for the planted fault; last line SIGNOFF OPEN (every transistor row met; the model and
-  sequencer-flow rows are on the pending list). pytest: 78 passed.
+  sequencer-flow rows are on the pending list). pytest: 78 passed. Run again after the settle bench
+  learnt to print I(Mnom): 821 s (rows 672 s, fault 130 s), the same figures, SIGNOFF OPEN, exit 0.
 - Each bench's time at tt inside that run (8 runs sharing the cores): settle 239 s (362 s at fs_cold),
   ramp 194 s (218 s at fs_cold), powerup 195 s, power 72 s, offset 55 s a sample (30 samples), rstdrv
   23 s, noise 2 s; ls (fs_cold at 3.6 V) 3 s. Alone on the machine: settle 162 s, ramp 123 s at tt.
+
+## Stretch rows missed (printed, gating nothing)
+
+- **settle_stretch (300 ns): 338 ns at ss_hot, 333 ns at ff_hot (CI run).** After the boost ends the
+  column recovers with its own tau = (1+beta)C/(gm + (1+beta)gmb), ~50 ns at 5 uA on ~3.8 pF; a shorter
+  boost (boost_len 4) was slower at tt (298 against 279 ns, lit previous row), a longer one undershoots
+  more. Not attempted further in this first cut.
+- **noise_stretch (200 uV): 241 uV at tt (noise, CI run).** 209 uV of it is the column through the CDS
+  filter, nearly all the pixel follower's 1/f (W/L = 2/0.5, 1 um^2). A larger follower is quieter in 1/f
+  but its gate capacitance raises beta and slows settling (W/L = 4/1 has ~5x the gate-source capacitance:
+  device characterisation at tt, a scratch deck). Not attempted further in this first cut.
