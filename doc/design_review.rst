@@ -2,7 +2,7 @@ RecolBoost: cases from the second review of the plan
 =====================================================
 
 Two cases were found by a second reading of the plan and the specification (nothing simulated at the
-time). Both held for the plan; each is entered here in brief, with what the project did about it.
+time). Both held for the plan; each is entered here with what the project did about it.
 
 1. The whole column is never drawn, LVS-checked or extracted
 -------------------------------------------------------------
