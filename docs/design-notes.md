@@ -51,8 +51,10 @@ folder that drove the gates from ideal sources (design exploration only, not par
   rail. Fix: pull-up and pull-down expressions swapped.
 - **R6 record: the settle bench with reltol cut tenfold (1e-6, tt).** The first try stopped on
   'timestep too small' at 67 ns, on the VDLS supply branch (a 0.5 ohm source with no decoupling: the same
-  cause as at fs_cold, since fixed). The second try, with the decoupled supplies, runs ~10x slower than the
-  1e-5 deck and had not finished at the end of this work; it stays on the pending list (r6_reltol).
+  cause as at fs_cold, since fixed). The second try, with the decoupled supplies, ran 80 min and stopped on 'timestep too small' at
+  347 ns, on the sequencer wrapper's dac_bridge output branch (an XSPICE source with 0.3 ns edges into a
+  kit buffer). The record stays on the pending list (r6_reltol); a next try would soften that bridge's
+  edges or run the solver comparison on a deck without the co-simulation.
 - **Noise deck.** `.noise` needs a source with an AC value as its input (a separate 0 V source now), and
   ngspice keeps per-device lines only with one point per summary. The floating diffusion has no DC
   path, so its operating point put the follower off (gm ~ 1 nS); RST is held on in the noise bench to give
