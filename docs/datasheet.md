@@ -90,6 +90,6 @@ kT/C 91 uV, select device 16 uV, output pair 78 uV.
 
 - The noise is an estimate from `.noise` at the signal sample's tracking point (benches/noise.sp says
   how the on-switches are handled). ngspice has no periodic noise analysis.
-- The CDS output of a dark row carries a ~130 mV pedestal (offset bench mean, tt): the transfer gate's
-  channel charge, common to every column (it is not in the offset sigma).
+- The CDS output of a dark row carries a 127-138 mV pedestal (offset, tt, 30 samples, a `signoff sim` run,
+  schematic): the transfer gate's channel charge, common to every column (it is not in the offset sigma).
 - The settle bench scales its light per corner so that the FD step is 500 mV +- 5 % (row fd_step).

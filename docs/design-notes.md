@@ -55,6 +55,21 @@ folder that drove the gates from ideal sources (design exploration only, not par
   347 ns, on the sequencer wrapper's dac_bridge output branch (an XSPICE source with 0.3 ns edges into a
   kit buffer). The record stays on the pending list (r6_reltol); a next try would soften that bridge's
   edges or run the solver comparison on a deck without the co-simulation.
+- **Channel benches ran 2-5x slower than they need (settle, tt: over 13 min once).** The bench clock was a
+  pulse with 0.2 ns edges, whose breakpoints held the time step near 0.3 ns over the whole record. Fix: a
+  100 MHz sine through 50 ohm with the same rising mid-level crossings (~1 ns edges): ramp 123 s and
+  settle 162 s at tt, alone on the machine.
+- **Power-up bench: 6.4 min a corner.** Same cause (pulse clock). Fix: sine clock, 2 ns maximum step,
+  reltol 1e-3 (the check is at 20 % / 80 % of VDDA): 2-2.75 min a corner.
+- **Shifter latch with no defined start (powerup, one channel, tt, a scratch run).** With VDDA up first
+  and VDL absent, the latch came up Q = 2.97 V with QB floating at 1.44 V: the start was set by small
+  asymmetries. Fix: the bench starts the latches both ways by `.ic`, and its measurement refuses a
+  VDDA-first case whose outputs do not show that start.
+- **col_min_v read the discarded row's floor (measurement code, synthetic test).** The first row's low
+  column lasts until the next reset. Fix: the floor is taken from the first kept row's TX rise on.
+- **The HR residual gave a huge number on a linear ramp instead of failing (measurement code).** The
+  window ratio came out at 0.9999 and passed an r < 1 test. Fix: only r < 0.9 is accepted; otherwise the
+  measurement fails.
 - **Noise deck.** `.noise` needs a source with an AC value as its input (a separate 0 V source now), and
   ngspice keeps per-device lines only with one point per summary. The floating diffusion has no DC
   path, so its operating point put the follower off (gm ~ 1 nS); RST is held on in the noise bench to give
