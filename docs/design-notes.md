@@ -115,6 +115,7 @@ folder that drove the gates from ideal sources (design exploration only, not par
   rows and 141 s for the planted fault; last line SIGNOFF OPEN (every transistor row met; the model and
   sequencer-flow rows are on the pending list). pytest: 78 passed. Run again after the settle bench
   learnt to print I(Mnom): 821 s (rows 672 s, fault 130 s), the same figures, SIGNOFF OPEN, exit 0.
+  Last run, on the final sources (commit 99b994d): 638 s, SIGNOFF OPEN, exit 0, pytest 78 passed.
 - Each bench's time at tt inside that run (8 runs sharing the cores): settle 239 s (362 s at fs_cold),
   ramp 194 s (218 s at fs_cold), powerup 195 s, power 72 s, offset 55 s a sample (30 samples), rstdrv
   23 s, noise 2 s; ls (fs_cold at 3.6 V) 3 s. Alone on the machine: settle 162 s, ramp 123 s at tt.
