@@ -5,7 +5,7 @@ RecolBoost ramp bench: the channel reads a ramp of diffusion steps over eight ro
 * measured FD step of each row is the x of the fit. The post script (recolboost.post ramp) finds each row by TX rising,
 * measures the FD step and the CDS output OUTR - OUTS at the ADC read (90 ns after SHS falls), and prints
 * the endpoint gain cds_gain, the endpoint INL inl_pct and the column floor col_min_v.
-.param vlogic=1.8 blen=6 q100=0.64f
+.param vlogic=1.8 blen=6 q100=3.0f
 .include rcb_top.spice
 * Light: charge per row, integrated while TX is off (0.3-0.6 us of each row).
 IL s 0 pwl(0 0

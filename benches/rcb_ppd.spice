@@ -9,7 +9,7 @@
 *   transfer, as in a real PPD); the node's own excess potential (its ~1 fF left at the FD level) relaxes
 *   through the pinning layer (VP), since an empty well holds no holes.
 * TX is a sense input only (the pixel's transfer gate line); the model draws no current from it.
-.subckt rcb_ppd PD S TX VSS params: vpin=1.2 cs=10f
+.subckt rcb_ppd PD S TX VSS params: vpin=1.2 cs=40f
 CPD PD VSS 1f
 CSTO S VSS {cs}
 BTR PD S I = 1m*max(V(PD)-V(S),0)*min(max((vpin-V(S))/0.02,0),1)

@@ -5,7 +5,7 @@ RecolBoost settle bench: signal-sample settling after a 500 mV diffusion step, w
 * boost ratio, HR's residual at the reset-sample edge (R4), the FD step, the VBN/VBB excursions and the
 * nominal sink's current at both sampling edges, with and without boost (R1).
 * Solver: reltol 1e-5 and a 1 ns maximum step, so the 1 mV band is not numerical noise (R6).
-.param vlogic=1.8 blen=6 qsig=2.72f
+.param vlogic=1.8 blen=6 qsig=14.2f
 .include rcb_top.spice
 * Light: the charge for a 500 mV FD step, integrated in the second row while TX is off (0.3-0.6 us of the
 * row). The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and
@@ -15,7 +15,7 @@ RecolBoost settle bench: signal-sample settling after a 500 mV diffusion step, w
 * found from this bench's fd_step_mv at each corner (docs/design-notes.md); the corner is told apart by
 * its temperature and supply (pwl in a B-source extrapolates past its last point, hence the point at 1 s).
 * The project row fd_step holds the step at 500 mV +- 5 % at every corner.
-.param k_tt=0.79 k_fs=0.968 k_ss=0.868 k_ff=0.658
+.param k_tt=1 k_fs=1 k_ss=1 k_ff=1
 BL1 sb 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_fs} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
 BL2 sn 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_fs} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness

@@ -1,20 +1,19 @@
-* rcb_colsink: column current sink of RecolBoost with its switched boost leg.
-* Ports: COL column, VBN nominal bias (from rcb_bias, 1:1 master), VBB boost-leg bias (own line),
-* BST/BSTB boost control (3.3 V, from the level shifter), VSS ground.
-* Mnom alone sits on VBN. The boost leg Mbst is a short-L device on its own line VBB; BST switches only
-* Mbst's gate between VBB and VSS (no series switch in the column, no floating node, nothing on VBN).
+* RecolBoost column sink with boost leg
 .subckt rcb_colsink COL VBN VBB BST BSTB VSS
-* Nominal sink: long L = 4 um for output resistance and mismatch; W = 20 um puts it in weak/moderate
-* inversion at 5 uA so it stays saturated down to ~0.15 V of column. Same W/L as the bias master.
-XNOM COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-* Boost leg: L = 0.8 um (its current need only hold +-30%), W = 15 = 15 x the 1 um VBB diode in
-* rcb_bias, so 2 uA there gives ~30 uA here.
-XBST COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.8 ad=7.5 as=7.5 pd=31 ps=31
-* Gate switch on: NMOS pass from VBB (~1.2 V) with a 3.3 V gate, fully on; minimum size to keep its
-* charge kick on VBB small.
+* Nominal sink
+* Alone on VBN. L = 4 for output resistance and matching; W = 32 is 1.6 x the 20/4 master, so the 5 uA
+* reference gives 8 uA, where the follower's gm sets the settling tail. Saturated above ~0.2 V.
+XNOM COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=16 as=16 pd=65 ps=65
+
+* Boost leg
+* On its own line VBB, switched at its gate only: no series switch in the column and nothing on VBN.
+* L = 0.8 (its current need only hold +-30 %); W = 12, 12 x the VBB diode: ~24 uA, enough to slew a
+* 500 mV step within TX with little undershoot after a dark row.
+XBST COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.8 ad=6 as=6 pd=25 ps=25
+
+* Gate switches
+* Pass from VBB (~1.2 V) under a 3.3 V gate; minimum size keeps its charge kick on VBB small.
 XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
-* Gate switch off: pulls GB to VSS when BSTB is high; minimum size, it only discharges ~30 fF.
+* Pull-down to VSS, minimum size: it only discharges ~25 fF.
 XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
-* Estimated wire load on the boost gate node.
-CWGB GB VSS 1f
 .ends rcb_colsink

@@ -1,22 +1,19 @@
-* rcb_outpair: differential PMOS source-follower output pair of RecolBoost into the ADC.
-* Ports: HR/HS hold nodes (inputs), OUTR/OUTS outputs (each loaded by a 1 pF ADC sampling cap on the
-* bench), VBP PMOS current-source bias (from rcb_bias), VDDA, VSS.
-* Each follower's body is its own source (own n-well), so there is no body effect: gain ~1 and the
-* level shift |Vgs| is the same for both halves. Mirror-image halves.
-* Headroom sets the sizes: the hard-reset column (RST lifted above VDDA) puts HR at VDDA - ~1.3 V at
-* ff_hot, so OUTR = HR + |Vgs| must stay below VDDA - Vdsat of the current source. Wide followers in weak
-* inversion at a low current keep |Vgs| near |Vt| (~0.9-1.0 V), and wide long current sources keep their
-* Vdsat near 0.15 V.
+* RecolBoost output source-follower pair
 .subckt rcb_outpair HR HS OUTR OUTS VBP VDDA VSS
-* Followers: W/L = 40/2 (WL = 80 um^2) keeps the Vt mismatch sigma ~1.3 mV per device (~1.9 mV
-* differential) and puts them in weak inversion at 4 uA (|Vgs| close to |Vt|).
-XFR VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-XFS VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-* Current sources: 2 x the 2/2 VBP diode in W/L (W = 8, L = 4) for 4 uA each; the long L keeps their
-* current mismatch (divided by the follower's gm) near 1 mV, the width keeps Vdsat ~0.15 V.
-XCR OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-XCS OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-* Estimated wire loads to the output pins.
+* Followers
+* Body on the source (own n-well): no body effect, gain ~0.995. W/L = 120/1 sits in weak inversion at
+* 2 uA, so |Vgs| stays near |Vt| (L = 1 has ~40 mV less than L = 2): OUTR clears VDDA by the current
+* source's knee up to HR ~1.67 V at sf_cold. WL = 120 um^2 gives a Vt sigma of ~1.1 mV each.
+XFR VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=60 as=60 pd=241 ps=241
+XFS VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=60 as=60 pd=241 ps=241
+
+* Current sources
+* Copies of the 32/8 VBP diode, 2 uA each. W = 32 keeps the knee near 0.15 V; 256 um^2 keeps their
+* mismatch, divided by the follower's gm, near 0.4 mV.
+XCR OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65
+XCS OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65
+
+* Estimated wire loads
 CWR OUTR VSS 5f
 CWS OUTS VSS 5f
 .ends rcb_outpair

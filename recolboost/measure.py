@@ -141,7 +141,7 @@ def time_average(t, y, t0, t1):
     return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t1 - t0))
 
 
-def residual(t, v, t_edge, span=300e-9, floor=20e-6, r_max=0.9):
+def residual(t, v, t_edge, span=300e-9, floor=1e-4, r_max=0.9):
     """Signed distance of ``v`` at ``t_edge`` from the value it is heading to (R4).
 
     Method (Aitken's delta-squared on window means): the ``span`` before ``t_edge`` is cut into
@@ -153,8 +153,9 @@ def residual(t, v, t_edge, span=300e-9, floor=20e-6, r_max=0.9):
     The estimate is used for 0 < r < ``r_max`` (0.9: tau below ~9.5 span/3, noise gain
     1/(1 - r) at most 10); a slower tail is treated as not settling.
 
-    If the tail is not such a decay but moved no more than ``floor``
-    in either window difference, the waveform is flat at this resolution and the residual is
+    If the tail is not such a decay but moved no more than ``floor`` (0.1 mV, the settle
+    measurement's stillness tolerance) in either window difference, the waveform is flat at this
+    resolution and the residual is
     v(t_edge) - m2 (at most of the order of ``floor``). A tail that is neither a decay nor flat
     (a ramp, a growth, ringing above ``floor``) raises ``MeasureError``.
     """

@@ -15,6 +15,11 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
   hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv,
   vbb_excursion_mv, and the nominal sink's current (vectors inom_b, inom_n) at the reset-sample
   and signal-sample edges: inom_shr_ua, inom_shs_ua, inom_shr_noboost_ua, inom_shs_noboost_ua (R1).
+- steps: time, tx, shs, shr, hs, hr, fd. One row per TX rise, the first discarded. Per kept row K:
+  the signal sample's settling from TX rising to the SHS fall after it (settle_ns_rK), the reset
+  sample's from the SHR rise to the SHR fall before that TX rise (hr_settle_ns_rK), both with the
+  settle measurement's 1 mV band and stillness rule, and the FD step (fd_step_mv_rK). Prints them and
+  the worst of each, settle_worst_ns and hr_settle_worst_ns.
 - ramp: time, tx, shs, fd, outr, outs, col. One row per TX rise, the first discarded. Prints
   fd_step_mv_rK and cds_mv_rK for the kept rows K = 1.., cds_gain, inl_pct, col_min_v (the lowest
   COL from the first kept row's TX rise to the end of the record).
@@ -127,6 +132,30 @@ def cmd_settle(w):
     ]
 
 
+def cmd_steps(w):
+    t, tx, shs, shr, hs, hr, fd = _need(w, "time", "tx", "shs", "shr", "hs", "hr", "fd")
+    thr_tx, thr_shs, thr_shr = (_threshold(tx, "tx"), _threshold(shs, "shs"),
+                                _threshold(shr, "shr"))
+    rises = crossings(t, tx, thr_tx, "rise")
+    if len(rises) < 2:
+        raise PostError(f"{len(rises)} TX rising edges: need the discarded first row and at "
+                        "least one kept row")
+    figs, signal, reset = [], [], []
+    for k, t_rise in enumerate(rises[1:], start=1):
+        t_shs = crossing(t, shs, thr_shs, "fall", after=t_rise)
+        t_shr_fall = crossing(t, shr, thr_shr, "fall", before=t_rise, nth=-1)
+        t_shr_rise = crossing(t, shr, thr_shr, "rise", before=t_shr_fall, nth=-1)
+        if t_shr_rise < rises[k - 1]:
+            raise PostError(f"row {k}: no reset sample between the TX rises at "
+                            f"{rises[k - 1]:.9g} s and {t_rise:.9g} s")
+        signal.append(settle_time(t, hs, t_rise, t_shs))
+        reset.append(settle_time(t, hr, t_shr_rise, t_shr_fall))
+        figs += [(f"settle_ns_r{k}", signal[-1] * 1e9), (f"hr_settle_ns_r{k}", reset[-1] * 1e9),
+                 (f"fd_step_mv_r{k}", _fd_step(t, fd, t_rise, t_shs) * 1e3)]
+    figs += [("settle_worst_ns", max(signal) * 1e9), ("hr_settle_worst_ns", max(reset) * 1e9)]
+    return figs
+
+
 def cmd_ramp(w):
     t, tx, shs, fd, outr, outs, col = _need(w, "time", "tx", "shs", "fd", "outr", "outs", "col")
     thr_tx = _threshold(tx, "tx")
@@ -235,7 +264,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.post",
                                  description="Figures of a RecolBoost bench from its wrdata file.")
     sub = ap.add_subparsers(dest="bench", required=True)
-    for name in ("settle", "ramp", "offset", "powerup"):
+    for name in ("settle", "steps", "ramp", "offset", "powerup"):
         sub.add_parser(name).add_argument("file")
     pp = sub.add_parser("power")
     pp.add_argument("file")
@@ -254,6 +283,8 @@ def main(argv=None) -> int:
             pass
         elif args.bench == "settle":
             figs = cmd_settle(w)
+        elif args.bench == "steps":
+            figs = cmd_steps(w)
         elif args.bench == "ramp":
             figs = cmd_ramp(w)
         elif args.bench == "powerup":

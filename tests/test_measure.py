@@ -168,6 +168,9 @@ def test_residual_flat_is_zero_and_ramp_fails():
     rng = np.random.default_rng(3)
     noisy = 0.9 + 2e-6 * rng.standard_normal(t.size)
     assert abs(residual(t, noisy, 600e-9)) < 20e-6
+    # a 50 uV wobble (up, then down) is flat at the 0.1 mV resolution, and reads within it
+    wobble = 0.9 + 50e-6 * np.sin(2 * np.pi * t / 500e-9)
+    assert abs(residual(t, wobble, 600e-9)) < 100e-6
     # a ramp of 1 mV per 100 ns, or a tail far slower than the span, is not settling
     with pytest.raises(MeasureError, match="not a settling"):
         residual(t, 0.9 + 1e-3 * t / 100e-9, 600e-9)

@@ -312,3 +312,81 @@ def test_offset_garbled_and_bad_bench(tmp_path):
     assert code != 0 and out == "" and "time" in err
     code, out, _ = run_cli("nosuchbench", f)
     assert code != 0 and out == ""
+
+
+# ---------------------------------------------------------------- steps
+
+def steps_file(path, taus, hr_taus, seed=5):
+    """Rows of 2 us; in row k HS falls 0.3 V with taus[k] after TX rises, HR falls 0.2 V with
+    hr_taus[k] after SHR rises; row 0 is the discarded one."""
+    n = len(taus)
+    spans = {s: [(k * ROW + c0 * 1e-8, k * ROW + c1 * 1e-8) for k in range(n)]
+             for s, (c0, c1) in dict(shr=(23, 80), tx=(84, 90), shs=(84, 190)).items()}
+    t = grid(n * ROW, seed, sum((gate_breaks(v) for v in spans.values()), []))
+    vecs = {"time": t}
+    for s in ("tx", "shs", "shr"):
+        vecs[s] = gate(t, spans[s])
+    hs = np.full_like(t, 1.0)
+    hr = np.full_like(t, 1.2)
+    fd = np.full_like(t, 2.5)
+    for k in range(n):
+        t_tx, t_shr = k * ROW + 0.84e-6, k * ROW + 0.23e-6
+        inrow = (t >= k * ROW) & (t < (k + 1) * ROW)
+        dt = np.clip(t - t_tx, 0, None)
+        hs = np.where(inrow, 1.0 - 0.3 * (1 - np.exp(-dt / taus[k])), hs)
+        hr = np.where(inrow, 1.2 - 0.2 * (1 - np.exp(-np.clip(t - t_shr, 0, None) / hr_taus[k])), hr)
+        fd = np.where(inrow, 2.5 - 0.1 * (k + 1) * np.clip((t - t_tx) / 50e-9, 0, 1), fd)
+    vecs.update(hs=hs, hr=hr, fd=fd)
+    return write_wrdata(path, vecs)
+
+
+def steps_expected(taus, hr_taus):
+    """Last exit from the 1 mV band round the value 10 ns before the sampling edge, from the 50 %
+    point of the opening edge; the exponential starts at the edge's start."""
+    def settle(a, tau, span):
+        rest = a * math.exp(-span / tau)
+        return (tau * math.log(a / (1e-3 + rest)) - EDGE / 2) * 1e9
+    sig = [settle(0.3, tau, 1.06e-6 - 10e-9 + EDGE / 2) for tau in taus[1:]]
+    rst = [settle(0.2, tau, 0.57e-6 - 10e-9 + EDGE / 2) for tau in hr_taus[1:]]
+    return sig, rst
+
+
+@pytest.mark.parametrize("taus,hr_taus", [
+    ([90e-9, 30e-9, 50e-9, 20e-9], [20e-9, 40e-9, 25e-9, 60e-9]),
+    ([90e-9, 20e-9, 50e-9, 30e-9], [20e-9, 60e-9, 25e-9, 40e-9]),
+])
+def test_steps_known_answers_both_orders(tmp_path, taus, hr_taus):
+    f = steps_file(tmp_path / "steps.txt", taus, hr_taus)
+    code, out, err = run_cli("steps", f)
+    assert code == 0, err
+    got = figures(out)
+    sig, rst = steps_expected(taus, hr_taus)
+    for k, (s, r) in enumerate(zip(sig, rst), start=1):
+        assert got[f"settle_ns_r{k}"] == pytest.approx(s, rel=2e-3)
+        assert got[f"hr_settle_ns_r{k}"] == pytest.approx(r, rel=2e-3)
+        assert got[f"fd_step_mv_r{k}"] == pytest.approx(100.0 * (k + 1), rel=1e-3)
+    # the discarded first row (slowest signal) never sets the worst
+    assert got["settle_worst_ns"] == pytest.approx(max(sig), rel=2e-3)
+    assert got["hr_settle_worst_ns"] == pytest.approx(max(rst), rel=2e-3)
+    assert got["settle_worst_ns"] < 0.6 * (90e-9 * math.log(300) * 1e9)
+
+
+def test_steps_fails_on_missing_vector(tmp_path, capsys):
+    f = steps_file(tmp_path / "steps.txt", [20e-9] * 3, [20e-9] * 3)
+    garble(f, 0, " hr ", " hx ")
+    assert main(["steps", str(f)]) != 0
+    cap = capsys.readouterr()
+    assert cap.out == "" and "hr" in cap.err
+
+
+def test_steps_garbled_file(tmp_path):
+    f = steps_file(tmp_path / "steps.txt", [20e-9] * 3, [20e-9] * 3)
+    garble(f, 200, "e", "x")
+    code, out, err = run_cli("steps", f)
+    assert code != 0 and out == "" and "not a number" in err
+
+
+def test_steps_needs_a_kept_row(tmp_path, capsys):
+    f = steps_file(tmp_path / "steps.txt", [20e-9], [20e-9])
+    assert main(["steps", str(f)]) != 0
+    assert "TX rising edges" in capsys.readouterr().err
