@@ -1,8 +1,9 @@
 # RecolBoost: build, simulate and check.
 #   make setup   build everything from source (the sequencer for ngspice's d_cosim)
-#   make sim     the channel at the typical corner: ramp and settle benches, plots in docs/
+#   make sim     the channel at the typical corner: ramp and settle benches, plots in doc/
 #   make layout  the drawn leaves from layout/rcb_column.tcl (Magic), GDS in build/layout/
 #   make test    pytest, then signoff on every configuration in signoff/
+#   make crossings  the blocks' short benches once at the crossings of the ranges (outside CI)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
@@ -10,13 +11,13 @@ PDK_ROOT ?= /opt/pdk
 
 include rtl/seq.mk
 
-.PHONY: setup sim layout test pytest signoff clean
+.PHONY: setup sim layout test pytest signoff crossings clean
 setup: seq
 
 sim: seq
 	$(SIGNOFF) sim signoff/recolboost.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/recolboost.toml settle --corner tt
-	$(PYTHON) -m recolboost.plots build/signoff docs
+	$(PYTHON) -m recolboost.plots build/signoff doc
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rcb_column.tcl </dev/null
@@ -30,6 +31,12 @@ signoff: seq layout
 	  echo "== $(SIGNOFF) run $$cfg"; $(SIGNOFF) run $$cfg; done
 
 test: pytest signoff
+
+CROSSINGS := signoff/crossings/recolboost-crossings.toml
+crossings: seq layout
+	$(SIGNOFF) sim $(CROSSINGS) ls rstdrv ramp steps --samples 0 --out build/crossings/corners \
+	  --corner ss_cold,ff_cold_36,ff_hot_30,fs_hot_30,sf_hot,ff_hot_hirc,ss_hot_lorc
+	$(SIGNOFF) sim $(CROSSINGS) ramp --corner fs_cold,sf_cold --out build/crossings/seeds
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ RecolBoost ramp bench: the channel reads a ramp of diffusion steps over eight ro
 * (~90-230 mV with the corner, common to every row): the kept rows span the 500 mV signal swing. The
 * measured FD step of each row is the x of the fit. The post script (recolboost.post ramp) finds each row by TX rising,
 * measures the FD step and the CDS output OUTR - OUTS at the ADC read (90 ns after SHS falls), and prints
-* the endpoint gain cds_gain, the endpoint INL inl_pct and the column floor col_min_v.
+* the endpoint gain cds_gain, the endpoint INL inl_pct, the column floor col_min_v and the output pair's
+* top headroom outr_headroom_v (the least VDDA - OUTR).
 .param vlogic=1.8 blen=6 q100=3.0f
 .include rcb_top.spice
 * Light: charge per row, integrated while TX is off (0.3-0.6 us of each row).
@@ -28,6 +29,6 @@ run
 let tx = v(xa.txh)
 let shs = v(xa.xcol.shs)
 let fd = v(xa.xcol.xpix.fd)
-wrdata ramp.txt tx shs fd outr outs col
+wrdata ramp.txt tx shs fd outr outs col vdda
 .endc
 .end

@@ -1,19 +1,70 @@
 * RecolBoost output source-follower pair
 .subckt rcb_outpair HR HS OUTR OUTS VBP VDDA VSS
+* The kit's models are binned by finger width: devices are written finger by finger, as drawn. The
+* layout adds dummy fingers, which LVS drops.
+
 * Followers
-* Body on the source (own n-well): no body effect, gain ~0.995. W/L = 120/1 sits in weak inversion at
-* 2 uA, so |Vgs| stays near |Vt| (L = 1 has ~40 mV less than L = 2): OUTR clears VDDA by the current
-* source's knee up to HR ~1.67 V at sf_cold. WL = 120 um^2 gives a Vt sigma of ~1.1 mV each.
-XFR VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=60 as=60 pd=241 ps=241
-XFS VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=60 as=60 pd=241 ps=241
+* Body on the source (own n-wells): no body effect, gain ~0.995. 120/1 as 24 fingers of 5/1, in weak
+* inversion at 2 uA, so |Vgs| stays near |Vt| (L = 1 has ~40 mV less than L = 2): OUTR clears VDDA by the
+* current source's knee up to HR ~1.67 V at sf_cold. WL = 120 um^2 gives a Vt sigma of ~1.1 mV each.
+XFR1 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR2 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR3 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR4 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR5 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR6 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR7 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR8 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR9 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR10 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR11 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR12 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR13 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR14 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR15 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR16 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR17 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR18 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR19 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR20 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR21 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR22 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR23 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFR24 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS1 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS2 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS3 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS4 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS5 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS6 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS7 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS8 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS9 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS10 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS11 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS12 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS13 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS14 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS15 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS16 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS17 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS18 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS19 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS20 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS21 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS22 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS23 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
+XFS24 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
 
 * Current sources
-* Copies of the 32/8 VBP diode, 2 uA each. W = 32 keeps the knee near 0.15 V; 256 um^2 keeps their
+* 32/8 as four 8/8 fingers on VBP, 2 uA each. W = 32 keeps the knee near 0.15 V; 256 um^2 keeps their
 * mismatch, divided by the follower's gm, near 0.4 mV.
-XCR OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65
-XCS OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65
-
-* Estimated wire loads
-CWR OUTR VSS 5f
-CWS OUTS VSS 5f
+XCR1 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCR2 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCR3 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCR4 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCS1 OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCS2 OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCS3 OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XCS4 OUTS VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
 .ends rcb_outpair

@@ -1,6 +1,7 @@
 * RecolBoost 4T pixel
 .subckt rcb_pixel COL RST TX SEL PD VDDA VSS
-* Junction areas: a 0.5 um contacted diffusion beside each gate, shared diffusions halved.
+* Junction areas: a 0.5 um contacted diffusion beside each gate, shared diffusions halved. The kit's
+* models are binned by finger width, so multi-finger devices are written finger by finger, as drawn.
 
 * Reset
 * W = 0.5 for the least FD junction. L = 1 raises its threshold ~0.2 V over L = 0.5, so the soft reset
@@ -12,15 +13,19 @@ XRST VDDA RST FD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2
 XTX FD TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0 pd=0.6 ps=0
 
 * Source follower
-* W/L = 8/0.8 near weak inversion at 8 uA (gm ~125 uS), so the boosted and nominal Vgs differ by only
-* ~110 mV. L = 0.8 adds ~0.15 V of Vgs over L = 0.5 (column lower), and 6.4 um^2 cuts the 1/f noise
-* that CDS passes.
-XSF VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.8 ad=4.0 as=1.6 pd=17 ps=3.2
+* W/L = 8/0.8, four fingers of 2, near weak inversion at 8 uA (gm ~125 uS): the boosted and nominal Vgs
+* differ by only ~110 mV. L = 0.8 adds ~0.15 V of Vgs over L = 0.5 (column lower), and 6.4 um^2 cuts
+* the 1/f noise that CDS passes.
+XSF1 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6
+XSF2 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6
+XSF3 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6
+XSF4 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
 * Select
-* W = 4 keeps its drop near 20 mV at the 32 uA boosted current. Its drain junction on COL is the load
-* that every unselected pixel puts on the column.
-XSEL SFS SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.0 as=0.8 pd=9.0 ps=1.6
+* W = 4, two fingers of 2, keeps its drop near 20 mV at the 32 uA boosted current. Its drain junction on
+* COL is the load that every unselected pixel puts on the column.
+XSEL1 SFS SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+XSEL2 SFS SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
 * FD capacitor
 * Thick-oxide NMOS gate with source, drain and bulk on VSS: ~23 fF in inversion against the follower's

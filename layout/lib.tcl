@@ -294,3 +294,27 @@ proc join_drains {dev y} {
 proc tie_sources {dev y} {
     foreach i [sources $dev] {column $dev $i $y}
 }
+
+# MIM unit
+# A cap_mim_m3_1 square of side s, lower-left corner at (x, y), on a metal3 bottom plate
+# drawn beforehand (painting metal3 later would erase the capacitor); its top plate (metal4)
+# covers the contact. Returns the capm box.
+proc mim_unit {x y s} {
+    rectangle mimcap $x $y [+ $x $s] [+ $y $s]
+    rectangle mimcc [+ $x 0.2] [+ $y 0.2] [- [+ $x $s] 0.2] [- [+ $y $s] 0.2]
+    rectangle m4 [+ $x 0.195] [+ $y 0.195] [- [+ $x $s] 0.195] [- [+ $y $s] 0.195]
+    return [list $x $y [+ $x $s] [+ $y $s]]
+}
+
+# two nets exchange tracks
+# Net P runs on metal2 at ya left of x and at yb right of it, stepping at x; net Q runs at
+# yb left of x - d and at ya right of x + d, and passes under P's step on metal1 at ym,
+# between ya and yb. Draws the step and Q's crossing; the tracks are the caller's.
+proc swap_tracks {x ya ym yb d} {
+    segment m2 $x $ya $x $yb 0.26
+    segment m2 [- $x $d] $yb [- $x $d] $ym 0.26
+    segment m2 [+ $x $d] $ym [+ $x $d] $ya 0.26
+    via m1 m2 [- $x $d] $ym
+    via m1 m2 [+ $x $d] $ym
+    segment m1 [- $x $d] $ym [+ $x $d] $ym 0.23
+}

@@ -1,8 +1,8 @@
-"""Small PNG plots of the typical-corner runs: ``python3 -m recolboost.plots BUILD DOCS``.
+"""Small PNG plots of the typical-corner runs: ``python3 -m recolboost.plots BUILD DOC``.
 
 Reads the wrdata files that `signoff sim signoff/recolboost.toml ramp|settle --corner tt` leaves under
-BUILD (build/signoff) and writes DOCS/ramp_tt.png (CDS output against FD step, and the column over the
-rows) and DOCS/settle_tt.png (HS after the 500 mV step, with and without boost). Schematic figures.
+BUILD (build/signoff) and writes DOC/ramp_tt.png (CDS output against FD step, and the column over the
+rows) and DOC/settle_tt.png (HS after the 500 mV step, with and without boost). Schematic figures.
 """
 
 import sys
@@ -74,7 +74,7 @@ def settle_plot(build, out):
 
 
 def main(argv=None):
-    build, out = (argv or sys.argv[1:]) or ("build/signoff", "docs")
+    build, out = (argv or sys.argv[1:]) or ("build/signoff", "doc")
     ramp_plot(build, out)
     settle_plot(build, out)
     return 0

@@ -20,9 +20,10 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
   sample's from the SHR rise to the SHR fall before that TX rise (hr_settle_ns_rK), both with the
   settle measurement's 1 mV band and stillness rule, and the FD step (fd_step_mv_rK). Prints them and
   the worst of each, settle_worst_ns and hr_settle_worst_ns.
-- ramp: time, tx, shs, fd, outr, outs, col. One row per TX rise, the first discarded. Prints
+- ramp: time, tx, shs, fd, outr, outs, col, vdda. One row per TX rise, the first discarded. Prints
   fd_step_mv_rK and cds_mv_rK for the kept rows K = 1.., cds_gain, inl_pct, col_min_v (the lowest
-  COL from the first kept row's TX rise to the end of the record).
+  COL from the first kept row's TX rise to the end of the record) and outr_headroom_v (the least
+  VDDA - OUTR over the same span: the output pair's top headroom).
 - power: time, i_vdda, v_vdda, i_vdl, v_vdl (currents into the circuit, positive), over the last
   --window-us (4 us, two rows). Prints power_uw, power_vdda_uw, power_vdl_uw.
 - offset: time, tx, shs, outr, outs. Prints cds_offset_mv, OUTR - OUTS 90 ns after the last SHS
@@ -157,7 +158,8 @@ def cmd_steps(w):
 
 
 def cmd_ramp(w):
-    t, tx, shs, fd, outr, outs, col = _need(w, "time", "tx", "shs", "fd", "outr", "outs", "col")
+    t, tx, shs, fd, outr, outs, col, vdda = _need(w, "time", "tx", "shs", "fd", "outr", "outs",
+                                                  "col", "vdda")
     thr_tx = _threshold(tx, "tx")
     thr_shs = _threshold(shs, "shs")
     rises = crossings(t, tx, thr_tx, "rise")
@@ -176,9 +178,11 @@ def cmd_ramp(w):
     gain, inl = endpoint_fit(steps, cds)
     # the column floor of the kept rows: from the first kept transfer to the end of the record
     _, col_after = window(t, col, float(rises[1]), float(t[-1]))
+    _, head_after = window(t, vdda - outr, float(rises[1]), float(t[-1]))
     figs = [(f"fd_step_mv_r{k}", s * 1e3) for k, s in enumerate(steps, start=1)]
     figs += [(f"cds_mv_r{k}", c * 1e3) for k, c in enumerate(cds, start=1)]
-    figs += [("cds_gain", gain), ("inl_pct", inl), ("col_min_v", float(np.min(col_after)))]
+    figs += [("cds_gain", gain), ("inl_pct", inl), ("col_min_v", float(np.min(col_after))),
+             ("outr_headroom_v", float(np.min(head_after)))]
     return figs
 
 

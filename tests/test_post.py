@@ -204,8 +204,10 @@ def ramp_file(path, seed=2, steps=RAMP_STEPS):
     fd = np.interp(t, *zip(*fd_pts))
     cds = np.interp(t, *zip(*cds_pts))
     outr = 1.9 + 0.05 * np.sin(2 * np.pi * t / 0.7e-6)
+    # the supply dips to 2.5 V in the discarded row only
+    vdda = 3.0 - 0.5 * np.interp(t, [0.3e-6, 0.31e-6, 0.5e-6, 0.51e-6], [0, 1, 1, 0])
     vecs = {"time": t, "tx": gate(t, tx_sp), "shs": gate(t, shs_sp), "fd": fd,
-            "outr": outr, "outs": outr - cds, "col": 0.8 - 0.76 * (2.0 - fd)}
+            "outr": outr, "outs": outr - cds, "col": 0.8 - 0.76 * (2.0 - fd), "vdda": vdda}
     return write_wrdata(path, vecs)
 
 
@@ -216,7 +218,7 @@ def test_ramp_known_answers(tmp_path):
     got = figures(out)
     kept = RAMP_STEPS[1:]
     names = ([f"fd_step_mv_r{k}" for k in range(1, 8)] + [f"cds_mv_r{k}" for k in range(1, 8)]
-             + ["cds_gain", "inl_pct", "col_min_v"])
+             + ["cds_gain", "inl_pct", "col_min_v", "outr_headroom_v"])
     assert list(got) == names
     for k, s in enumerate(kept, start=1):
         assert got[f"fd_step_mv_r{k}"] == pytest.approx(s * 1e3, abs=1e-6)
@@ -225,6 +227,8 @@ def test_ramp_known_answers(tmp_path):
     assert got["inl_pct"] == pytest.approx(0.00125 / 0.385 * 100, rel=1e-6)
     # the discarded first row goes lower (0.344 V); the kept rows reach 0.8 - 0.76*0.5
     assert got["col_min_v"] == pytest.approx(0.42, rel=1e-9)
+    # OUTR peaks at 1.95 V; the discarded row's supply dip does not count
+    assert got["outr_headroom_v"] == pytest.approx(1.05, abs=1e-4)
 
 
 def test_ramp_sign_of_cds(tmp_path):

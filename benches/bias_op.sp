@@ -1,0 +1,66 @@
+RecolBoost rcb_bias unit bench: bias lines from the 5 uA reference and the currents they set
+* IREF: 5 uA from VDDA, as on the channel benches. Each line drives a kit copy of its load held at a
+* working level through 1 kohm by a source whose current is read: VBN an 8 x 4/4 sink (Mnom) at 1 V,
+* VBB a 12 x 1/0.8 boost leg (Mbst, gate on) at 1 V, VBP a 32/8 PMOS source (an output pair's) at 1.5 V.
+* Figures: bias_vbn_v, bias_vbb_v, bias_vbp_v (the lines), bias_sink_ua, bias_boost_ua, bias_source_ua
+* (the copies' currents).
+
+* supply and reference
+VDDA_SRC vdda_s 0 {vdd}
+RDDA vdda_s vdda 2
+IREF vdda iref 5u
+
+XDUT iref vbn vbb vbp vdda 0 rcb_bias
+
+* nominal sink copy
+VSINK sink_s 0 1
+RSINK sink_s sink 1k
+XSN1 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN2 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN3 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN4 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN5 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN6 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN7 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN8 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boost leg copy
+VBOOST boost_s 0 1
+RBOOST boost_s boost 1k
+XBL1 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL2 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL3 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL4 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL5 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL6 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL7 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL8 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL9 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL10 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL11 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL12 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output pair source copy
+VSOURCE source_s 0 1.5
+RSOURCE source_s source 1k
+XSP source vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65
+
+.op
+
+.control
+set num_threads=1
+run
+let vbn = v(vbn)
+let vbb = v(vbb)
+let vbp = v(vbp)
+let isink = -i(VSINK)*1e6
+let iboost = -i(VBOOST)*1e6
+let isource = i(VSOURCE)*1e6
+echo "bias_vbn_v = $&vbn"
+echo "bias_vbb_v = $&vbb"
+echo "bias_vbp_v = $&vbp"
+echo "bias_sink_ua = $&isink"
+echo "bias_boost_ua = $&iboost"
+echo "bias_source_ua = $&isource"
+.endc
+.end

@@ -1,0 +1,101 @@
+# rcb_colsink layout
+
+# Uses placed_transistor from rcb_pixel.tcl.
+proc draw_rcb_colsink {} {
+    puts "rcb_colsink: devices"
+    load rcb_colsink
+
+    # outline
+    # As in rcb_ls, the ring's outer edge is 0.215 um inside the cell's box.
+    set edge 0.215
+    set ring 0.41
+    set x0 1.05
+
+    # rows, tracks and rails
+    # Mnom in two rows of four fingers about one shared gate bar; above them a substrate strip
+    # (VSS), the boost leg facing up and the gate switches facing down, their gates between.
+    set y_nom_a 5.05
+    set y_nom_b [+ $y_nom_a 0.76]
+    set y_vbn [+ $y_nom_a 0.38]
+    set y_tie [+ $y_nom_b 4.595]
+    set y_bst_row [+ $y_tie 1.595]
+    set y_strip [+ $y_bst_row 1.46]
+    set y_bst [- $y_strip 0.38]
+    set y_vbb [+ $y_strip 0.99]
+    set y_vss [+ $edge [/ $ring 2.0]]
+    set height [on_grid [+ $y_vbb 1.115]]
+
+    # nominal sink
+    # Unit fingers of 4/4, as rcb_bias draws its 20/4 master (five) and 8/4 leg (two): equal
+    # fingers keep the 8:5 ratio in every corner (the kit's models are binned by W).
+    set nom_a [placed_transistor XNOMA nfet_g5v0d10v5 4 4 4 $x0 $y_nom_a up]
+    set nom_b [placed_transistor XNOMB nfet_g5v0d10v5 4 4 4 $x0 $y_nom_b down]
+    set width [on_grid [+ [dict get $nom_a x1] 0.425 $ring $edge]]
+
+    # boost leg
+    # Twelve fingers of 1/0.8, the VBB diode's own size in rcb_bias, so 12 x its 2 uA (24.0 to
+    # 24.3 uA at tt, fs_cold, ff_hot); one 12 um finger gave 27 to 34 uA against the 1 um diode.
+    set bst [placed_transistor XBST nfet_g5v0d10v5 1 0.8 12 $x0 $y_bst_row up]
+
+    # gate switches
+    # One diffusion, VBB | XON | GB | XOFF | VSS: GB is its middle contact, right above the boost
+    # leg's gate contact in the middle of its bar.
+    set x_gb [lindex [dict get $bst cols] 6]
+    set sw [placed_transistor XSW nfet_g5v0d10v5 0.5 0.5 2 [- $x_gb 0.935] $y_strip down]
+    puts "rcb_colsink: wiring, cell [format %.3f $width] x [format %.3f $height] um"
+
+    # substrate ring and strip
+    ring ptap $edge $edge [- $width $edge] [- $height $edge] $ring
+    tap ptap $edge [- $y_tie 0.205] [- $width $edge] [+ $y_tie 0.205]
+
+    # sources to VSS
+    tie_sources $nom_a $y_vss
+    tie_sources $nom_b $y_tie
+    tie_sources $bst $y_tie
+    column $sw 2 [- $height $edge [/ $ring 2.0]]
+    via_row 0.8 [- $width 0.8] $y_vss
+
+    # COL
+    # A track on each row's drains, joined at the right edge.
+    set x_col [- $width 0.5]
+    foreach dev [list $nom_a $nom_b $bst] {
+        set y [/ [+ [dict get $dev yc] [dict get $dev yf]] 2.0]
+        set cols [dict get $dev cols]
+        foreach i [drains $dev] {via m1 m2 [lindex $cols $i] $y}
+        segment m2 [lindex $cols [lindex [drains $dev] 0]] $y $x_col $y 0.3
+        lappend y_cols $y
+    }
+    segment m2 $x_col [lindex $y_cols 0] $x_col [lindex $y_cols end] 0.3
+
+    # VBN
+    # One contact on the shared bar.
+    set x_vbn [lindex [dict get $nom_a cols] 0]
+    gate $nom_a $x_vbn
+    gate $nom_b $x_vbn
+    via m1 m2 $x_vbn $y_vbn
+
+    # GB
+    # Column, contact and the boost leg's poly only.
+    gate $bst $x_gb
+    column $sw 1 [+ $y_bst_row 0.38]
+
+    # switch gates and VBB
+    set c_sw [dict get $sw cols]
+    set x_on [- [lindex [dict get $sw gates] 0] 0.07]
+    set x_off [+ [lindex [dict get $sw gates] 1] 0.07]
+    gate $sw $x_on 0
+    gate $sw $x_off 1
+    via m1 m2 $x_on $y_bst
+    via m1 m2 $x_off $y_bst
+    column $sw 0 $y_vbb
+    via m1 m2 [lindex $c_sw 0] $y_vbb
+
+    # pins, in the schematic's order
+    set y_col [lindex $y_cols 0]
+    pin COL output $x_col [- $y_col 0.15] $width [+ $y_col 0.15]
+    pin VBN input 0 [- $y_vbn 0.15] $x_vbn [+ $y_vbn 0.15]
+    pin VBB input 0 [- $y_vbb 0.15] [lindex $c_sw 0] [+ $y_vbb 0.15]
+    pin BST input 0 [- $y_bst 0.15] $x_on [+ $y_bst 0.15]
+    pin BSTB input $x_off [- $y_bst 0.15] $width [+ $y_bst 0.15]
+    pin VSS ground 0 0 $width [+ $edge 0.8]
+}

@@ -1,0 +1,132 @@
+# rcb_pixel layout
+
+# transistor, placed by its own box
+# lib's transistor also measures any diffusion already drawn where the generator first puts the
+# device (the origin), and then misplaces it. The generator's box is the diffusion plus 0.13 um of
+# poly (NMOS) or its n-well (PMOS); the device is moved by that box. rcb_colsink and rcb_bias use it.
+proc placed_transistor {name type w l nf x y face} {
+    set dev [transistor $name $type $w $l $nf $x $y $face]
+    lassign [dict get {nfet_g5v0d10v5 {0 0.13} pfet_g5v0d10v5 {0.18 0.31}} $type] mx my
+    select cell $name
+    lassign [select bbox] bx0 by0 bx1 by1
+    set y_box [expr {$face eq "up" ? $y + $my - ($by1 - $by0) : $y - $my}]
+    box values $bx0 $by0 $bx0 $by0
+    move to [on_grid [- $x $mx]] [on_grid $y_box]
+    select clear
+    dict set dev x1 [+ $x [- $bx1 $bx0 [* 2 $mx]]]
+    return $dev
+}
+
+# gate bar without contact
+# The fingers run on into a poly bar on the channel side, as in gate, with no contact: the
+# follower's gate is reached through poly alone.
+proc pixel_gate_bar {dev} {
+    set l [dict get $dev l]
+    set s [dict get $dev sign]
+    set yc [dict get $dev yc]
+    set gates [dict get $dev gates]
+    foreach g $gates {
+        rectangle poly [- $g [/ $l 2.0]] [+ $yc [* $s 0.05]] [+ $g [/ $l 2.0]] [+ $yc [* $s 0.3]]
+    }
+    rectangle poly [- [lindex $gates 0] [/ $l 2.0]] [+ $yc [* $s 0.215]] \
+        [+ [lindex $gates end] [/ $l 2.0]] [+ $yc [* $s 0.545]]
+}
+
+proc draw_rcb_pixel {} {
+    puts "rcb_pixel: devices"
+    load rcb_pixel
+
+    # outline
+    # Pitch 10 x 10 um; the ring's outer edge is 0.215 um inside that outline, as in rcb_ls.
+    set edge 0.215
+    set ring 0.41
+    set width 10.0
+    set height 10.0
+    set x0 1.1
+
+    # rows, tracks and rails
+    # Bottom row face up (CFD, SEL), top row face down (TX, RST, SF), the channel between them.
+    set y_bot 3.9
+    set y_top 5.95
+    set y_vss [+ $edge [/ $ring 2.0]]
+    set y_vdda 8.55
+    set y_tx [- $y_top 0.38]
+    set y_fd [- $y_top 1.33]
+    set y_sfs [- $y_top 1.0]
+    set y_rst $y_sfs
+    set y_sel [+ $y_bot 0.38]
+    set y_col [- $y_bot 1.0]
+    set y_pd [+ $y_top 0.25]
+
+    # transfer and reset
+    # One diffusion, PD | TX | FD | RST | VDDA: the two devices share FD's single contact column.
+    set tx [placed_transistor XTX nfet_g5v0d10v5 0.5 0.5 1 $x0 $y_top down]
+    set x_fd [lindex [dict get $tx cols] 1]
+    set rst [placed_transistor XRST nfet_g5v0d10v5 0.5 1 1 [- $x_fd 0.145] $y_top down]
+
+    # follower, four fingers of 2 um
+    set x_sf [+ [dict get $rst x1] 0.5]
+    set sf [placed_transistor XSF nfet_g5v0d10v5 2 0.8 4 $x_sf $y_top down]
+
+    # FD capacitor and select, two fingers of 2 um
+    set cfd [placed_transistor XCFD nfet_g5v0d10v5 2.8 2.8 1 $x0 $y_bot up]
+    set sel [placed_transistor XSEL nfet_g5v0d10v5 2 0.5 2 [+ [dict get $cfd x1] 0.5] $y_bot up]
+    puts "rcb_pixel: wiring, cell [format %.3f $width] x [format %.3f $height] um"
+
+    # substrate ring
+    ring ptap $edge $edge [- $width $edge] [- $height $edge] $ring
+
+    # FD
+    # One contact column, one poly contact and poly to the follower's and the capacitor's gates.
+    set x_tx_gate [+ [lindex [dict get $tx gates] 0] -0.07]
+    set x_rst_gate [+ [lindex [dict get $rst gates] 0] 0.335]
+    gate $tx $x_tx_gate
+    gate $rst $x_rst_gate
+    pixel_gate_bar $sf
+    column $tx 1 $y_fd
+    poly_contact $x_fd $y_fd
+    rectangle poly [- $x_fd 0.2] $y_bot [+ $x_fd 0.2] $y_fd
+    set x_sf_poly [- [lindex [dict get $sf gates] 0] 0.4]
+    rectangle poly $x_fd [- $y_fd 0.165] [+ $x_sf_poly 0.34] [+ $y_fd 0.165]
+    rectangle poly $x_sf_poly [- $y_fd 0.165] [+ $x_sf_poly 0.34] [- $y_top 0.3]
+
+    # SFS
+    set c_sf [dict get $sf cols]
+    set c_sel [dict get $sel cols]
+    column $sf 1 $y_sfs
+    column $sf 3 $y_sfs
+    column $sel 1 $y_sfs
+    segment m1 [lindex $c_sf 1] $y_sfs [lindex $c_sf 3] $y_sfs 0.26
+
+    # VDDA and VSS
+    column $rst 1 $y_vdda
+    foreach i {0 2 4} {column $sf $i $y_vdda}
+    segment m1 [lindex [dict get $rst cols] 1] $y_vdda [lindex $c_sf 4] $y_vdda 0.4
+    via_row [+ [lindex [dict get $rst cols] 1] 0.2] [- [lindex $c_sf 4] 0.2] $y_vdda
+    column $cfd 0 $y_vss
+    column $cfd 1 $y_vss
+    via_row 0.8 [- $width 0.8] $y_vss
+
+    # gates to row lines
+    via m1 m2 $x_tx_gate $y_tx
+    segment m1 $x_rst_gate $y_tx $x_rst_gate $y_rst 0.23
+    via m1 m2 $x_rst_gate $y_rst
+    set x_sel_gate [lindex $c_sel 2]
+    gate $sel $x_sel_gate
+    via m1 m2 $x_sel_gate $y_sel
+
+    # COL and PD
+    via m1 m2 [lindex $c_sel 0] $y_col
+    via m1 m2 [lindex $c_sel 2] $y_col
+    via m1 m2 [lindex [dict get $tx cols] 0] $y_pd
+
+    # pins, in the schematic's order
+    # No row line crosses FD's poly: RST and TX leave to the left, SEL to the right.
+    pin COL output [lindex $c_sel 0] [- $y_col 0.15] $width [+ $y_col 0.15]
+    pin RST input 0 [- $y_rst 0.15] $x_rst_gate [+ $y_rst 0.15]
+    pin TX input 0 [- $y_tx 0.15] $x_tx_gate [+ $y_tx 0.15]
+    pin SEL input $x_sel_gate [- $y_sel 0.15] $width [+ $y_sel 0.15]
+    pin PD input 0 [- $y_pd 0.15] [lindex [dict get $tx cols] 0] [+ $y_pd 0.15]
+    pin VDDA power 0 [- $y_vdda 0.35] $width [+ $y_vdda 0.35]
+    pin VSS ground 0 0 $width [+ $edge 0.8]
+}
