@@ -2,22 +2,16 @@ RecolBoost settle bench: signal-sample settling after a 500 mV diffusion step, w
 * Two identical channels side by side on one sequencer: XB with the default boost length, XN with its
 * boost input held off (boost_len = 0). Two rows; the figures come from the second. The post script
 * (recolboost.post settle) measures settle_ns and settle_noboost_ns from TX rising at the pixel gate, the
-* boost ratio, HR's residual at the reset-sample edge (R4), the FD step, the VBN/VBB excursions and the
-* nominal sink's current at both sampling edges, with and without boost (R1).
+* boost ratio, HR's residual at the reset-sample edge (R4), the FD step and the VBN/VBB excursions.
 * Solver: reltol 1e-5 and a 1 ns maximum step, so the 1 mV band is not numerical noise (R6).
 .param vlogic=1.8 blen=6 qsig=14.2f
 .include rcb_top.spice
 * Light: the charge for a 500 mV FD step, integrated in the second row while TX is off (0.3-0.6 us of the
 * row). The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and
-* the column both swing the whole step, the harder case for settling.
-* The charge that gives a 500 mV FD step differs between corners (FD's capacitance and the transfer
-* gate's pedestal move with process, supply and temperature), so the light is scaled per corner by kcal,
-* found from this bench's fd_step_mv at each corner (docs/design-notes.md); the corner is told apart by
-* its temperature and supply (pwl in a B-source extrapolates past its last point, hence the point at 1 s).
-* The project row fd_step holds the step at 500 mV +- 5 % at every corner.
-.param k_tt=1 k_fs=1 k_ss=1 k_ff=1
-BL1 sb 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_fs} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
-BL2 sn 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_fs} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
+* the column both swing the whole step, the harder case for settling. One charge serves every corner: the
+* 23 fF FD capacitor holds the step within the fd_step row's 500 mV +- 5 %.
+ILB sb 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+ILN sn 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
 * The boost-off copy: the same controls, but its BST input held low by a kit buffer whose input is tied to
 * VSS, which is what the sequencer drives with boost_len = 0.
@@ -29,7 +23,6 @@ XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harne
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save all @m.xb.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xn.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
 let tx_b = v(xb.txh)
 let shs_b = v(xb.xcol.shs)
@@ -45,8 +38,6 @@ let shr_n = v(xn.xcol.shr)
 let hs_n = v(xn.xcol.hs)
 let hr_n = v(xn.xcol.hr)
 let fd_n = v(xn.xcol.xpix.fd)
-let inom_b = @m.xb.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
-let inom_n = @m.xn.xcol.xsink.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
-wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b inom_b tx_n shs_n shr_n hs_n hr_n fd_n inom_n
+wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b tx_n shs_n shr_n hs_n hr_n fd_n
 .endc
 .end

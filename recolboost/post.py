@@ -12,9 +12,12 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
   shr_n, fd_n (_b boosted channel, _n the same channel with boost_len = 0). Per channel, in the
   last row: t_tx = last TX rise; the window ends at the first SHS fall after it; the reset-sample
   edge is the last SHR fall before t_tx. Prints settle_ns, settle_noboost_ns, boost_ratio,
-  hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv,
-  vbb_excursion_mv, and the nominal sink's current (vectors inom_b, inom_n) at the reset-sample
-  and signal-sample edges: inom_shr_ua, inom_shs_ua, inom_shr_noboost_ua, inom_shs_noboost_ua (R1).
+  hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv and
+  vbb_excursion_mv.
+- sink: time, tx, shs, shr, inom, vbn, vbb (one channel, schematic: the nominal sink's current
+  summed over its fingers). In the last row: inom_shr_ua and inom_shs_ua at the reset-sample and
+  signal-sample edges, inom_idle_ua 20 ns before SHR rises, and the VBN and VBB excursions over
+  the two samples (R1).
 - steps: time, tx, shs, shr, hs, hr, fd. One row per TX rise, the first discarded. Per kept row K:
   the signal sample's settling from TX rising to the SHS fall after it (settle_ns_rK), the reset
   sample's from the SHR rise to the SHR fall before that TX rise (hr_settle_ns_rK), both with the
@@ -86,8 +89,8 @@ def _fd_step(t, fd, t_rise, t_shs_fall):
 
 def _settle_channel(w, sfx):
     t = w["time"]
-    tx, shs, hs, hr, shr, fd, inom = _need(w, *(f"{n}_{sfx}" for n in
-                                                ("tx", "shs", "hs", "hr", "shr", "fd", "inom")))
+    tx, shs, hs, hr, shr, fd = _need(w, *(f"{n}_{sfx}" for n in
+                                          ("tx", "shs", "hs", "hr", "shr", "fd")))
     thr_tx = _threshold(tx, f"tx_{sfx}")
     thr_shs = _threshold(shs, f"shs_{sfx}")
     thr_shr = _threshold(shr, f"shr_{sfx}")
@@ -100,8 +103,7 @@ def _settle_channel(w, sfx):
     res = residual(t, hr, t_shr_fall, span=span)
     step = _fd_step(t, fd, t_tx, t_shs)
     return dict(t_tx=t_tx, t_shs=t_shs, t_shr_rise=t_shr_rise, t_shr_fall=t_shr_fall,
-                settle=settle, residual=res, fd_step=step,
-                inom_shr=value_at(t, inom, t_shr_fall), inom_shs=value_at(t, inom, t_shs))
+                settle=settle, residual=res, fd_step=step)
 
 
 def cmd_settle(w):
@@ -126,10 +128,23 @@ def cmd_settle(w):
         ("fd_step_noboost_mv", n["fd_step"] * 1e3),
         ("vbn_excursion_mv", exc_vbn * 1e3),
         ("vbb_excursion_mv", exc_vbb * 1e3),
-        ("inom_shr_ua", b["inom_shr"] * 1e6),
-        ("inom_shs_ua", b["inom_shs"] * 1e6),
-        ("inom_shr_noboost_ua", n["inom_shr"] * 1e6),
-        ("inom_shs_noboost_ua", n["inom_shs"] * 1e6),
+    ]
+
+
+def cmd_sink(w):
+    t, tx, shs, shr, inom, vbn, vbb = _need(w, "time", "tx", "shs", "shr", "inom", "vbn", "vbb")
+    t_tx = crossing(t, tx, _threshold(tx, "tx"), "rise", nth=-1)
+    t_shs = crossing(t, shs, _threshold(shs, "shs"), "fall", after=t_tx)
+    thr_shr = _threshold(shr, "shr")
+    t_shr_fall = crossing(t, shr, thr_shr, "fall", before=t_tx, nth=-1)
+    t_shr_rise = crossing(t, shr, thr_shr, "rise", before=t_shr_fall, nth=-1)
+    t_ref = t_shr_rise - REF_BEFORE_SHR
+    return [
+        ("inom_idle_ua", value_at(t, inom, t_ref) * 1e6),
+        ("inom_shr_ua", value_at(t, inom, t_shr_fall) * 1e6),
+        ("inom_shs_ua", value_at(t, inom, t_shs) * 1e6),
+        ("vbn_excursion_mv", excursion(t, vbn, t_ref, t_shr_rise, t_shs) * 1e3),
+        ("vbb_excursion_mv", excursion(t, vbb, t_ref, t_shr_rise, t_shs) * 1e3),
     ]
 
 
@@ -268,7 +283,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.post",
                                  description="Figures of a RecolBoost bench from its wrdata file.")
     sub = ap.add_subparsers(dest="bench", required=True)
-    for name in ("settle", "steps", "ramp", "offset", "powerup"):
+    for name in ("settle", "sink", "steps", "ramp", "offset", "powerup"):
         sub.add_parser(name).add_argument("file")
     pp = sub.add_parser("power")
     pp.add_argument("file")
@@ -287,6 +302,8 @@ def main(argv=None) -> int:
             pass
         elif args.bench == "settle":
             figs = cmd_settle(w)
+        elif args.bench == "sink":
+            figs = cmd_sink(w)
         elif args.bench == "steps":
             figs = cmd_steps(w)
         elif args.bench == "ramp":

@@ -124,3 +124,58 @@ def read_wrdata(path, min_rows: int = MIN_ROWS, scale: str = "time") -> dict[str
         raise WaveError(f"{path}: line {rows[r][0]}: {scale} not increasing "
                         f"({t[r - 1]:.12g} then {t[r]:.12g})")
     return out
+
+
+def read_raw_ascii(path) -> dict[str, np.ndarray]:
+    """Read a real-valued ASCII rawfile (ngspice ``set filetype=ascii`` and ``write FILE``).
+
+    Returns ``{lower-case vector name: float array}``. NaN values are kept: ngspice writes one for
+    a noise line whose power came out negative, and the caller decides what such a line means.
+    Raises ``WaveError`` on a missing file, a missing header field, complex data, a count that
+    does not match the header, or a token that is not a number.
+    """
+    path = os.fspath(path)
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            lines = fh.read().splitlines()
+    except FileNotFoundError:
+        raise WaveError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise WaveError(f"{path}: cannot read: {exc}") from None
+
+    head = {}
+    k = 0
+    while k < len(lines) and not lines[k].startswith("Variables:"):
+        key, _, value = lines[k].partition(":")
+        head[key.strip().lower()] = value.strip()
+        k += 1
+    try:
+        nvars = int(head["no. variables"])
+        npoints = int(head["no. points"])
+    except (KeyError, ValueError):
+        raise WaveError(f"{path}: no 'No. Variables' or 'No. Points' in the header") from None
+    if "complex" in head.get("flags", "").lower():
+        raise WaveError(f"{path}: complex data; a real rawfile is needed")
+    if k == len(lines) or nvars < 1 or npoints < 1:
+        raise WaveError(f"{path}: no variables or no points")
+    names = []
+    for line in lines[k + 1:k + 1 + nvars]:
+        parts = line.split()
+        if len(parts) < 2:
+            raise WaveError(f"{path}: bad variable line: {line!r}")
+        names.append(parts[1].lower())
+    k += 1 + nvars
+    if k >= len(lines) or not lines[k].startswith("Values:"):
+        raise WaveError(f"{path}: no 'Values:' after the {nvars} variables")
+    tokens = " ".join(lines[k + 1:]).split()
+    if len(tokens) != npoints * (nvars + 1):
+        raise WaveError(f"{path}: {len(tokens)} numbers, the header needs "
+                        f"{npoints} x ({nvars} + an index)")
+    try:
+        data = np.array(tokens, dtype=float).reshape(npoints, nvars + 1)
+    except ValueError:
+        bad = next(t for t in tokens if not _is_number(t))
+        raise WaveError(f"{path}: not a number: '{bad}'") from None
+    if not np.array_equal(data[:, 0], np.arange(npoints)):
+        raise WaveError(f"{path}: point indices are not 0, 1, 2, ...")
+    return {n: data[:, i + 1].copy() for i, n in enumerate(names)}

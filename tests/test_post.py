@@ -124,8 +124,6 @@ def settle_expected():
         exp[f"hr_residual{key}_mv"] = p["hr_b"] * math.exp(
             -(t_shr_edge - (ROW + 0.23e-6)) / p["tau_hr"]) * 1e3
         exp[f"fd_step{key}_mv"] = p["fd_step"] * 1e3
-        exp[f"inom_shr{key}_ua"] = 5.0 + INOM_SLOPE[sfx] * (0.80 + EDGE / 2 * 1e6)
-        exp[f"inom_shs{key}_ua"] = 5.0 + INOM_SLOPE[sfx] * (1.90 + EDGE / 2 * 1e6)
     exp["boost_ratio"] = exp["settle_ns"] / exp["settle_noboost_ns"]
     exp["vbn_excursion_mv"] = 5.0
     exp["vbb_excursion_mv"] = 7.0
@@ -140,12 +138,48 @@ def test_settle_known_answers(tmp_path):
     exp = settle_expected()
     assert list(got) == ["settle_ns", "settle_noboost_ns", "boost_ratio", "hr_residual_mv",
                          "hr_residual_noboost_mv", "fd_step_mv", "fd_step_noboost_mv",
-                         "vbn_excursion_mv", "vbb_excursion_mv", "inom_shr_ua", "inom_shs_ua",
-                         "inom_shr_noboost_ua", "inom_shs_noboost_ua"]
+                         "vbn_excursion_mv", "vbb_excursion_mv"]
     for name, value in exp.items():
         tol = 0.02 if "residual" in name else 1e-3
         assert got[name] == pytest.approx(value, rel=tol), name
     assert got["hr_residual_mv"] > 0 > got["hr_residual_noboost_mv"]
+
+
+def sink_file(path, seed=4):
+    """The boosted channel's file renamed as the sink record writes it (one channel)."""
+    f = settle_file(path, seed=seed)
+    text = Path(f).read_text().splitlines(keepends=True)
+    names = text[0].split()
+    keep = {"time": "time", "tx_b": "tx", "shs_b": "shs", "shr_b": "shr", "inom_b": "inom",
+            "vbn_b": "vbn", "vbb_b": "vbb"}
+    cols = [names.index(n) for n in keep]
+    rows = [" " + "".join(f"{keep[n]:<20s}" for n in keep) + "\n"]
+    for line in text[1:]:
+        parts = line.split()
+        rows.append(" " + " ".join(parts[c] for c in cols) + " \n")
+    Path(f).write_text("".join(rows))
+    return f
+
+
+def test_sink_known_answers(tmp_path):
+    code, out, err = run_cli("sink", sink_file(tmp_path / "sink.txt"))
+    assert code == 0, err
+    got = figures(out)
+    # 5 uA plus 1 uA/us from the second row's start: 0.80 and 1.90 us into it, and 20 ns before
+    # SHR rises (0.23 us), all at the gates' 50 % points
+    assert got["inom_shr_ua"] == pytest.approx(5.0 + 0.80 + EDGE / 2 * 1e6, rel=1e-6)
+    assert got["inom_shs_ua"] == pytest.approx(5.0 + 1.90 + EDGE / 2 * 1e6, rel=1e-6)
+    assert got["inom_idle_ua"] == pytest.approx(5.0 + 0.21 + EDGE / 2 * 1e6, rel=1e-6)
+    assert got["vbn_excursion_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert got["vbb_excursion_mv"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_sink_fails_on_missing_vector(tmp_path, capsys):
+    f = sink_file(tmp_path / "sink.txt")
+    garble(f, 0, "inom", "inox")
+    assert main(["sink", str(f)]) != 0
+    cap = capsys.readouterr()
+    assert cap.out == "" and "inom" in cap.err
 
 
 def test_settle_fails_when_hs_not_final(tmp_path, capsys):
