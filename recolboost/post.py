@@ -34,12 +34,6 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
 - powerup: see recolboost.powerup (time, rstn, the six 1.8 V controls, and per case ah al lh ll
   the supplies and every control's shifter outputs). Prints rows_to_valid, undefined_controls,
   idle_wrong_controls, rows_recorded and rows_to_valid_<case>.
-- noise FOLDER --temp C: the noise bench's files in FOLDER (see recolboost.noise): noise_col.txt
-  (frequency, onoise_spectrum and the lines of the hold-node TG halves, the select device and
-  the reset device (held on for FD's DC level; its noise is the reset noise that CDS cancels) at HS),
-  noise_out.txt (frequency, onoise_spectrum, the lines of one output half's follower and current
-  source at OUTR), noise_op.txt ("name = value" lines: ron_sel, gm_sf, c_col). Prints noise_uv (an
-  estimate) and its parts noise_col_uv, noise_hold_uv, noise_sel_uv, noise_out_uv.
 """
 
 from __future__ import annotations
@@ -51,7 +45,6 @@ import numpy as np
 
 from .measure import (MeasureError, crossing, crossings, endpoint_fit, excursion, residual,
                       settle_time, value_at, window, average_power, cds_rows)
-from .noise import NoiseError
 from .powerup import PowerupError, cmd_powerup
 from .wave import WaveError, read_wrdata
 
@@ -222,16 +215,6 @@ def cmd_offset(w):
     return [("cds_offset_mv", cds * 1e3)]
 
 
-CDS_DT = 1.1e-6          # between the reset-sample edge (0.80 us) and the signal-sample edge (1.90 us)
-HOLD_CAP = 1.0e-12       # each rcb_sh hold cap (22.2 x 22.2 um cap_mim_m3_1)
-COL_SWITCH_LINES = ("onoise.m.xa.xcol.xsh.xns.msky130_fd_pr__nfet_g5v0d10v5",
-                    "onoise.m.xa.xcol.xsh.xps.msky130_fd_pr__pfet_g5v0d10v5",
-                    "onoise.m.xa.xcol.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5",
-                    "onoise.m.xa.xcol.xpix.xrst.msky130_fd_pr__nfet_g5v0d10v5")
-OUT_HALF_LINES = ("onoise.m.xa.xcol.xout.xfr.msky130_fd_pr__pfet_g5v0d10v5",
-                  "onoise.m.xa.xcol.xout.xcr.msky130_fd_pr__pfet_g5v0d10v5")
-
-
 def read_values(path, names):
     """The 'name = number' lines of a file that ngspice's print wrote; every name must be there once."""
     try:
@@ -257,28 +240,6 @@ def read_values(path, names):
     return out
 
 
-def cmd_noise(folder, temp_c):
-    import os
-    from . import noise
-    col = read_wrdata(os.path.join(folder, "noise_col.txt"), scale="frequency")
-    out = read_wrdata(os.path.join(folder, "noise_out.txt"), scale="frequency")
-    op = read_values(os.path.join(folder, "noise_op.txt"), ("ron_sel", "gm_sf", "c_col"))
-    total, *switches = _need(col, "onoise_spectrum", *COL_SWITCH_LINES)
-    psd_col = noise.column_psd_without(total, *switches)
-    half = sum(d ** 2 for d in _need(out, *OUT_HALF_LINES))
-    if not (op["ron_sel"] > 0 and op["gm_sf"] > 0 and op["c_col"] > 0):
-        raise PostError("ron_sel, gm_sf and c_col must be positive")
-    parts = {
-        "col": noise.cds_integral(col["frequency"], psd_col, CDS_DT),
-        "hold": 2 * noise.ktc(HOLD_CAP, temp_c),
-        "sel": 2 * noise.ktc(op["c_col"], temp_c) * op["ron_sel"] * op["gm_sf"],
-        "out": 2 * noise.integrate_psd(out["frequency"], half),
-    }
-    figs = [("noise_uv", noise.cds_noise(parts) * 1e6)]
-    figs += [(f"noise_{k}_uv", np.sqrt(v) * 1e6) for k, v in parts.items()]
-    return figs
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.post",
                                  description="Figures of a RecolBoost bench from its wrdata file.")
@@ -289,18 +250,10 @@ def main(argv=None) -> int:
     pp.add_argument("file")
     pp.add_argument("--window-us", type=float, default=4.0,
                     help="averaging window ending at the last sample (default 4 us = 2 rows)")
-    pn = sub.add_parser("noise")
-    pn.add_argument("folder")
-    pn.add_argument("--temp", type=float, required=True, help="the corner's temperature, C")
     args = ap.parse_args(argv)
     try:
-        if args.bench == "noise":
-            figs = cmd_noise(args.folder, args.temp)
-        else:
-            w = read_wrdata(args.file)
-        if args.bench == "noise":
-            pass
-        elif args.bench == "settle":
+        w = read_wrdata(args.file)
+        if args.bench == "settle":
             figs = cmd_settle(w)
         elif args.bench == "sink":
             figs = cmd_sink(w)
@@ -317,7 +270,7 @@ def main(argv=None) -> int:
         bad = [n for n, v in figs if not np.isfinite(v)]
         if bad:
             raise PostError(f"non-finite figure(s): {', '.join(bad)}")
-    except (WaveError, MeasureError, PostError, NoiseError, PowerupError) as exc:
+    except (WaveError, MeasureError, PostError, PowerupError) as exc:
         print(f"post {args.bench}: error: {exc}", file=sys.stderr)
         return 1
     for name, value in figs:
