@@ -4,6 +4,7 @@
 #   make layout  the drawn leaves from layout/rcb_column.tcl (Magic), GDS in build/layout/
 #   make test    pytest, then signoff on every configuration in signoff/
 #   make crossings  the blocks' short benches once at the crossings of the ranges (outside CI)
+#   make records    the sink current against boost length (R1) and the solver record (R6), outside CI
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
@@ -11,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 
 include rtl/seq.mk
 
-.PHONY: setup sim layout test pytest signoff crossings clean
+.PHONY: setup sim layout test pytest signoff crossings records clean
 setup: seq
 
 sim: seq
@@ -37,6 +38,11 @@ crossings: seq layout
 	$(SIGNOFF) sim $(CROSSINGS) ls rstdrv ramp steps --samples 0 --out build/crossings/corners \
 	  --corner ss_cold,ff_cold_36,ff_hot_30,fs_hot_30,sf_hot,ff_hot_hirc,ss_hot_lorc
 	$(SIGNOFF) sim $(CROSSINGS) ramp --corner fs_cold,sf_cold --out build/crossings/seeds
+
+RECORDS := signoff/records/recolboost-records.toml
+records: seq layout
+	$(SIGNOFF) sim $(RECORDS) sink --schematic --corner tt --at blen=0,6,31 --out build/records/sink
+	$(SIGNOFF) sim $(RECORDS) settle_pwl settle_pwl_fine --corner tt --out build/records/solver
 
 clean:
 	rm -rf build

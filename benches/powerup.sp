@@ -68,31 +68,32 @@ XAL rst_l tx_l sel_l bst_l shr_l shs_l s_al col_al outr_al outs_al vdda_al vdl_a
 XLH rst_l tx_l sel_l bst_l shr_l shs_l s_lh col_lh outr_lh outs_lh vdda_lh vdl_lh 0 rcb_harness
 XLL rst_l tx_l sel_l bst_l shr_l shs_l s_ll col_ll outr_ll outs_ll vdda_ll vdl_ll 0 rcb_harness
 
-* Latch starts (shifter instances XLRST XLTX XLSEL XLBST XLSHR XLSHS of rcb_column).
-.ic v(xah.xcol.xlrst.q)={qic} v(xah.xcol.xlrst.qb)=0
-+ v(xah.xcol.xltx.q)={qic} v(xah.xcol.xltx.qb)=0
-+ v(xah.xcol.xlsel.q)={qic} v(xah.xcol.xlsel.qb)=0
-+ v(xah.xcol.xlbst.q)={qic} v(xah.xcol.xlbst.qb)=0
-+ v(xah.xcol.xlshr.q)={qic} v(xah.xcol.xlshr.qb)=0
-+ v(xah.xcol.xlshs.q)={qic} v(xah.xcol.xlshs.qb)=0
-.ic v(xal.xcol.xlrst.q)=0 v(xal.xcol.xlrst.qb)={qic}
-+ v(xal.xcol.xltx.q)=0 v(xal.xcol.xltx.qb)={qic}
-+ v(xal.xcol.xlsel.q)=0 v(xal.xcol.xlsel.qb)={qic}
-+ v(xal.xcol.xlbst.q)=0 v(xal.xcol.xlbst.qb)={qic}
-+ v(xal.xcol.xlshr.q)=0 v(xal.xcol.xlshr.qb)={qic}
-+ v(xal.xcol.xlshs.q)=0 v(xal.xcol.xlshs.qb)={qic}
-.ic v(xlh.xcol.xlrst.q)={qic} v(xlh.xcol.xlrst.qb)=0
-+ v(xlh.xcol.xltx.q)={qic} v(xlh.xcol.xltx.qb)=0
-+ v(xlh.xcol.xlsel.q)={qic} v(xlh.xcol.xlsel.qb)=0
-+ v(xlh.xcol.xlbst.q)={qic} v(xlh.xcol.xlbst.qb)=0
-+ v(xlh.xcol.xlshr.q)={qic} v(xlh.xcol.xlshr.qb)=0
-+ v(xlh.xcol.xlshs.q)={qic} v(xlh.xcol.xlshs.qb)=0
-.ic v(xll.xcol.xlrst.q)=0 v(xll.xcol.xlrst.qb)={qic}
-+ v(xll.xcol.xltx.q)=0 v(xll.xcol.xltx.qb)={qic}
-+ v(xll.xcol.xlsel.q)=0 v(xll.xcol.xlsel.qb)={qic}
-+ v(xll.xcol.xlbst.q)=0 v(xll.xcol.xlbst.qb)={qic}
-+ v(xll.xcol.xlshr.q)=0 v(xll.xcol.xlshr.qb)={qic}
-+ v(xll.xcol.xlshs.q)=0 v(xll.xcol.xlshs.qb)={qic}
+* Latch starts (shifters XLRST XLTX XLSEL XLBST XLSHR XLSHS; the extracted column names their nodes
+* xlrst_q and so on).
+.ic v(xah.xcol.xlrst_q)={qic} v(xah.xcol.xlrst_qb)=0
++ v(xah.xcol.xltx_q)={qic} v(xah.xcol.xltx_qb)=0
++ v(xah.xcol.xlsel_q)={qic} v(xah.xcol.xlsel_qb)=0
++ v(xah.xcol.xlbst_q)={qic} v(xah.xcol.xlbst_qb)=0
++ v(xah.xcol.xlshr_q)={qic} v(xah.xcol.xlshr_qb)=0
++ v(xah.xcol.xlshs_q)={qic} v(xah.xcol.xlshs_qb)=0
+.ic v(xal.xcol.xlrst_q)=0 v(xal.xcol.xlrst_qb)={qic}
++ v(xal.xcol.xltx_q)=0 v(xal.xcol.xltx_qb)={qic}
++ v(xal.xcol.xlsel_q)=0 v(xal.xcol.xlsel_qb)={qic}
++ v(xal.xcol.xlbst_q)=0 v(xal.xcol.xlbst_qb)={qic}
++ v(xal.xcol.xlshr_q)=0 v(xal.xcol.xlshr_qb)={qic}
++ v(xal.xcol.xlshs_q)=0 v(xal.xcol.xlshs_qb)={qic}
+.ic v(xlh.xcol.xlrst_q)={qic} v(xlh.xcol.xlrst_qb)=0
++ v(xlh.xcol.xltx_q)={qic} v(xlh.xcol.xltx_qb)=0
++ v(xlh.xcol.xlsel_q)={qic} v(xlh.xcol.xlsel_qb)=0
++ v(xlh.xcol.xlbst_q)={qic} v(xlh.xcol.xlbst_qb)=0
++ v(xlh.xcol.xlshr_q)={qic} v(xlh.xcol.xlshr_qb)=0
++ v(xlh.xcol.xlshs_q)={qic} v(xlh.xcol.xlshs_qb)=0
+.ic v(xll.xcol.xlrst_q)=0 v(xll.xcol.xlrst_qb)={qic}
++ v(xll.xcol.xltx_q)=0 v(xll.xcol.xltx_qb)={qic}
++ v(xll.xcol.xlsel_q)=0 v(xll.xcol.xlsel_qb)={qic}
++ v(xll.xcol.xlbst_q)=0 v(xll.xcol.xlbst_qb)={qic}
++ v(xll.xcol.xlshr_q)=0 v(xll.xcol.xlshr_qb)={qic}
++ v(xll.xcol.xlshs_q)=0 v(xll.xcol.xlshs_qb)={qic}
 
 * The figures judge 20%/80% levels: the default reltol (1e-3) serves, and takes ~30% fewer iterations
 * than 1e-4.

@@ -28,7 +28,7 @@ option numdgt=12
 run
 let tx = v(xa.txh)
 let shs = v(xa.xcol.shs)
-let fd = v(xa.xcol.xpix.fd)
+let fd = v(xa.xcol.xpix_fd)
 wrdata ramp.txt tx shs fd outr outs col vdda
 .endc
 .end

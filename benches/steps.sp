@@ -27,7 +27,7 @@ let shs = v(xa.xcol.shs)
 let shr = v(xa.xcol.shr)
 let hs = v(xa.xcol.hs)
 let hr = v(xa.xcol.hr)
-let fd = v(xa.xcol.xpix.fd)
+let fd = v(xa.xcol.xpix_fd)
 wrdata steps.txt tx shs shr hs hr fd
 .endc
 .end

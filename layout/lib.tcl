@@ -52,22 +52,22 @@ proc via_row {x1 x2 y {h 0.26}} {
 # A kit device without guard ring or gate contacts, its diffusion's left edge at x and its
 # channel-side edge at y: the top for face up (NMOS row), the bottom for face down (PMOS
 # row). Returns the diffusion's extent and the x of each contact column and gate.
+# The device is placed by the generator's own box, the diffusion plus 0.13 um of poly
+# (NMOS) or 0.18 x 0.31 um (PMOS): measuring the diffusion inside that box would also catch
+# any diffusion already drawn where the generator first puts the device, and misplace it.
 proc transistor {name type w l nf x y face} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
         guard 0 topc 0 botc 0 viagate 0
+    lassign [dict get {nfet_01v8 {0 0.13} nfet_g5v0d10v5 {0 0.13} pfet_01v8 {0.18 0.31}
+        pfet_g5v0d10v5 {0.18 0.31}} $type] mx my
     select cell $name
-    set bb [select bbox]
-    select clear
-    box values {*}$bb
-    select area [dict get {nfet_01v8 ndiff pfet_01v8 pdiff nfet_g5v0d10v5 mvndiff
-        pfet_g5v0d10v5 mvpdiff} $type]
-    lassign [select bbox] dx0 dy0 dx1 dy1
-    select clear
-    set yref [expr {$face eq "up" ? $dy1 : $dy0}]
-    select cell $name
-    box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 0] [lindex $bb 1]
-    move to [on_grid [+ [lindex $bb 0] [- $x $dx0]]] [on_grid [+ [lindex $bb 1] [- $y $yref]]]
+    lassign [select bbox] bx0 by0 bx1 by1
+    set dx0 [+ $bx0 $mx]
+    set dx1 [- $bx1 $mx]
+    set yref [expr {$face eq "up" ? $by1 - $my : $by0 + $my}]
+    box values $bx0 $by0 $bx0 $by0
+    move to [on_grid [+ $bx0 [- $x $dx0]]] [on_grid [+ $by0 [- $y $yref]]]
     select clear
 
     # contact columns and gates
@@ -187,10 +187,10 @@ proc ring {kind x1 y1 x2 y2 wd {metal {s e w n}}} {
 }
 
 # port pin
-# kind: input, output, power or ground.
-proc pin {name kind x1 y1 x2 y2} {
-    rectangle m2 $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3um 0 0 0 c metal2
+# kind: input, output, power or ground; on metal2 unless another layer is given.
+proc pin {name kind x1 y1 x2 y2 {layer m2}} {
+    rectangle $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c [dict get {m2 metal2 m3 metal3 m4 metal4} $layer]
     port make
     switch $kind {
         power   {port $name class bidirectional; port $name use power}

@@ -28,7 +28,6 @@ proc bias_meander {points} {
     }
 }
 
-# Uses placed_transistor from rcb_pixel.tcl.
 proc draw_rcb_bias {} {
     puts "rcb_bias: devices"
     load rcb_bias
@@ -58,14 +57,14 @@ proc draw_rcb_bias {} {
     # VBN master and VBP leg
     # One diffusion of seven 4/4 fingers, drains VBN VBN VBN VBP VBP VBN VBN in finger order
     # (columns 0, 2, 6 VBN, 4 VBP, odd columns VSS): the 8/4 leg sits inside the 20/4 master.
-    set nmos [placed_transistor XMN nfet_g5v0d10v5 4 4 7 $x0 $y_nmos up]
+    set nmos [transistor XMN nfet_g5v0d10v5 4 4 7 $x0 $y_nmos up]
 
     # VBB diode
-    set mb [placed_transistor XMB nfet_g5v0d10v5 1 0.8 1 [+ [dict get $nmos x1] 0.5] $y_nmos up]
+    set mb [transistor XMB nfet_g5v0d10v5 1 0.8 1 [+ [dict get $nmos x1] 0.5] $y_nmos up]
 
     # PMOS pair
     # One diffusion of four 16/8 fingers: columns 0, 2, 4 VDDA, 1 VBP (the diode), 3 VBB.
-    set pmos [placed_transistor XMP pfet_g5v0d10v5 16 8 4 $x_p $y_pmos down]
+    set pmos [transistor XMP pfet_g5v0d10v5 16 8 4 $x_p $y_pmos down]
     set well_left [- $x_p 0.8]
     set well_right [+ [dict get $pmos x1] 0.8]
     set width [on_grid [+ $well_right 0.6 $ring $edge]]

@@ -42,9 +42,7 @@ proc draw_rcb_outpair {} {
 
     # current sources
     # Each row: dummy, OUTR pair, OUTS pair, dummy (8/8 fingers); the top row the other way
-    # round. A second copy of a generated device lands with its corner at the origin, where
-    # the transistor procedure reads its diffusion: devices come in an order that keeps
-    # that box free (the bottom right follower before the bottom left).
+    # round.
     set x_cs [- $axis 25.015]
     set cb [transistor XCB pfet_g5v0d10v5 8 8 6 $x_cs $y_cb up]
     set ct [transistor XCT pfet_g5v0d10v5 8 8 6 $x_cs $y_ct down]

@@ -1,22 +1,5 @@
 # rcb_pixel layout
 
-# transistor, placed by its own box
-# lib's transistor also measures any diffusion already drawn where the generator first puts the
-# device (the origin), and then misplaces it. The generator's box is the diffusion plus 0.13 um of
-# poly (NMOS) or its n-well (PMOS); the device is moved by that box. rcb_colsink and rcb_bias use it.
-proc placed_transistor {name type w l nf x y face} {
-    set dev [transistor $name $type $w $l $nf $x $y $face]
-    lassign [dict get {nfet_g5v0d10v5 {0 0.13} pfet_g5v0d10v5 {0.18 0.31}} $type] mx my
-    select cell $name
-    lassign [select bbox] bx0 by0 bx1 by1
-    set y_box [expr {$face eq "up" ? $y + $my - ($by1 - $by0) : $y - $my}]
-    box values $bx0 $by0 $bx0 $by0
-    move to [on_grid [- $x $mx]] [on_grid $y_box]
-    select clear
-    dict set dev x1 [+ $x [- $bx1 $bx0 [* 2 $mx]]]
-    return $dev
-}
-
 # gate bar without contact
 # The fingers run on into a poly bar on the channel side, as in gate, with no contact: the
 # follower's gate is reached through poly alone.
@@ -60,17 +43,17 @@ proc draw_rcb_pixel {} {
 
     # transfer and reset
     # One diffusion, PD | TX | FD | RST | VDDA: the two devices share FD's single contact column.
-    set tx [placed_transistor XTX nfet_g5v0d10v5 0.5 0.5 1 $x0 $y_top down]
+    set tx [transistor XTX nfet_g5v0d10v5 0.5 0.5 1 $x0 $y_top down]
     set x_fd [lindex [dict get $tx cols] 1]
-    set rst [placed_transistor XRST nfet_g5v0d10v5 0.5 1 1 [- $x_fd 0.145] $y_top down]
+    set rst [transistor XRST nfet_g5v0d10v5 0.5 1 1 [- $x_fd 0.145] $y_top down]
 
     # follower, four fingers of 2 um
     set x_sf [+ [dict get $rst x1] 0.5]
-    set sf [placed_transistor XSF nfet_g5v0d10v5 2 0.8 4 $x_sf $y_top down]
+    set sf [transistor XSF nfet_g5v0d10v5 2 0.8 4 $x_sf $y_top down]
 
     # FD capacitor and select, two fingers of 2 um
-    set cfd [placed_transistor XCFD nfet_g5v0d10v5 2.8 2.8 1 $x0 $y_bot up]
-    set sel [placed_transistor XSEL nfet_g5v0d10v5 2 0.5 2 [+ [dict get $cfd x1] 0.5] $y_bot up]
+    set cfd [transistor XCFD nfet_g5v0d10v5 2.8 2.8 1 $x0 $y_bot up]
+    set sel [transistor XSEL nfet_g5v0d10v5 2 0.5 2 [+ [dict get $cfd x1] 0.5] $y_bot up]
     puts "rcb_pixel: wiring, cell [format %.3f $width] x [format %.3f $height] um"
 
     # substrate ring

@@ -1,0 +1,41 @@
+RecolBoost settle record on PWL controls, reltol 1e-5 (R6)
+* The settle bench with its controls from PWL sources through kit buffers in place of the co-simulated
+* sequencer (whose bridge edges stopped a tenfold tighter solver before), once at the bench's reltol
+* and once tenfold tighter; settle_ns must move by less than 2 %.
+.param vlogic=1.8 blen=6 qsig=14.2f
+.include rcb_pwltop.spice
+* Light: the charge for a 500 mV FD step, integrated in the second row while TX is off (0.3-0.6 us of the
+* row). The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and
+* the column both swing the whole step, the harder case for settling. One charge serves every corner: the
+* 23 fF FD capacitor holds the step within the fd_step row's 500 mV +- 5 %.
+ILB sb 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+ILN sn 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
+* The boost-off copy: the same controls, but its BST input held low by a kit buffer whose input is tied to
+* VSS, which is what the sequencer drives with boost_len = 0.
+XBOFF 0 0 0 vdls vdls bst_off sky130_fd_sc_hd__buf_2
+XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harness
+.options reltol=1e-5 method=gear
+.tran 0.2n 4.1u 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+let tx_b = v(xb.txh)
+let shs_b = v(xb.xcol.shs)
+let shr_b = v(xb.xcol.shr)
+let hs_b = v(xb.xcol.hs)
+let hr_b = v(xb.xcol.hr)
+let fd_b = v(xb.xcol.xpix.fd)
+let vbn_b = v(xb.xcol.vbn)
+let vbb_b = v(xb.xcol.vbb)
+let tx_n = v(xn.txh)
+let shs_n = v(xn.xcol.shs)
+let shr_n = v(xn.xcol.shr)
+let hs_n = v(xn.xcol.hs)
+let hr_n = v(xn.xcol.hr)
+let fd_n = v(xn.xcol.xpix.fd)
+wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b tx_n shs_n shr_n hs_n hr_n fd_n
+.endc
+.end

@@ -1,0 +1,26 @@
+RecolBoost sink record: the nominal sink's current at both sampling edges (R1)
+* One channel on the sequencer with boost length blen (run at 0, 6 and 31 with --at), two rows, the
+* second lit for a 500 mV step. The post script (recolboost.post sink) prints the nominal sink's
+* current, summed over its eight fingers, 20 ns before SHR rises and at the SHR and SHS edges, and the
+* VBN and VBB excursions. Device currents need the schematic (signoff sim --schematic).
+.param vlogic=1.8 blen=6 qsig=14.2f
+.include ../rcb_top.spice
+IL s 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
+.options reltol=1e-5 method=gear
+.tran 0.2n 4.1u 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save all @m.xa.xcol.xsink.xnom1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom6.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom7.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xa.xcol.xsink.xnom8.msky130_fd_pr__nfet_g5v0d10v5[id]
+run
+let tx = v(xa.txh)
+let shs = v(xa.xcol.shs)
+let shr = v(xa.xcol.shr)
+let vbn = v(xa.xcol.vbn)
+let vbb = v(xa.xcol.vbb)
+let inom = @m.xa.xcol.xsink.xnom1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom4.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom5.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom6.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom7.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xa.xcol.xsink.xnom8.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata sink.txt tx shs shr inom vbn vbb
+.endc
+.end
