@@ -1,7 +1,7 @@
 RecolBoost rcb_bias unit bench: bias lines from the 5 uA reference and the currents they set
 * IREF: 5 uA from VDDA, as on the channel benches. Each line drives a kit copy of its load held at a
 * working level through 1 kohm by a source whose current is read: VBN an 8 x 4/4 sink (Mnom) at 1 V,
-* VBB a 12 x 1/0.8 boost leg (Mbst, gate on) at 1 V, VBP a 32/8 PMOS source (an output pair's) at 1.5 V.
+* VBB a 16 x 1/0.8 boost leg (Mbst, gate on) at 1 V, VBP a 32/8 PMOS source (an output pair's) at 1.5 V.
 * Figures: bias_vbn_v, bias_vbb_v, bias_vbp_v (the lines), bias_sink_ua, bias_boost_ua, bias_source_ua
 * (the copies' currents).
 
@@ -39,6 +39,10 @@ XBL9 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.5
 XBL10 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBL11 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBL12 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL13 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL14 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL15 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL16 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output pair source copy
 VSOURCE source_s 0 1.5

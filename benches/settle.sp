@@ -8,10 +8,15 @@ RecolBoost settle bench: signal-sample settling after a 500 mV diffusion step, w
 .include rcb_top.spice
 * Light: the charge for a 500 mV FD step, integrated in the second row while TX is off (0.3-0.6 us of the
 * row). The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and
-* the column both swing the whole step, the harder case for settling. One charge serves every corner: the
-* 23 fF FD capacitor holds the step within the fd_step row's 500 mV +- 5 %.
-ILB sb 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
-ILN sn 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+* the column both swing the whole step, the harder case for settling.
+* FD's capacitance and the transfer gate's pedestal move with process, supply and temperature (450 to
+* 505 mV for one charge on the extracted column), so the light is scaled per corner, told apart by
+* temperature and supply: cold (fs_cold and sf_cold share one factor), hot at 3.0 V, hot at 3.6 V, and
+* typical. The factors come from this bench's fd_step_mv at each corner; the row fd_step holds the step
+* at 500 mV +- 5 % (a pwl in a B-source extrapolates past its last point, hence the point at 1 s).
+.param k_tt=1.038 k_cold=1.087 k_ss=1.060 k_ff=0.991
+BL1 sb 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
+BL2 sn 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
 * The boost-off copy: the same controls, but its BST input held low by a kit buffer whose input is tied to
 * VSS, which is what the sequencer drives with boost_len = 0.

@@ -26,7 +26,7 @@ XMP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.8 as=4.8 pd=16
 * PMOS copy of the VBP diode: 2 uA into the VBB diode.
 XMP21 VBB VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.8 as=4.8 pd=16.6 ps=16.6
 XMP22 VBB VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.8 as=4.8 pd=16.6 ps=16.6
-* VBB diode 1/0.8, the boost leg's unit: 2 uA -> ~24 uA in its twelve.
+* VBB diode 1/0.8, the boost leg's unit: 2 uA -> ~32 uA in its sixteen.
 XMB VBB VBB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.5 as=0.5 pd=3 ps=3
 * VBB decoupling, ~0.8 pF of MIM against the ~25 fF of the boost leg's gates that each boost edge charges.
 XCB VBB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20

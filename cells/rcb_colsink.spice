@@ -17,8 +17,10 @@ XNOM8 COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 
 
 * Boost leg
 * On its own line VBB, switched at its gate only: no series switch in the column and nothing on VBN.
-* L = 0.8 (its current need only hold +-30 %); twelve units of the 1/0.8 VBB diode: ~24 uA, enough to
-* slew a 500 mV step within TX with little undershoot after a dark row.
+* L = 0.8 (its current need only hold +-30 %); sixteen units of the 1/0.8 VBB diode: ~32 uA, which
+* slews a 500 mV step within the boost on the drawn column, where VBB dips ~95 mV as the boost
+* gates charge, with little more undershoot after a dark row than twelve (steps, ss_hot: 302 against
+* 298 ns).
 XBST1 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 XBST2 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 XBST3 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
@@ -31,6 +33,10 @@ XBST9 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6
 XBST10 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 XBST11 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 XBST12 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
+XBST13 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
+XBST14 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
+XBST15 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
+XBST16 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 
 * Gate switches
 * Pass from VBB (~1.2 V) under a 3.3 V gate; minimum size keeps its charge kick on VBB small.

@@ -29,17 +29,18 @@ proc draw_rcb_colsink {} {
     # fingers keep the 8:5 ratio in every corner (the kit's models are binned by W).
     set nom_a [transistor XNOMA nfet_g5v0d10v5 4 4 4 $x0 $y_nom_a up]
     set nom_b [transistor XNOMB nfet_g5v0d10v5 4 4 4 $x0 $y_nom_b down]
-    set width [on_grid [+ [dict get $nom_a x1] 0.425 $ring $edge]]
 
     # boost leg
-    # Twelve fingers of 1/0.8, the VBB diode's own size in rcb_bias, so 12 x its 2 uA (24.0 to
-    # 24.3 uA at tt, fs_cold, ff_hot); one 12 um finger gave 27 to 34 uA against the 1 um diode.
-    set bst [transistor XBST nfet_g5v0d10v5 1 0.8 12 $x0 $y_bst_row up]
+    # Sixteen fingers of 1/0.8, the VBB diode's own size in rcb_bias, so 16 x its 2 uA; the kit
+    # bins models by finger width, and one 12 um finger gave 27 to 34 uA against twelve 1 um ones'
+    # 24 uA.
+    set bst [transistor XBST nfet_g5v0d10v5 1 0.8 16 $x0 $y_bst_row up]
+    set width [on_grid [+ [max [dict get $nom_a x1] [dict get $bst x1]] 0.425 $ring $edge]]
 
     # gate switches
     # One diffusion, VBB | XON | GB | XOFF | VSS: GB is its middle contact, right above the boost
     # leg's gate contact in the middle of its bar.
-    set x_gb [lindex [dict get $bst cols] 6]
+    set x_gb [lindex [dict get $bst cols] 8]
     set sw [transistor XSW nfet_g5v0d10v5 0.5 0.5 2 [- $x_gb 0.935] $y_strip down]
     puts "rcb_colsink: wiring, cell [format %.3f $width] x [format %.3f $height] um"
 

@@ -99,7 +99,8 @@ proc draw_rcb_column {} {
     set x_op [- $axis 28.1]
     set x_shr [- $axis 2.0 25.12]
     set x_shs [+ $axis 2.0]
-    set x_sink [- $axis 0.6 19.55]
+    set w_sink 19.83
+    set x_sink [- $axis 0.6 $w_sink]
     set x_bls [+ $axis 1.6]
     set x_bias $x_sink
     set x_lrst 12.0
@@ -140,7 +141,7 @@ proc draw_rcb_column {} {
     set leaves [list $op {VSS 0 1.015 VDDA 41.4 42.1} {l r} 56.2 \
         $sh {VSS 0 1.015 VDDA 53.85 54.55} {l r} 76.6 \
         $lshr $ls_rails l 25.12  $lshs $ls_rails r 25.12 \
-        $sink {VSS 0 1.015} l 19.55  $lbst $ls_rails r 25.12 \
+        $sink {VSS 0 1.015} l $w_sink  $lbst $ls_rails r 25.12 \
         $bias {VSS 0 1.015} l 37.275  $bias {VDDA 28.155 28.855} {l r} 37.275 \
         $lrst $ls_rails l 25.12  $rd {VSS 0 1.015 VDDA 14.065 14.765} r 48.925 \
         $ltx $ls_rails l 25.12  $lsel $ls_rails r 25.12]
@@ -220,7 +221,7 @@ proc draw_rcb_column {} {
             wire m2 0.3 [list $x $y_sh_top $x $y $x_edge $y]
         }
     }
-    lassign [pt $sink 19.3 3.05] x_col_sink y_col
+    lassign [pt $sink [- $w_sink 0.25] 3.05] x_col_sink y_col
     wire m2 0.3 [list $axis $y_sh_top $axis $y_col $x_col_sink $y_col]
     wire m2 0.3 [list $axis $y_col [- $W 0.15] $y_col]
 
@@ -230,7 +231,7 @@ proc draw_rcb_column {} {
     set y_bst_sink [lindex [pt $sink 0 13.08] 1]
     set x_bstb [+ $axis 0.5]
     wire m2 0.3 [list $x_bls_out [lindex [pt $lbst 0 7.065] 1] $x_bstb [lindex [pt $lbst 0 7.065] 1] \
-        $x_bstb $y_bst_sink [lindex [pt $sink 19.3 0] 0] $y_bst_sink]
+        $x_bstb $y_bst_sink [lindex [pt $sink [- $w_sink 0.25] 0] 0] $y_bst_sink]
 
     # BST
     # Up beside the shifter, over the sink's top and down its left side.
