@@ -2,7 +2,8 @@ RecolBoost settle bench: signal-sample settling after a 500 mV diffusion step, w
 * Two identical channels side by side on one sequencer: XB with the default boost length, XN with its
 * boost input held off (boost_len = 0). Two rows; the figures come from the second. The post script
 * (recolboost.post settle) measures settle_ns and settle_noboost_ns from TX rising at the pixel gate, the
-* boost ratio, HR's residual at the reset-sample edge (R4), the FD step and the VBN/VBB excursions.
+* boost ratio, HR's residual at the reset-sample edge (R4), the FD step, the VBN/VBB excursions and
+* FD's drift (its slope over the 300 ns before the settling measurement takes its final value).
 * Solver: reltol 1e-5 and a 1 ns maximum step, so the 1 mV band is not numerical noise (R6).
 .param vlogic=1.8 blen=6 qsig=14.2f
 .include rcb_top.spice
@@ -22,7 +23,10 @@ XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
 * VSS, which is what the sequencer drives with boost_len = 0.
 XBOFF 0 0 0 vdls vdls bst_off sky130_fd_sc_hd__buf_2
 XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harness
-.options reltol=1e-5 method=gear
+* gmin 1e-15: ngspice puts gmin across every junction, and at its default 1 pS the two junctions on FD
+* (RST source, TX drain) drew 2 pS x V(FD), ~5 pA, a fall of ~0.14 mV/us that the settling measurement
+* would take for a tail. The kit's own junction leakage on FD is far below that (see fd_drift_mv_per_us).
+.options reltol=1e-5 method=gear gmin=1e-15
 .tran 0.2n 4.1u 0 1n
 .control
 set wr_singlescale

@@ -1,31 +1,120 @@
-RecolBoost: cases from the second review of the plan
-=====================================================
+RecolBoost design review
+========================
 
-Two cases were found by a second reading of the plan and the specification (nothing simulated at the
-time). Both held for the plan; each is entered here with what the project did about it.
+The plan was reviewed before design work (R1-R8), then read again for faults it did not show (the
+second review, two cases), and the first cut was reviewed with its CI waveforms (R9-R15). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Figures name their run; "extracted" is the drawn column's netlist, "schematic" the cells' SPICE.
 
-1. The whole column is never drawn, LVS-checked or extracted
--------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-The plan lays out each leaf cell and gives each its own analog configuration, while ``rcb_column`` only
-instantiates the leaves in SPICE. Extracted leaves joined by ideal wires would miss assembly errors: HR and
-HS swapped between ``rcb_sh`` and ``rcb_outpair``, or a few femtofarads more from the SHR line to HR than
-from SHS to HS (3.3 V x 3 fF / 1 pF = 10 mV of CDS offset), while every leaf LVS and every row still pass.
-
-Status: not built yet. No layout exists so far. The rule is on the pending list (``layout``): the column is
-laid out whole, from the pixel to the output pair with its level shifters, as a placed and routed
-``rcb_column`` with its own analog configuration (DRC, LVS), and the settle, offset, INL and function rows
-run on that extracted top-level netlist, not on joined leaves.
-
-2. The 3.3 V row lines had no port, so their load could not be attached
--------------------------------------------------------------------------
-
-The plan's ``rcb_column`` exposed only the 1.8 V inputs RST_L, TX_L and SEL_L, so the ~1 pF row-line loads
-could only sit on the 1.8 V side. The bootstrapped RST driver would then be sized against ~50 fF: its lift
-falls to ~0.06 V on the real 1 pF line, or, sized for 1 pF, it drives an unloaded line far above the
-5.0 V gate rating; and no bench printed RSTH.
-
-Status: fixed. ``rcb_column`` brings out the driven row lines RSTH, TXH and SELH as ports and the channel
-benches hang a ~1 pF row line (two RC sections) on each. The driver's own bench loads RSTH with 1 pF and a
-pixel reset gate and prints its high level and peak; the project rows ``rsth_max`` (at most 5.0 V) and
-``rsth_lift`` (at least 0.8 V above VDDA) hold them at every corner.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The boost leg on the shared VBN line kicked it 20-60 mV, so the column sat low for 0.4-0.7 us.
+     - High
+     - Boost leg of short L on its own line VBB, switched at its gate between VBB and VSS; the nominal
+       sink alone on VBN.
+     - Rows settle and boost_ratio; the settle bench prints the VBN and VBB excursions. Record
+       (``make records``, sink, schematic, tt): the nominal sink carries 8.060 uA at the SHR edge and
+       8.026 uA at the SHS edge for boost_len 0, 6 and 31 alike.
+   * - R2
+     - No headroom at fs_cold: the column fell to ~0 V after a 500 mV step.
+     - High
+     - Bootstrapped RST driver (rcb_rstdrv), RST at VDDA + ~1 V.
+     - Rows function, inl, rsth_max, rsth_lift at every corner; ramp prints col_min_v (0.678 V at fs_cold,
+       extracted); the crossings and the fs_cold and sf_cold ramps with 30 seeds (``make crossings``).
+   * - R3
+     - The boost benefit was budgeted wrong (TX counted twice).
+     - High
+     - TX 60 ns, boost ending with TX, nominal sink low, boost sized to slew the step within TX.
+     - Row boost_ratio (0.373 at tt, extracted).
+   * - R4
+     - The reset sample's settling was not measured.
+     - Medium
+     - R1 removes the cause; the settle bench prints hr_residual_mv.
+     - Test of the residual measurement (tests/test_measure.py); row reset_settle_any_step (R9).
+   * - R5
+     - The model's tau and beta were assumed.
+     - Medium
+     - The model integrates C dV/dt = I_SF - I_sink with beta from the pixel's capacitances.
+     - Row model at every corner: not built yet (pending ``model``).
+   * - R6
+     - The solver's default reltol was coarser than the 1 mV band.
+     - Medium
+     - reltol 1e-5 and a 1 ns maximum step in the decks that judge 1 mV.
+     - Record (``make records``, settle on PWL controls, schematic, tt): settle_ns 189.68 ns at reltol
+       1e-5 and 188.18 ns at 1e-6 (0.8 %).
+   * - R7
+     - The level shifter's worst case (VDDA 3.6 V, vlogic 1.62 V, slow NMOS, cold) was in no corner.
+     - Medium
+     - Long, narrow PMOS loads.
+     - Row ls_delay_worst (fs_cold at 3.6 V); rcb_ls.toml on the drawn shifter.
+   * - R8
+     - Power-up judged on a metastable operating point.
+     - Medium
+     - Separate powerup bench, latches started both ways, both supply orders.
+     - Rows powerup_rows, powerup_defined, powerup_idle.
+   * - Second review, 1
+     - Leaves drawn alone and joined by ideal wires would hide assembly faults (HR and HS swapped, a few
+       fF more from SHR to HR than from SHS to HS).
+     - High
+     - The column is drawn whole (layout/rcb_column.tcl) and every row runs on its extracted netlist;
+       mirror-image halves with equal SHR/SHS and SHRB/SHSB routes.
+     - rcb_column.toml: DRC, LVS, rows sample_coupling_match and sample_coupling_match_b (SHR-HR and
+       SHS-HS both 0.0495 fF, SHRB-HR and SHSB-HS both 0.0540 fF, extracted); the layout fault
+       vbp_via_missing, caught by LVS.
+   * - Second review, 2
+     - The 3.3 V row lines had no port, so their ~1 pF loads could not be attached.
+     - High
+     - rcb_column brings out RSTH, TXH and SELH; the benches load each with a ~1 pF row line.
+     - Rows rsth_max and rsth_lift.
+   * - R9
+     - A dark row settled slowest (435 ns at ss_hot): the boost pulls the column to FD - Vgs(I_nom +
+       I_boost), and the tail decays with the column's tau.
+     - High
+     - Follower 8/0.8 near weak inversion with a 23 fF FD capacitor (beta ~0.4), nominal sink 8 uA,
+       boost of sixteen 1/0.8 units; see doc/design-notes.md.
+     - Steps bench, rows settle_any_step and reset_settle_any_step (at most 400 ns): 302 and 312 ns at
+       ss_hot, extracted.
+   * - R10
+     - No top headroom at sf_cold: OUTR 60 mV below VDDA, INL 2.30 %.
+     - High
+     - Reset device L = 1 (FD ~0.2 V lower), follower L = 0.8, output followers 120/1 in weak inversion
+       on 32/8 sources copied from a 32/8 diode.
+     - Row top_headroom (ramp.outr_headroom_v at least 0.2 V): 0.477 V at sf_cold, extracted; row inl
+       (0.128 % at sf_cold, extracted).
+   * - R11
+     - Offset sigma 3.28 mV over 30 seeds; the 95 % upper bound of that estimate is 4.42 mV.
+     - Medium
+     - Breakdown by gate-offset sensitivities times the kit's Vt sigma: the transfer gate's pedestal and
+       the output pair carried it. Larger FD capacitor, output followers 120/1, sources 32/8.
+     - Row offset (30 seeds); the breakdown in doc/design-notes.md.
+   * - R12
+     - FD and HS fell 0.54-0.75 mV/us before the SHS edge.
+     - Low
+     - See doc/design-notes.md.
+     - The settle bench prints the drift.
+   * - R13
+     - The settle deck's run time jumped from minutes to over 20 minutes with small changes.
+     - Medium
+     - The bench column wire's 320 um junction devices had no inner junction area: the model's
+       body-resistance node there floated and held the solver at femtosecond steps.
+     - Run times in doc/design-notes.md; the whole CI run time.
+   * - R14
+     - The noise bench held FD at its DC level (2.41 V), not its operating reset level.
+     - Low
+     - The noise bench finds FD's operating level in a short transient of the column and holds it
+       there through the reset device, whose row line a noiseless 1 Gohm resistor sets.
+     - Row noise (162.7 uV at tt, extracted, estimate from .noise).
+   * - R15
+     - Documents disagreed with the circuit (output-pair current, TG range, reset type, CI's pending
+       list, two review tables).
+     - Low
+     - Documents corrected; one review table (this file); .ci/run prints signoff/pending.
+     - This file; doc/datasheet.md.

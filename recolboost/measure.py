@@ -15,6 +15,7 @@ import numpy as np
 __all__ = [
     "MeasureError", "crossings", "crossing", "value_at", "window", "settle_time",
     "residual", "excursion", "cds_rows", "endpoint_fit", "time_average", "average_power",
+    "drift_rate",
 ]
 
 
@@ -139,6 +140,27 @@ def time_average(t, y, t0, t1):
     """Time average of ``y`` over [t0, t1]: trapezoid integral / (t1 - t0)."""
     tw, yw = window(t, y, t0, t1)
     return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+def drift_rate(t, v, t0, t1):
+    """Slope of the least-squares line through ``v`` over [t0, t1] (volts per second, signed).
+
+    The fit is over time, not over samples: the waveform is the linear interpolation of its
+    samples, and slope = integral((t - tc) * v dt) / integral((t - tc)**2 dt) with tc the
+    window's middle, i.e. 12 / T**3 * integral((t - tc) * v dt). Each segment's integrand is a
+    quadratic, so Simpson's rule on it is exact: uneven steps weigh by their length, and a
+    linear waveform gives its slope exactly however it is sampled.
+    """
+    tw, vw = window(t, v, t0, t1)
+    vw = vw - vw[0]  # an offset leaves the slope alone; removing it keeps rounding small
+    tc = 0.5 * (t0 + t1)
+    a, b = tw[:-1], tw[1:]
+    va, vb = vw[:-1], vw[1:]
+    mid = 0.5 * (a + b)
+    moment = np.sum((b - a) / 6.0 * ((a - tc) * va + 4.0 * (mid - tc) * 0.5 * (va + vb)
+                                     + (b - tc) * vb))
+    span = t1 - t0
+    return float(12.0 * moment / span ** 3)
 
 
 def residual(t, v, t_edge, span=300e-9, floor=1e-4, r_max=0.9):

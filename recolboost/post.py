@@ -12,8 +12,10 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
   shr_n, fd_n (_b boosted channel, _n the same channel with boost_len = 0). Per channel, in the
   last row: t_tx = last TX rise; the window ends at the first SHS fall after it; the reset-sample
   edge is the last SHR fall before t_tx. Prints settle_ns, settle_noboost_ns, boost_ratio,
-  hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv and
-  vbb_excursion_mv.
+  hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv,
+  vbb_excursion_mv and fd_drift_mv_per_us: the slope of the boosted channel's FD (least-squares
+  line over time) in the 300 ns that end where the settling measurement takes its final value,
+  10 ns before SHS falls (negative when FD falls).
 - sink: time, tx, shs, shr, inom, vbn, vbb (one channel, schematic: the nominal sink's current
   summed over its fingers). In the last row: inom_shr_ua and inom_shs_ua at the reset-sample and
   signal-sample edges, inom_idle_ua 20 ns before SHR rises, and the VBN and VBB excursions over
@@ -43,8 +45,8 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasureError, crossing, crossings, endpoint_fit, excursion, residual,
-                      settle_time, value_at, window, average_power, cds_rows)
+from .measure import (MeasureError, crossing, crossings, drift_rate, endpoint_fit, excursion,
+                      residual, settle_time, value_at, window, average_power, cds_rows)
 from .powerup import PowerupError, cmd_powerup
 from .wave import WaveError, read_wrdata
 
@@ -53,6 +55,7 @@ FD_BEFORE = 5e-9        # FD level taken this long before TX rises
 FD_AFTER = 10e-9        # FD level taken this long before SHS falls (settled, as HS)
 REF_BEFORE_SHR = 20e-9  # bias-line reference this long before SHR rises
 RESIDUAL_SPAN = 300e-9  # longest tail used for the HR residual
+DRIFT_SPAN = 300e-9     # FD drift window, ending FD_AFTER before SHS falls
 
 
 class PostError(ValueError):
@@ -95,8 +98,9 @@ def _settle_channel(w, sfx):
     span = min(RESIDUAL_SPAN, 0.5 * (t_shr_fall - t_shr_rise))
     res = residual(t, hr, t_shr_fall, span=span)
     step = _fd_step(t, fd, t_tx, t_shs)
+    drift = drift_rate(t, fd, t_shs - FD_AFTER - DRIFT_SPAN, t_shs - FD_AFTER)
     return dict(t_tx=t_tx, t_shs=t_shs, t_shr_rise=t_shr_rise, t_shr_fall=t_shr_fall,
-                settle=settle, residual=res, fd_step=step)
+                settle=settle, residual=res, fd_step=step, fd_drift=drift)
 
 
 def cmd_settle(w):
@@ -121,6 +125,7 @@ def cmd_settle(w):
         ("fd_step_noboost_mv", n["fd_step"] * 1e3),
         ("vbn_excursion_mv", exc_vbn * 1e3),
         ("vbb_excursion_mv", exc_vbb * 1e3),
+        ("fd_drift_mv_per_us", b["fd_drift"] * 1e-3),
     ]
 
 

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from recolboost.measure import (MeasureError, average_power, cds_rows, crossing, crossings,
-                                endpoint_fit, excursion, residual, settle_time, time_average,
-                                value_at)
+                                drift_rate, endpoint_fit, excursion, residual, settle_time,
+                                time_average, value_at)
 
 
 def uneven_grid(t0, t1, dt_min, dt_max, seed, extra=()):
@@ -181,6 +181,49 @@ def test_residual_flat_is_zero_and_ramp_fails():
         residual(t, 0.9 + 1e-3 * np.exp(t / 100e-9), 600e-9)
     with pytest.raises(MeasureError):
         residual(t, noisy, 200e-9, span=300e-9)  # window before the record
+
+
+# ---------------------------------------------------------------- drift_rate
+
+
+@pytest.mark.parametrize("rate,seed", [(-140.0, 31), (+140.0, 32), (-280.0, 33), (-0.5, 34)])
+def test_drift_rate_known_slope_uneven_steps(rate, seed):
+    """A line of known slope (V/s) on uneven steps: exact, signed, and a factor 2 cannot pass."""
+    t = uneven_grid(0.0, 4e-6, 0.05e-9, 3e-9, seed)
+    v = 2.4 + rate * (t - 1e-6)
+    got = drift_rate(t, v, 3.647e-6, 3.947e-6)
+    assert got == pytest.approx(rate, rel=1e-9)
+    assert np.sign(got) == np.sign(rate)
+    assert not got == pytest.approx(2 * rate, rel=0.1)
+    assert not got == pytest.approx(0.5 * rate, rel=0.1)
+
+
+def test_drift_rate_weights_time_not_samples():
+    """Dense samples in one part must not tilt the fit: a V shape symmetric about the window
+    centre has zero least-squares slope over time; a quadratic reads its slope at the centre."""
+    t = np.unique(np.concatenate((np.linspace(0, 1e-6, 21), np.linspace(0.1e-6, 0.5e-6, 4001))))
+    tc = 0.5e-6
+    v = 1.0 + 1e3 * np.abs(t - tc)
+    assert drift_rate(t, v, 0.0, 1e-6) == pytest.approx(0.0, abs=1e-6)
+    assert abs(np.polyfit(t, v, 1)[0]) > 100.0   # what a fit over samples would wrongly give
+    c = 2e9
+    assert drift_rate(t, c * (t - 0.2e-6) ** 2, 0.0, 1e-6) == pytest.approx(
+        2 * c * (tc - 0.2e-6), rel=1e-3)
+
+
+def test_drift_rate_refuses_bad_window_and_input():
+    t = uneven_grid(0.0, 1e-6, 0.1e-9, 1e-9, seed=35)
+    v = 2.4 - 140.0 * t
+    with pytest.raises(MeasureError):
+        drift_rate(t, v, 0.9e-6, 1.2e-6)       # window beyond the record
+    with pytest.raises(MeasureError):
+        drift_rate(t, v, 0.5e-6, 0.5e-6)       # empty window
+    with pytest.raises(MeasureError):
+        drift_rate(t, v[:-1], 0.1e-6, 0.5e-6)  # length mismatch
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        drift_rate(t, bad, 0.1e-6, 0.5e-6)
 
 
 # ---------------------------------------------------------------- excursion, cds_rows

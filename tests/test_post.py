@@ -74,9 +74,12 @@ SETTLE = dict(
 
 
 INOM_SLOPE = dict(b=1.0, n=2.0)   # uA per us
+# FD's slope after TX rises (V/s): -0.14 mV/us on the boosted channel, none on the other
+FD_DRIFT = dict(b=-140.0, n=0.0)
 
 
-def settle_file(path, seed=1, still=True):
+def settle_file(path, seed=1, still=True, drift=None):
+    drift = drift or {}
     rows = [0.0, ROW]
     spans = {s: [(r + c0 * 1e-8, r + c1 * 1e-8) for r in rows]
              for s, (c0, c1) in dict(shr=(23, 80), tx=(84, 90), shs=(84, 190)).items()}
@@ -98,7 +101,8 @@ def settle_file(path, seed=1, still=True):
         vecs[f"hs_{sfx}"] = hs
         t_shr = ROW + 0.23e-6
         vecs[f"hr_{sfx}"] = 0.8 + p["hr_b"] * np.exp(-np.clip(t - t_shr, 0, None) / p["tau_hr"])
-        vecs[f"fd_{sfx}"] = 2.0 - p["fd_step"] * np.clip((t - t_tx) / 50e-9, 0, 1)
+        vecs[f"fd_{sfx}"] = (2.0 - p["fd_step"] * np.clip((t - t_tx) / 50e-9, 0, 1)
+                             + drift.get(sfx, FD_DRIFT[sfx]) * np.clip(t - t_tx, 0, None))
         # the nominal sink's current: 5 uA plus a known ramp (1 uA/us boosted, 2 uA/us boost off), so
         # the two sampling edges read different values
         vecs[f"inom_{sfx}"] = 5e-6 + INOM_SLOPE[sfx] * (t - ROW)
@@ -123,10 +127,13 @@ def settle_expected():
         exp[f"settle{key}_ns"] = (p["tau_hs"] * math.log(p["a_hs"] / 1e-3) - EDGE / 2) * 1e9
         exp[f"hr_residual{key}_mv"] = p["hr_b"] * math.exp(
             -(t_shr_edge - (ROW + 0.23e-6)) / p["tau_hr"]) * 1e3
-        exp[f"fd_step{key}_mv"] = p["fd_step"] * 1e3
+        # FD read 10 ns before SHS falls: the drift since TX rose adds to the step
+        t_fd = ROW + 1.90e-6 + EDGE / 2 - 10e-9 - (ROW + 0.84e-6)
+        exp[f"fd_step{key}_mv"] = (p["fd_step"] - FD_DRIFT[sfx] * t_fd) * 1e3
     exp["boost_ratio"] = exp["settle_ns"] / exp["settle_noboost_ns"]
     exp["vbn_excursion_mv"] = 5.0
     exp["vbb_excursion_mv"] = 7.0
+    exp["fd_drift_mv_per_us"] = FD_DRIFT["b"] * 1e-3
     return exp
 
 
@@ -138,7 +145,7 @@ def test_settle_known_answers(tmp_path):
     exp = settle_expected()
     assert list(got) == ["settle_ns", "settle_noboost_ns", "boost_ratio", "hr_residual_mv",
                          "hr_residual_noboost_mv", "fd_step_mv", "fd_step_noboost_mv",
-                         "vbn_excursion_mv", "vbb_excursion_mv"]
+                         "vbn_excursion_mv", "vbb_excursion_mv", "fd_drift_mv_per_us"]
     for name, value in exp.items():
         tol = 0.02 if "residual" in name else 1e-3
         assert got[name] == pytest.approx(value, rel=tol), name
@@ -180,6 +187,35 @@ def test_sink_fails_on_missing_vector(tmp_path, capsys):
     assert main(["sink", str(f)]) != 0
     cap = capsys.readouterr()
     assert cap.out == "" and "inom" in cap.err
+
+
+@pytest.mark.parametrize("rate", [+395.0, -280.0])
+def test_settle_fd_drift_sign_and_scale(tmp_path, rate):
+    """The drift figure is FD's slope in mV/us with its sign (V/s * 1e-3): a rising FD reads
+    positive, and -280 V/s (twice the default file's slope) reads -0.28, not -0.14 or -0.56."""
+    f = settle_file(tmp_path / "settle.txt", drift={"b": rate})
+    code, out, err = run_cli("settle", f)
+    assert code == 0, err
+    got = figures(out)["fd_drift_mv_per_us"]
+    assert got == pytest.approx(rate * 1e-3, rel=1e-6)
+    assert np.sign(got) == np.sign(rate)
+
+
+def test_settle_fails_without_fd_or_on_a_garbled_fd(tmp_path, capsys):
+    f = settle_file(tmp_path / "settle.txt")
+    garble(f, 0, "fd_b", "fx_b")
+    assert main(["settle", str(f)]) != 0
+    cap = capsys.readouterr()
+    assert cap.out == "" and "fd_b" in cap.err
+    f = settle_file(tmp_path / "settle2.txt")
+    lines = Path(f).read_text().splitlines(keepends=True)
+    col = lines[0].split().index("fd_b")
+    row = lines[3000].split()
+    row[col] = "nan"
+    lines[3000] = " " + " ".join(row) + "\n"
+    Path(f).write_text("".join(lines))
+    code, out, err = run_cli("settle", f)
+    assert code != 0 and out == "" and "non-finite" in err
 
 
 def test_settle_fails_when_hs_not_final(tmp_path, capsys):
