@@ -26,10 +26,18 @@ layout:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The leaf and column configurations are light (one tool or ngspice run each): they run side by side,
+# each into its own log, printed in order; then the channel's, which spreads over every core itself.
+BLOCKS := $(filter-out signoff/recolboost.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 signoff: seq layout
-	@set -e; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== $(SIGNOFF) run $$cfg"; $(SIGNOFF) run $$cfg; done
+	@mkdir -p build/logs; \
+	for cfg in $(BLOCKS); do n=$$(basename $$cfg .toml); \
+	  ( $(SIGNOFF) run $$cfg > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; wait; \
+	status=0; for cfg in $(BLOCKS); do n=$$(basename $$cfg .toml); \
+	  echo "== $(SIGNOFF) run $$cfg"; cat build/logs/$$n.log; \
+	  [ "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \
+	echo "== $(SIGNOFF) run signoff/recolboost.toml"; $(SIGNOFF) run signoff/recolboost.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -92,14 +92,18 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
    * - R11
      - Offset sigma 3.28 mV over 30 seeds; the 95 % upper bound of that estimate is 4.42 mV.
      - Medium
-     - Breakdown by gate-offset sensitivities times the kit's Vt sigma: the transfer gate's pedestal and
-       the output pair carried it. Larger FD capacitor, output followers 120/1, sources 32/8.
-     - Row offset (30 seeds); the breakdown in doc/design-notes.md.
+     - Breakdown by gate-offset sensitivities times A_Vt / sqrt(WL): the transfer gate's pedestal and
+       the output pair carried it (3.86 mV in quadrature; TX 2.92). Larger FD capacitor, output
+       followers 24 x 5/1, sources 4 x 8/8: 1.76 mV by the same breakdown.
+     - Row offset (30 seeds, extracted, ``signoff run``); schematic, 10 seeds at tt: 1.84 mV; the
+       breakdown in doc/design-notes.md.
    * - R12
      - FD and HS fell 0.54-0.75 mV/us before the SHS edge.
      - Low
-     - See doc/design-notes.md.
-     - The settle bench prints the drift.
+     - Not the device: ngspice's default gmin (1 pS) across FD's two junctions drew ~5 pA. The settle
+       deck sets gmin to 1e-15; what remains is the kit's junction leakage.
+     - The settle bench prints fd_drift_mv_per_us (FD's slope before the final value); test of the
+       drift measurement (tests/test_measure.py).
    * - R13
      - The settle deck's run time jumped from minutes to over 20 minutes with small changes.
      - Medium

@@ -35,7 +35,7 @@ Sub-commands and the vectors they read (names after normalisation, see recolboos
   fall (signed).
 - powerup: see recolboost.powerup (time, rstn, the six 1.8 V controls, and per case ah al lh ll
   the supplies and every control's shifter outputs). Prints rows_to_valid, undefined_controls,
-  idle_wrong_controls, rows_recorded and rows_to_valid_<case>.
+  idle_wrong_controls, rows_recorded, starts_held, starts_unlatched and rows_to_valid_<case>.
 """
 
 from __future__ import annotations

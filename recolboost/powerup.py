@@ -39,11 +39,15 @@ Figures (``name = value``):
 - ``idle_wrong_controls``: the number of (case, control) pairs not following their input at the
   idle instant (the sequencer holds every control low in reset).
 - ``rows_recorded``: the number of whole rows checked.
+- ``starts_held``: VDDA-first (case, control) pairs whose OUT and OUTB show the latch's start when
+  VDL begins to rise; ``starts_unlatched``: those with OUT and OUTB both low there (both latch nodes
+  floated up to VDDA with no pull-down on: the drawn shifter holds no state without VDL).
 
 The run is refused (no figure, exit 1) if the bench does not exercise what it claims: a missing or
 malformed vector, fewer than ``MIN_ROWS`` whole rows, no reset release, a VDL not up at reset
-release, the wrong supply order in a case, or a VDDA-first case whose shifter outputs do not show the
-latch's start (OUT high for Q high, low for Q low) when its VDL begins to rise.
+release, the wrong supply order in a case, or a VDDA-first case whose shifter outputs show neither the
+latch's start (OUT high and OUTB low for Q high, the reverse for Q low) nor the unlatched state
+(both low) when its VDL begins to rise.
 """
 
 from __future__ import annotations
@@ -187,6 +191,7 @@ def cmd_powerup(w):
     figs_case = []
     undefined = 0
     idle_wrong = 0
+    held = unlatched = 0
     for case, (order, start) in CASES.items():
         vdda, vdl = _need(w, f"vdda_{case}", f"vdl_{case}")
         outs = {c: list(zip(_need(w, *(f"{p}_{case}" for p, _ in CONTROLS[c][1])),
@@ -207,16 +212,26 @@ def cmd_powerup(w):
         if t_second < t_first_up:
             raise PowerupError(f"case {case}: {first} is not up before the other supply starts "
                                f"({t_first_up * 1e6:.4g} us > {t_second * 1e6:.4g} us)")
-        # the latch start is visible while VDDA is up and VDL absent
+        # the latch start while VDDA is up and VDL absent: the start (OUT and OUTB as started), or
+        # the unlatched state (OUT and OUTB both low: both latch nodes floated up to VDDA with the
+        # pull-downs off); anything else means the start did not reach the latch
         if order == "vdda_first":
             va = value_at(t, vdda, t_second)
             for c in CONTROLS:
-                v_out = value_at(t, w[f"{CONTROLS[c][1][0][0]}_{case}"], t_second)
-                if _state(v_out, va) != start:
+                (p_out, _), (p_outb, _) = CONTROLS[c][1][:2]
+                s_out = _state(value_at(t, w[f"{p_out}_{case}"], t_second), va)
+                s_outb = _state(value_at(t, w[f"{p_outb}_{case}"], t_second), va)
+                if (s_out, s_outb) == (start, "low" if start == "high" else "high"):
+                    held += 1
+                elif (s_out, s_outb) == ("low", "low"):
+                    unlatched += 1
+                    print(f"powerup: case {case}: control {c}: latch unlatched when VDL starts "
+                          "(OUT and OUTB low)", file=sys.stderr)
+                else:
                     raise PowerupError(
-                        f"case {case}: control {c} OUT is {v_out:.4g} V (VDDA {va:.4g} V) when "
-                        f"VDL starts, not {start} as its latch was started: the case does not "
-                        "exercise its start")
+                        f"case {case}: control {c} OUT is {s_out} and OUTB {s_outb} (VDDA "
+                        f"{va:.4g} V) when VDL starts, neither its start ({start}) nor unlatched: "
+                        "the case does not exercise its start")
 
         bad_rows = set()
         undef_ctrl = set()
@@ -255,5 +270,6 @@ def cmd_powerup(w):
 
     figs = [("rows_to_valid", max(v for _, v in figs_case))]
     figs += [("undefined_controls", float(undefined)), ("idle_wrong_controls", float(idle_wrong)),
-             ("rows_recorded", float(n_rows))]
+             ("rows_recorded", float(n_rows)), ("starts_held", float(held)),
+             ("starts_unlatched", float(unlatched))]
     return figs + figs_case

@@ -241,9 +241,40 @@ def test_wrong_order_refused():
 
 
 def test_latch_start_not_shown_refused():
-    """Case ah (Q high) whose outputs are low before VDL comes: its start is not exercised."""
+    """Case ah (Q high) whose outputs show the opposite state (OUT low, OUTB high) before VDL
+    comes: its start is not exercised."""
     w = record(latch_release=0.0)
     with pytest.raises(PowerupError, match="case ah: control rst"):
+        cmd_powerup(w)
+
+
+def test_starts_counted():
+    f = figs(record())
+    assert (f["starts_held"], f["starts_unlatched"]) == (2 * len(CONTROLS), 0)
+
+
+def test_unlatched_start_counted_not_refused():
+    """Every VDDA-first output low before VDL comes (both latch nodes at VDDA): the case runs from
+    that state and is counted as unlatched."""
+    w = record()
+    t = w["time"]
+    for case in ("ah", "al"):
+        before = t < RAMP2[0] + 0.5 * (RAMP2[1] - RAMP2[0])
+        for c, (_, outs) in CONTROLS.items():
+            for name, _pol in outs[:2]:
+                w[f"{name}_{case}"] = np.where(before, 0.0, w[f"{name}_{case}"])
+    f = figs(w)
+    assert (f["starts_held"], f["starts_unlatched"]) == (0, 2 * len(CONTROLS))
+    assert f["rows_to_valid"] == 0
+
+
+def test_one_output_unlatched_other_started_refused():
+    """ah's TX with OUT high and OUTB high: neither its start nor unlatched."""
+    w = record()
+    t = w["time"]
+    before = t < RAMP2[0] + 0.5 * (RAMP2[1] - RAMP2[0])
+    w["txb_ah"] = np.where(before, w["vdda_ah"], w["txb_ah"])
+    with pytest.raises(PowerupError, match="case ah: control tx OUT is high and OUTB high"):
         cmd_powerup(w)
 
 
@@ -264,7 +295,8 @@ def test_cli_prints_figures(tmp_path):
     assert float(got["rows_to_valid"]) == 0
     assert float(got["undefined_controls"]) == 0
     assert set(got) == {"rows_to_valid", "undefined_controls", "idle_wrong_controls",
-                        "rows_recorded"} | {f"rows_to_valid_{c}" for c in CASES}
+                        "rows_recorded", "starts_held", "starts_unlatched"} | {
+                            f"rows_to_valid_{c}" for c in CASES}
 
 
 def test_cli_garbled_file_fails(tmp_path):

@@ -1,8 +1,134 @@
 # RecolBoost design notes
 
-Each entry: what failed, its cause, its fix. Figures are schematic simulations (ngspice 45, SKY130 models
-through `signoff sim`), named by bench and corner; "ideal-drive" marks the early hand decks in a scratch
-folder that drove the gates from ideal sources (design exploration only, not part of the project).
+Each entry: what failed, its cause, its fix. Figures are ngspice 45 simulations with the SKY130 models
+through `signoff sim`, named by bench and corner, and marked schematic (the cells' SPICE) or extracted (the
+drawn column, Magic extraction with coupling capacitance); "ideal-drive" and "scratch" mark hand decks
+outside the project that drove the gates from ideal sources (design exploration only). The first section
+is the second pass (the review's R9-R15 and the drawn column); the sections after it are the first cut.
+
+## Second pass: review R9-R15 and the drawn column
+
+### Small steps and the reset sample (R9)
+
+- **A dark row after a lit row settled in ~435 ns at ss_hot (CI ramp waveforms, first cut).** The boost
+  pulls the column to FD - Vgs(I_nom + I_boost); when FD barely moves the column undershoots by the extra
+  Vgs of the boost current and recovers with the column's tau. Scratch exploration (ideal-drive decks):
+  a wider follower alone did not help (W 2, 4, 8, 16 at L 0.5: 455 to ~430 ns at ss_hot, since beta rises
+  with its Cgs); a larger FD capacitance did (2.8 um square gate capacitor at SF 8/0.8: 400 -> 305 ns at
+  ss_hot, the transfer pedestal 105 -> 29 mV); a higher nominal sink did (5 -> 8 uA: 392 -> 310 ns).
+  The boost undershoot U(+30 uA) fell from 185 mV (SF 2/0.5) to 110 mV (SF 8/0.8).
+- Fix: pixel follower 4 x 2/0.8 (near weak inversion, ~4x the gate area, so less 1/f), FD capacitor
+  2.8 x 2.8 um (~23 fF), nominal sink 8 uA, boost leg of sixteen 1/0.8 units (~32 uA). The steps bench
+  (benches/steps.sp: FD steps of 0 to 500 mV after dark and lit rows, signal and reset samples) and the
+  project rows settle_any_step and reset_settle_any_step (at most 400 ns) guard it. Extracted, five
+  corners: worst signal 236/214/211/302/258 ns and reset 245/221/219/312/268 ns (tt/fs_cold/sf_cold/
+  ss_hot/ff_hot, `signoff sim ... steps`); at the crossings the worst is 296/305 ns (fs_hot at 3.0 V).
+- **The boost ratio failed after drawing (0.644 at tt, extracted, twelve 1/0.8 boost units; 0.6 max).**
+  The boost leg's gate capacitance, switched from VSS onto VBB at each BST edge, pulled VBB down by 95 mV
+  extracted against 63 mV on the schematic (the drawn gate and wiring capacitance), so the boost gave
+  less current. Attempts: 14 units gave 0.569 (met, little margin); 15 units could not be drawn with a
+  matching LVS on the first drawing and were not pursued; 16 units (with the sink leaf widened to
+  19.83 um) gave 0.373 at tt, extracted. The planted fault vbb_diode_wide (the VBB diode drawn 4 um wide,
+  so the boost leg mirrors a quarter of its current) fails boost_ratio (0.93 at tt, a trial on the
+  twelve-unit leg).
+
+### Top headroom at sf_cold (R10)
+
+- **OUTR within 60 mV of VDDA, INL 2.30 % at sf_cold (ramp, schematic, first cut).** At sf (slow NMOS,
+  fast PMOS) and 3.0 V, cold, the column's reset level was high (FD ~3.0 V through an L = 0.5 reset
+  device, follower Vgs low) and the output followers (|Vgs| small at fast PMOS) pushed OUTR to the rail:
+  the sources went into triode. Scratch scans: the reset device at L 0.5/0.8/1.0 put FD at 3.003/2.790/
+  2.738 V and the column reset at 1.680/1.514/1.472 V at sf_cold, and the fs_cold floor at 0.931/0.794/
+  0.772 V; an output pair 120/1 on 32/8 sources held 1 % gain to HR 1.675 V against 1.475 V for 40/2 on
+  8/4. Fix: reset device L = 1, follower L = 0.8, output followers 24 x 5/1 (weak inversion, larger
+  |Vgs|) on 4 x 8/8 sources at 2 uA. Extracted: top headroom 0.822/0.954/0.477/0.798/0.918 V (tt/fs_cold/
+  sf_cold/ss_hot/ff_hot), INL 0.119/0.223/0.128/0.100/0.062 %, column floor 0.678 V at fs_cold.
+
+### Offset (R11)
+
+- **Schematic sigma 3.28 mV over 30 seeds (first cut; 95 % upper bound 4.42 mV).** How it was found: a
+  scratch script added a 20 mV source in series with each device's gate, in turn, ran the CDS of a dark
+  row, and multiplied the sensitivity (mV of CDS per mV of gate offset) by the device's sigma(Vt) =
+  A_Vt / sqrt(W L) (A_Vt 8.2 mV um NMOS, 12.0 mV um PMOS, the values used in that script), then summed in
+  quadrature. First cut: 3.86 mV, of which the transfer gate 2.92 (its pedestal through a small FD
+  capacitance), output followers 1.32/1.33, their sources 0.95/0.97, reset 0.70, pixel follower 0.65.
+- Fix: the larger FD capacitor (the pedestal's share), the larger output pair. The same breakdown on the
+  new sizes: 1.76 mV (followers 1.09 each, TX 0.59, sources 0.42 each). Schematic, 10 seeds at tt
+  (`signoff sim ... offset --samples 10`): sigma 1.84 mV. The row offset uses 30 seeds on the extracted
+  column in `signoff run`.
+- The photodiode model adds numerical noise of ~+-0.5 mV to a CDS value between circuits that differ only
+  by a 20 mV gate offset on a switch (scratch, reltol 1e-5), so offsets below ~1 mV are not resolved.
+
+### FD drift (R12)
+
+- **FD and HS fell 0.54-0.75 mV/us before the SHS edge (CI waveforms, first cut).** Not the device: ngspice
+  puts gmin (1 pS by default) across every junction, and FD has two (the reset device's source and the
+  transfer gate's drain): ~2 pS x V(FD), ~5 pA. Fix: gmin 1e-15 in the settle deck; the kit's own junction
+  leakage remains, and the settle bench prints FD's slope before the final value as fd_drift_mv_per_us.
+
+### Run time (R13)
+
+- **The settle deck stalled at fs_cold (killed after 23 min CPU with no result).** Two causes were found.
+  (1) With signoff's `ngbehavior=hsa` the fs_cold settle and steps decks stopped advancing at the TX rise
+  (t = 0.8966 us); without hsa the same deck ran 2.5 us in 39 s; PWL controls in place of the d_cosim
+  sequencer also ran. (2) The root cause: the bench column wire's four junction devices (the 319
+  unselected select junctions, lumped) had as = 0 and ps = 0, so the model's body-resistance node had no
+  inner junction and floated; it oscillated 0.65 V peak to peak with the step at 1.7e-16 s. Fix: as = ad,
+  ps = pd: 1 us in 31 s (was stalled for over 300 s). Run times of the whole CI are in the CI section.
+
+### Noise bench (R14)
+
+- **The noise bench held FD at its DC level (2.41 V), where the bootstrap cannot act.** Fix: the bench
+  (recolboost/noisebench.py, a command bench) runs a short transient of the column to find FD's operating
+  reset level and holds FD there through the reset device, whose row line a noiseless 1 Gohm resistor
+  sets; it finds the devices by their terminals, so it runs on the schematic and on the extracted netlist
+  alike. Extracted, tt: 162.7 uV (column 110.6, hold caps 91.0, select 26.0, output pair 72.7), FD at
+  2.907 V; 32 device parts are left out (the on-switches and the reset line), printed as a note.
+
+### Settling measurement
+
+- **The residual test failed at tt on a still tail (settle, schematic).** The three window means over the
+  tail differed by ~50 uV (1.59342, 1.59348, 1.59347 V), above the 20 uV floor of the geometric-tail test.
+  Fix: the floor is 0.1 mV, a tenth of the 1 mV settling band.
+- **FD step per corner (settle, extracted).** With one light level the FD step read 481.8/450.6/469.0/
+  471.6/504.6 mV (tt/fs_cold/sf_cold/ss_hot/ff_hot), outside 475-525 mV at three corners. Fix: the light
+  scale per corner class in the bench (tt 1.038, cold 1.087, ss 1.060, ff 0.991).
+- **A dark row read 153.7 mV CDS at ff_hot on a one-row column bench (extracted).** The output pair started
+  cold: a first row from a cold output pair reads ~91 mV. Fix: the column bench runs two rows and judges
+  the second.
+
+### Power-up on the drawn column
+
+- **The power-up rows gave no value at sf_cold (powerup, extracted, a `signoff run`).** The post script
+  refused case ah: with VDDA up and VDL absent, the RST shifter's OUT was low although its latch was
+  started with Q high. Every shifter at sf_cold showed OUT and OUTB both low when VDL began to rise (at
+  tt the VDDA-first case started low showed the same): with both NMOS pull-downs off (their gates are on
+  the absent 1.8 V side) neither latch node is held low, and both float up to VDDA through the
+  coupling of the rising supply (fast PMOS, slow NMOS), so the .ic start of 0.3 V is lost. The drawn
+  shifter holds no state without VDL; its outputs sit low, the idle state of every control. Fix (in the
+  measurement, whose premise was wrong): a VDDA-first case is accepted if its outputs show the start or
+  this unlatched state, and the figures starts_held and starts_unlatched count them; a start that shows
+  neither (the opposite state, or an output between the levels) is still refused. The rows are
+  unchanged: after both supplies are up every control follows within the first row at all five
+  corners (rows_to_valid 0, no undefined or wrong idle control).
+
+### Settling stretch (300 ns)
+
+- The first cut missed it (338 ns at ss_hot). The R9 sizes met it without a separate attempt: settle
+  131/199/147/139/209 ns (tt/fs_cold/sf_cold/ss_hot/ff_hot, extracted), boost off 351/331/323/407/372 ns,
+  boost ratio 0.373 at tt.
+
+### Crossings and records
+
+- `make crossings` (extracted, outside CI): ls, rstdrv, ramp and steps at ss_cold, ff_cold at 3.6 V,
+  ff_hot and fs_hot at 3.0 V, sf_hot, ff_hot with high R/C, ss_hot with low R/C; every row met. Worst:
+  steps 296 ns (fs_hot, 3.0 V), RST lift 0.836 V (ff_hot, 3.0 V), RST peak 4.79 V (ff_hot, high R/C),
+  shifter 2.90 ns (ss_hot, low R/C, 3.6 V). The ramp at fs_cold and sf_cold with 30 seeds each: INL at
+  most 0.234 %, column floor at least 0.662 V, top headroom at least 0.459 V. Full figures in
+  doc/crossings.md.
+- `make records` (schematic, tt): I(Mnom) 8.060 uA at the SHR edge and 8.026 uA at the SHS edge for
+  boost_len 0, 6 and 31 alike (R1); settle on PWL controls from kit buffers 189.68 ns at reltol 1e-5 and
+  188.18 ns at 1e-6 (R6, 0.8 %).
 
 ## Channel
 
