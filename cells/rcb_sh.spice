@@ -1,7 +1,7 @@
 * RecolBoost CDS sample-and-hold
 .subckt rcb_sh COL SHR SHRB SHS SHSB HR HS VDDA VSS
 * Two identical halves, drawn as mirror images: injection and feed-through cancel in OUTR - OUTS.
-* The column spans ~0.8 to 2.4 V over the corners: the NMOS carries the low end, the PMOS the top.
+* The column spans ~0.7 to 2.4 V over the corners: the NMOS carries the low end, the PMOS the top.
 
 * Reset sample
 * NMOS and PMOS 1/0.5: at most ~21 kohm (ss_hot, top of the range), ~21 ns on 1 pF against a 570 ns

@@ -33,7 +33,7 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - The boost benefit was budgeted wrong (TX counted twice).
      - High
      - TX 60 ns, boost ending with TX, nominal sink low, boost sized to slew the step within TX.
-     - Row boost_ratio (0.373 at tt, extracted).
+     - Row boost_ratio (0.469 at tt, extracted, the ``.ci/run`` of commit 06fe2a7).
    * - R4
      - The reset sample's settling was not measured.
      - Medium
@@ -59,7 +59,8 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - Power-up judged on a metastable operating point.
      - Medium
      - Separate powerup bench, latches started both ways, both supply orders.
-     - Rows powerup_rows, powerup_defined, powerup_idle.
+     - Rows powerup_rows, powerup_defined, powerup_idle (0, 0, 0 at all five corners, extracted); the
+       figures starts_held and starts_unlatched.
    * - Second review, 1
      - Leaves drawn alone and joined by ideal wires would hide assembly faults (HR and HS swapped, a few
        fF more from SHR to HR than from SHS to HS).
@@ -95,8 +96,8 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - Breakdown by gate-offset sensitivities times A_Vt / sqrt(WL): the transfer gate's pedestal and
        the output pair carried it (3.86 mV in quadrature; TX 2.92). Larger FD capacitor, output
        followers 24 x 5/1, sources 4 x 8/8: 1.76 mV by the same breakdown.
-     - Row offset (30 seeds, extracted, ``signoff run``); schematic, 10 seeds at tt: 1.84 mV; the
-       breakdown in doc/design-notes.md.
+     - Row offset: 2.12 mV (30 seeds, extracted, the ``.ci/run`` of commit 06fe2a7); schematic, 10
+       seeds at tt: 1.84 mV; the breakdown in doc/design-notes.md.
    * - R12
      - FD and HS fell 0.54-0.75 mV/us before the SHS edge.
      - Low
@@ -109,7 +110,8 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - Medium
      - The bench column wire's 320 um junction devices had no inner junction area: the model's
        body-resistance node there floated and held the solver at femtosecond steps.
-     - Run times in doc/design-notes.md; the whole CI run time.
+     - Run times in doc/design-notes.md (section CI); the whole ``.ci/run`` of commit 06fe2a7 took 2220 s
+       on this machine, the extracted column included.
    * - R14
      - The noise bench held FD at its DC level (2.41 V), not its operating reset level.
      - Low

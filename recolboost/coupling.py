@@ -20,6 +20,8 @@ from __future__ import annotations
 import argparse
 import sys
 
+from .figures import emit, finite
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -111,12 +113,11 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     print(f"coupling: reading {args.netlist}", file=sys.stderr)
     try:
-        figs = couplings(read_caps(args.netlist))
+        figs = finite(couplings(read_caps(args.netlist)), CouplingError)
     except CouplingError as exc:
         print(f"coupling: error: {exc}", file=sys.stderr)
         return 1
-    for name, value in figs:
-        print(f"{name} = {value:.6g}")
+    emit(figs)
     return 0
 
 

@@ -32,6 +32,7 @@ import sys
 import numpy as np
 
 from . import noise
+from .figures import emit, finite
 from .netlist import NetlistError, flatten, read_netlist
 from .post import read_values, PostError
 from .wave import WaveError, read_raw_ascii
@@ -290,15 +291,11 @@ def main(argv=None) -> int:
                 break
             vrh += fd_op - fd_dc
         _ngspice(folder, noise_deck(common, vrh, cls), "noise.sp")
-        figs = estimate(folder, temp_c, cls, fd_op) + [("fd_op_v", fd_op)]
-        bad = [n for n, v in figs if not np.isfinite(v)]
-        if bad:
-            raise BenchError(f"non-finite figure(s): {', '.join(bad)}")
+        figs = finite(estimate(folder, temp_c, cls, fd_op) + [("fd_op_v", fd_op)], BenchError)
     except (NetlistError, BenchError, PostError, WaveError, noise.NoiseError) as exc:
         print(f"noisebench: error: {exc}", file=sys.stderr)
         return 1
-    for name, value in figs:
-        print(f"{name} = {value:.9g}")
+    emit(figs)
     return 0
 
 

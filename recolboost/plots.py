@@ -2,7 +2,8 @@
 
 Reads the wrdata files that `signoff sim signoff/recolboost.toml ramp|settle --corner tt` leaves under
 BUILD (build/signoff) and writes DOC/ramp_tt.png (CDS output against FD step, and the column over the
-rows) and DOC/settle_tt.png (HS after the 500 mV step, with and without boost). Schematic figures.
+rows) and DOC/settle_tt.png (HS after the 500 mV step, with and without boost). The runs simulate the
+extracted column (signoff's default); the titles say so.
 """
 
 import sys
@@ -38,7 +39,7 @@ def ramp_plot(build, out):
     a.plot([x[order[0]], x[order[-1]]], [y[order[0]], y[order[-1]]], "-", lw=0.8)
     a.set_xlabel("FD step (mV)")
     a.set_ylabel("CDS output OUTR - OUTS (mV)")
-    a.set_title(f"ramp, tt, schematic: gain {figs['cds_gain']:.3f}, INL {figs['inl_pct']:.2f} %", fontsize=9)
+    a.set_title(f"ramp, tt, extracted: gain {figs['cds_gain']:.3f}, INL {figs['inl_pct']:.2f} %", fontsize=9)
     t = w["time"] * 1e6
     b.plot(t, w["col"], lw=0.7, label="COL")
     b.plot(t, w["fd"], lw=0.7, label="FD")
@@ -66,7 +67,7 @@ def settle_plot(build, out):
     ax.set_ylim(-30, 30)
     ax.set_xlabel("time from TX rising (ns)")
     ax.set_ylabel("V(HS) - final (mV)")
-    ax.set_title(f"settle, tt, schematic: {figs['settle_ns']:.0f} ns with boost, "
+    ax.set_title(f"settle, tt, extracted: {figs['settle_ns']:.0f} ns with boost, "
                  f"{figs['settle_noboost_ns']:.0f} ns without", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -45,6 +45,7 @@ import sys
 
 import numpy as np
 
+from .figures import emit, finite
 from .measure import (MeasureError, crossing, crossings, drift_rate, endpoint_fit, excursion,
                       residual, settle_time, value_at, window, average_power, cds_rows)
 from .powerup import PowerupError, cmd_powerup
@@ -272,14 +273,11 @@ def main(argv=None) -> int:
             figs = cmd_power(w, args.window_us * 1e-6)
         else:
             figs = cmd_offset(w)
-        bad = [n for n, v in figs if not np.isfinite(v)]
-        if bad:
-            raise PostError(f"non-finite figure(s): {', '.join(bad)}")
+        figs = finite(figs, PostError)
     except (WaveError, MeasureError, PostError, PowerupError) as exc:
         print(f"post {args.bench}: error: {exc}", file=sys.stderr)
         return 1
-    for name, value in figs:
-        print(f"{name} = {value:.9g}")
+    emit(figs)
     return 0
 
 

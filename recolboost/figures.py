@@ -1,0 +1,18 @@
+"""Printing of a bench's figures: ``name = value`` lines on stdout, and nothing if one is not finite."""
+
+from __future__ import annotations
+
+import math
+
+
+def finite(figs, error):
+    """The figures, or ``error`` raised naming those that are not finite numbers."""
+    bad = [name for name, value in figs if not math.isfinite(value)]
+    if bad:
+        raise error(f"non-finite figure(s): {', '.join(bad)}")
+    return figs
+
+
+def emit(figs):
+    for name, value in figs:
+        print(f"{name} = {value:.9g}")

@@ -5,7 +5,7 @@ pixel on a 2 pF column, a long-channel NMOS column sink whose switched boost leg
 start of each sample and then returns to a low nominal current, a CDS sample-and-hold on two 1 pF MIM
 caps, a differential PMOS source-follower output pair into the ADC, 1.8-to-3.3 V level shifters, a
 bootstrapped RST row driver, and a SystemVerilog row sequencer. It runs from 3.3 V (3.0-3.6 V) analog and
-1.8 V (1.62-1.98 V) logic, -20 to 85 C.
+1.8 V (1.62-1.98 V) logic, -20 to 85 C. The column is drawn whole (99.8 x 208.5 um, `doc/layout_column.png`).
 
 ## Block diagram
 
@@ -13,63 +13,68 @@ bootstrapped RST row driver, and a SystemVerilog row sequencer. It runs from 3.3
  rcb_seq (rtl/rcb_seq.sv, 1.8 V) --RST TX SEL BST SHR SHS--> rcb_ls x6 (1.8 -> 3.3 V, OUT and OUTB)
                                           | RST -> rcb_rstdrv (RSTH ~ VDDA + 1 V) | TX, SEL (row lines) | BST, SHR/SHS
    bench PPD --PD--> rcb_pixel --PIXCOL====== 2 pF column wire + 319 unselected SEL junctions ======COL
-                     (RST TX SF SEL, FD)                                                        |
-   IREF (bench, 5 uA) --> rcb_bias --VBN--> rcb_colsink: Mnom (20/4) on VBN  <------------------+
-                                   --VBB--> boost leg Mbst (15/0.8), gate switched VBB/VSS by BST
+                     (RST TX SF SEL, FD 23 fF)                                                  |
+   IREF (bench, 5 uA) --> rcb_bias --VBN--> rcb_colsink: Mnom 8 x 4/4 (8 uA) on VBN  <-----------+
+                                   --VBB--> boost leg 16 x 1/0.8 (~32 uA), gate switched VBB/VSS by BST
                                    --VBP--> rcb_outpair                                         |
                                             rcb_sh: TG -> HR (1 pF MIM), TG -> HS (1 pF MIM) <---+
                                             rcb_outpair: PMOS followers HR -> OUTR, HS -> OUTS (1 pF ADC caps)
- CDS output = V(OUTR) - V(OUTS), read by the ADC at 1.99 us of each 2 us row.
+ CDS output = V(OUTR) - V(OUTS), read by the ADC 90 ns after SHS falls in each 2 us row.
 ```
 
 One block a file in `cells/` (hand-written SPICE, the reason for each size beside the device);
-`cells/rcb_column.spice` only instantiates them. Row timing, ports and budgets: `docs/datasheet.md`.
+`cells/rcb_column.spice` only instantiates them; `layout/` draws each leaf and places them. Pins, row
+timing and sizes: `doc/datasheet.md`.
 
 ## Results
 
-All figures are **schematic** simulations (ngspice 45 with the SKY130 models, through `signoff sim` or
-`signoff run`); nothing is extracted yet (the layout is not drawn). The run that made each figure is named.
-The noise is an estimate from `.noise` (ngspice has no periodic noise analysis), as the method in
-`benches/noise.sp` says.
+Every figure below is from the **extracted** column (Magic extraction of the drawn layout with coupling
+capacitance; the kit's buffers extracted too), ngspice 45 with the SKY130 models. Run: the whole `.ci/run`
+in a fresh clone of commit 06fe2a7, 2026-12-23 (2220 s on this 8-core machine; last line of `signoff run
+signoff/recolboost.toml` SIGNOFF OPEN: every transistor row met, the rows of parts not built yet open).
+The noise is an estimate from `.noise` (ngspice has no periodic noise analysis), as
+`recolboost/noisebench.py` says.
 
-Run: the whole `signoff run signoff/recolboost.toml` of `.ci/run` in a fresh clone, 2026-12-22
-(verdict SIGNOFF OPEN: every transistor row met; the rows of parts not built yet are open, see below).
+| row | limit | tt | fs_cold | sf_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| function (ramp.cds_gain, V/V) | 0.5-1.0 | 0.804 | 0.790 | 0.802 | 0.785 | 0.811 | extracted |
+| settle (settle.settle_ns, 500 mV step) | <= 400 ns (stretch 300) | 166 | 219 | 189 | 191 | 216 | extracted |
+| settle with boost held off (settle_noboost_ns) | - | 355 | 344 | 334 | 414 | 367 | extracted |
+| boost_ratio | <= 0.6 at tt | 0.469 | (0.636) | (0.564) | (0.462) | (0.588) | extracted |
+| inl (ramp.inl_pct, endpoint) | <= 1.5 % | 0.119 | 0.223 | 0.128 | 0.100 | 0.062 | extracted |
+| noise (noise.noise_uv, estimate from .noise) | <= 300 uV (stretch 200) | 162.7 | - | - | - | - | extracted, estimate |
+| offset (sigma of cds_offset_mv, 30 fixed seeds) | <= 4 mV | 2.12 | - | - | - | - | extracted |
+| power (power.power_uw, 2 us row) | <= 230 uW | 100.5 | - | - | - | - | extracted |
+| model settling error | <= 15 % | not built | | | | | - |
+| sequencer bench, reset test, flow slack and routing | 0 failures, >= 0 ns | not built | | | | | - |
+| project: any step 0-500 mV, signal sample (steps, R9) | <= 400 ns | 236 | 214 | 211 | 302 | 258 | extracted |
+| project: any step, reset sample (R9) | <= 400 ns | 245 | 221 | 219 | 312 | 268 | extracted |
+| project: top headroom VDDA - OUTR (R10) | >= 0.2 V | 0.822 | 0.954 | 0.477 | 0.798 | 0.918 | extracted |
+| project: RST row line peak (rsth_max) | <= 5.0 V | 4.31 | 4.00 | 4.00 | 4.00 | 4.60 | extracted |
+| project: RST lift above VDDA (rsth_lift) | >= 0.8 V | 1.009 | 0.998 | 0.998 | 0.997 | 1.000 | extracted |
+| project: shifter delay at fs_cold, VDDA 3.6 V (R7) | <= 5 ns | | 2.29 | | | | extracted |
+| project: settle bench FD step (fd_step) | 475-525 mV | 498 | 487 | 506 | 497 | 501 | extracted |
+| project: power-up rows to valid / undefined / idle-wrong controls (R8) | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | extracted |
+| column floor (ramp.col_min_v) | - | 1.090 V | 0.678 V | 0.956 V | 0.904 V | 1.435 V | extracted |
 
-| row | limit | tt | fs_cold | ss_hot | ff_hot | source |
-|---|---|---|---|---|---|---|
-| function (ramp.cds_gain, V/V) | 0.5-1.0 | 0.840 | 0.836 | 0.813 | 0.843 | schematic |
-| settle (settle.settle_ns, 500 mV step) | <= 400 ns (stretch 300) | 253 | 224 | 338 | 333 | schematic |
-| settle with boost held off (settle_noboost_ns) | - | 579 | 569 | 671 | 595 | schematic |
-| boost_ratio | <= 0.6 at tt | 0.436 | (0.394) | (0.504) | (0.560) | schematic |
-| inl (ramp.inl_pct, endpoint) | <= 1.5 % | 0.28 | 0.06 | 0.50 | 0.39 | schematic |
-| noise (noise.noise_uv, estimate from .noise) | <= 300 uV (stretch 200) | 241 | - | - | - | schematic, estimate |
-| offset (sigma of cds_offset_mv, 30 fixed seeds) | <= 4 mV | 3.28 | - | - | - | schematic |
-| power (power.power_uw, 2 us row) | <= 230 uW | 95.7 | - | - | - | schematic |
-| model settling error | <= 15 % | not built | | | | - |
-| sequencer bench, reset test, flow slack and routing | 0 failures, >= 0 ns | not built | | | | - |
-| project: RST row line peak (rsth_max) | <= 5.0 V | 4.30 | 3.99 | 3.99 | 4.58 | schematic |
-| project: RST lift above VDDA (rsth_lift) | >= 0.8 V | 1.00 | 0.99 | 0.99 | 0.98 | schematic |
-| project: shifter delay at fs_cold, VDDA 3.6 V (R7) | <= 5 ns | | 1.86 | | | schematic |
-| project: settle bench FD step (fd_step) | 475-525 mV | 498 | 493 | 499 | 507 | schematic |
-| project: power-up rows to valid / undefined / idle-wrong controls (R8) | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | schematic |
-| column floor (ramp.col_min_v) | - | 1.30 V | 0.83 V | 1.06 V | 1.65 V | schematic |
+Noise parts (tt): column through the CDS filter 110.6 uV, hold caps' kT/C 91.0 uV, select device 26.0 uV,
+output pair 72.7 uV. At the seven crossings of the ranges and with 30 seeds at fs_cold and sf_cold every
+row holds (`make crossings`, `doc/crossings.md`).
 
-Noise parts (tt): column through the CDS filter 209 uV (mostly the pixel follower's 1/f), hold caps'
-kT/C 91 uV, select device 16 uV, output pair 78 uV.
-
-Open items, each with its reason and best figure, are in `signoff/pending`.
+Open items, each with its reason and best figure, are in `signoff/pending`: the Python model, the
+sequencer's bench and flow, the model and logic faults, and the two-row shared pixel (later work).
 
 ## Use
 
 The project needs `signoff` (the sign-off command on this machine's PATH; `signoff help`), ngspice 45 with
-d_cosim, Icarus Verilog, Python 3 and the SKY130 kit under `$PDK_ROOT`. Only a last line of
-**SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT`. Only a
+last line of **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list, which is not a sign-off.
 
-Set up and run the channel at the typical corner (builds the sequencer for d_cosim, runs the ramp and
-settle benches, writes `docs/ramp_tt.png` and `docs/settle_tt.png`):
+Set up and run the channel at the typical corner (builds the sequencer for d_cosim and the layout, runs
+the ramp and settle benches, writes `doc/ramp_tt.png` and `doc/settle_tt.png`):
 
-    python3 -m pip install -r requirements.txt && make setup sim
+    python3 -m pip install -r requirements.txt && make setup layout sim
 
 Run the tests (pytest on the measurement code, then `signoff run` on every configuration in `signoff/`):
 
@@ -77,7 +82,9 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
 ## Layout of the repository
 
-`cells/` leaf cells and rcb_column · `benches/` ngspice decks and bench-only parts (photodiode model,
-column and row-line loads, sequencer co-simulation wrapper) · `rtl/` sequencer · `recolboost/`
+`cells/` leaf cells and rcb_column · `layout/` Magic scripts of the leaves and the column, PNG writer ·
+`benches/` ngspice decks and bench-only parts (photodiode model, column and row-line loads, sequencer
+co-simulation wrapper), `benches/records/` the record decks · `rtl/` sequencer · `recolboost/`
 measurement code the benches call · `tests/` pytest, `tests/cases/`, `tests/faults/` · `signoff/`
-configuration, locked limits, pending list · `docs/` datasheet, design notes, review table, plots.
+configurations, locked limits, pending list, crossings and records · `doc/` datasheet, design notes,
+review table, crossings, plots.

@@ -28,7 +28,8 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   extracted against 63 mV on the schematic (the drawn gate and wiring capacitance), so the boost gave
   less current. Attempts: 14 units gave 0.569 (met, little margin); 15 units could not be drawn with a
   matching LVS on the first drawing and were not pursued; 16 units (with the sink leaf widened to
-  19.83 um) gave 0.373 at tt, extracted. The planted fault vbb_diode_wide (the VBB diode drawn 4 um wide,
+  19.83 um) gave 0.373 at tt, extracted (0.469 once the light was scaled per corner, below: a 498 mV
+  step at tt against 482 mV). The planted fault vbb_diode_wide (the VBB diode drawn 4 um wide,
   so the boost leg mirrors a quarter of its current) fails boost_ratio (0.93 at tt, a trial on the
   twelve-unit leg).
 
@@ -115,8 +116,8 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
 ### Settling stretch (300 ns)
 
 - The first cut missed it (338 ns at ss_hot). The R9 sizes met it without a separate attempt: settle
-  131/199/147/139/209 ns (tt/fs_cold/sf_cold/ss_hot/ff_hot, extracted), boost off 351/331/323/407/372 ns,
-  boost ratio 0.373 at tt.
+  166/219/189/191/216 ns (tt/fs_cold/sf_cold/ss_hot/ff_hot, extracted, the `.ci/run` of commit 06fe2a7),
+  boost off 355/344/334/414/367 ns, boost ratio 0.469 at tt.
 
 ### Crossings and records
 
@@ -237,6 +238,28 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
 
 ## CI
 
+- Second pass, the whole `.ci/run` in a fresh clone with an empty HOME (8 cores, 2026-12-23), extracted
+  column. First, on commit 9c49fd5: `signoff run signoff/recolboost.toml` alone took 2011 s for the rows
+  and 539 s for the planted fault (42.5 min; the project's CI reported 1935 s for its whole run of that
+  commit ac8fb38), and it failed: the power-up rows had no value at sf_cold (see "Power-up on the drawn column").
+  Run times per bench (sum over corners and samples, CPU seconds, eight runs sharing the cores): offset
+  3593 (30 samples of two rows), settle 2693, powerup 2565, steps 2555, ramp 1939, rstdrv 189, power
+  174, noise ~30, ls 4. Where the time goes (profile of the steps deck, tt, 1.1 us): 4842 accepted and
+  1285 rejected time points, 3.9 Newton iterations each, 66 % of the time in device evaluation (311
+  MOSFETs in the extracted column); ~70 % of the points fall within 3 ns of a control edge, ~400 steps
+  below 10 ps each, on the level shifters' internal nodes (20-70 ps edges) at reltol 1e-5.
+- Cuts: the offset bench runs one dark row (its sigma over the 30 samples was 2.117 mV on the first row
+  and 2.078 mV on the second, correlation 0.997); the leaf configurations run side by side. On commit
+  06fe2a7: 2220 s for the whole `.ci/run` (rows 1684 s, fault 416 s), exit 0, last line SIGNOFF OPEN
+  (every transistor row met; the model and sequencer rows open), pytest 118 passed. In that run the
+  last two power-up corners started only after the steps runs, 1205 s in, and ran alone to 1678 s; the
+  project rows are now listed longest first, so those runs start with the others.
+- Tried and dropped: running the settle bench's boost-off copy only at the nominal supply with ngspice's
+  `.if`: with `.if` in the deck ngspice no longer found the kit's model parameters (undefined parameter
+  crdlm5 in the MIM capacitor model), so the deck keeps both channels at every corner.
+
+### First cut
+
 - The whole `.ci/run` in a fresh clone (8 cores, 2026-12-22): 849 s, of which `signoff run` 691 s for the
   rows and 141 s for the planted fault; last line SIGNOFF OPEN (every transistor row met; the model and
   sequencer-flow rows are on the pending list). pytest: 78 passed. Run again after the settle bench
@@ -246,7 +269,7 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   ramp 194 s (218 s at fs_cold), powerup 195 s, power 72 s, offset 55 s a sample (30 samples), rstdrv
   23 s, noise 2 s; ls (fs_cold at 3.6 V) 3 s. Alone on the machine: settle 162 s, ramp 123 s at tt.
 
-## Stretch rows missed (printed, gating nothing)
+## Stretch rows missed in the first cut (both met in the second pass)
 
 - **settle_stretch (300 ns): 338 ns at ss_hot, 333 ns at ff_hot (CI run).** After the boost ends the
   column recovers with its own tau = (1+beta)C/(gm + (1+beta)gmb), ~50 ns at 5 uA on ~3.8 pF; a shorter
