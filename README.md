@@ -30,7 +30,7 @@ timing and sizes: `doc/datasheet.md`.
 
 Every figure below is from the **extracted** column (Magic extraction of the drawn layout with coupling
 capacitance; the kit's buffers extracted too), ngspice 45 with the SKY130 models. Run: the whole `.ci/run`
-in a fresh clone of commit 06fe2a7, 2026-12-23 (2220 s on this 8-core machine; last line of `signoff run
+in a fresh clone of commit e2130a4, 2026-12-23 (1911 s on this 8-core machine; last line of `signoff run
 signoff/recolboost.toml` SIGNOFF OPEN: every transistor row met, the rows of parts not built yet open).
 The noise is an estimate from `.noise` (ngspice has no periodic noise analysis), as
 `recolboost/noisebench.py` says.

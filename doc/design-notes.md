@@ -253,7 +253,11 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   06fe2a7: 2220 s for the whole `.ci/run` (rows 1684 s, fault 416 s), exit 0, last line SIGNOFF OPEN
   (every transistor row met; the model and sequencer rows open), pytest 118 passed. In that run the
   last two power-up corners started only after the steps runs, 1205 s in, and ran alone to 1678 s; the
-  project rows are now listed longest first, so those runs start with the others.
+  project rows are now listed longest first, so those runs start with the others. On commit e2130a4:
+  1911 s for the whole `.ci/run` (rows 1461 s, fault 354 s, the leaf configurations side by side ~3 min),
+  exit 0, SIGNOFF OPEN, pytest 123 passed, the same figures. This machine is slower than the project's
+  CI (1935 s there against ~2700 s here for commit ac8fb38), so the run is expected well under 30 minutes
+  there; here it is 32 minutes.
 - Tried and dropped: running the settle bench's boost-off copy only at the nominal supply with ngspice's
   `.if`: with `.if` in the deck ngspice no longer found the kit's model parameters (undefined parameter
   crdlm5 in the MIM capacitor model), so the deck keeps both channels at every corner.
