@@ -5,6 +5,8 @@ The plan was reviewed before design work (R1-R8), then read again for faults it 
 second review, two cases), and the first cut was reviewed with its CI waveforms (R9-R15). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Figures name their run; "extracted" is the drawn column's netlist, "schematic" the cells' SPICE.
+Where a figure says "CI run" it is the whole ``.ci/run`` in a fresh clone of commit e2130a4, 2026-12-23
+(the same figures as that of commit 06fe2a7).
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,7 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - High
      - Bootstrapped RST driver (rcb_rstdrv), RST at VDDA + ~1 V.
      - Rows function, inl, rsth_max, rsth_lift at every corner; ramp prints col_min_v (0.678 V at fs_cold,
-       extracted); the crossings and the fs_cold and sf_cold ramps with 30 seeds (``make crossings``).
+       extracted, CI run); the crossings and the fs_cold and sf_cold ramps with 30 seeds (``make crossings``).
    * - R3
      - The boost benefit was budgeted wrong (TX counted twice).
      - High
@@ -59,7 +61,7 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - Power-up judged on a metastable operating point.
      - Medium
      - Separate powerup bench, latches started both ways, both supply orders.
-     - Rows powerup_rows, powerup_defined, powerup_idle (0, 0, 0 at all five corners, extracted); the
+     - Rows powerup_rows, powerup_defined, powerup_idle (0, 0, 0 at all five corners, extracted, CI run); the
        figures starts_held and starts_unlatched.
    * - Second review, 1
      - Leaves drawn alone and joined by ideal wires would hide assembly faults (HR and HS swapped, a few
@@ -68,7 +70,7 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - The column is drawn whole (layout/rcb_column.tcl) and every row runs on its extracted netlist;
        mirror-image halves with equal SHR/SHS and SHRB/SHSB routes.
      - rcb_column.toml: DRC, LVS, rows sample_coupling_match and sample_coupling_match_b (SHR-HR and
-       SHS-HS both 0.0495 fF, SHRB-HR and SHSB-HS both 0.0540 fF, extracted); the layout fault
+       SHS-HS both 0.0495 fF, SHRB-HR and SHSB-HS both 0.0540 fF, extracted, CI run); the layout fault
        vbp_via_missing, caught by LVS.
    * - Second review, 2
      - The 3.3 V row lines had no port, so their ~1 pF loads could not be attached.
@@ -82,14 +84,14 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - Follower 8/0.8 near weak inversion with a 23 fF FD capacitor (beta ~0.4), nominal sink 8 uA,
        boost of sixteen 1/0.8 units; see doc/design-notes.md.
      - Steps bench, rows settle_any_step and reset_settle_any_step (at most 400 ns): 302 and 312 ns at
-       ss_hot, extracted.
+       ss_hot, extracted, CI run.
    * - R10
      - No top headroom at sf_cold: OUTR 60 mV below VDDA, INL 2.30 %.
      - High
      - Reset device L = 1 (FD ~0.2 V lower), follower L = 0.8, output followers 120/1 in weak inversion
        on 32/8 sources copied from a 32/8 diode.
-     - Row top_headroom (ramp.outr_headroom_v at least 0.2 V): 0.477 V at sf_cold, extracted; row inl
-       (0.128 % at sf_cold, extracted).
+     - Row top_headroom (ramp.outr_headroom_v at least 0.2 V): 0.477 V at sf_cold, extracted, CI run; row inl
+       (0.128 % at sf_cold, extracted, CI run).
    * - R11
      - Offset sigma 3.28 mV over 30 seeds; the 95 % upper bound of that estimate is 4.42 mV.
      - Medium
@@ -117,7 +119,7 @@ it. Figures name their run; "extracted" is the drawn column's netlist, "schemati
      - Low
      - The noise bench finds FD's operating level in a short transient of the column and holds it
        there through the reset device, whose row line a noiseless 1 Gohm resistor sets.
-     - Row noise (162.7 uV at tt, extracted, estimate from .noise).
+     - Row noise (162.7 uV at tt, extracted, CI run; an estimate from .noise).
    * - R15
      - Documents disagreed with the circuit (output-pair current, TG range, reset type, CI's pending
        list, two review tables).

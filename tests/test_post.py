@@ -63,6 +63,14 @@ def garble(path, line_no, old, new):
     Path(path).write_text("".join(lines))
 
 
+
+def fails_naming(capsys, bench, f, text):
+    """The post command refuses the file: exit non-zero, no figure, ``text`` in its message."""
+    assert main([bench, str(f)]) != 0
+    cap = capsys.readouterr()
+    assert cap.out == "" and text in cap.err
+
+
 # ---------------------------------------------------------------- settle
 
 SETTLE = dict(
@@ -184,9 +192,7 @@ def test_sink_known_answers(tmp_path):
 def test_sink_fails_on_missing_vector(tmp_path, capsys):
     f = sink_file(tmp_path / "sink.txt")
     garble(f, 0, "inom", "inox")
-    assert main(["sink", str(f)]) != 0
-    cap = capsys.readouterr()
-    assert cap.out == "" and "inom" in cap.err
+    fails_naming(capsys, "sink", f, "inom")
 
 
 @pytest.mark.parametrize("rate", [+395.0, -280.0])
@@ -204,9 +210,7 @@ def test_settle_fd_drift_sign_and_scale(tmp_path, rate):
 def test_settle_fails_without_fd_or_on_a_garbled_fd(tmp_path, capsys):
     f = settle_file(tmp_path / "settle.txt")
     garble(f, 0, "fd_b", "fx_b")
-    assert main(["settle", str(f)]) != 0
-    cap = capsys.readouterr()
-    assert cap.out == "" and "fd_b" in cap.err
+    fails_naming(capsys, "settle", f, "fd_b")
     f = settle_file(tmp_path / "settle2.txt")
     lines = Path(f).read_text().splitlines(keepends=True)
     col = lines[0].split().index("fd_b")
@@ -220,18 +224,13 @@ def test_settle_fails_without_fd_or_on_a_garbled_fd(tmp_path, capsys):
 
 def test_settle_fails_when_hs_not_final(tmp_path, capsys):
     f = settle_file(tmp_path / "settle.txt", still=False)
-    assert main(["settle", str(f)]) != 0
-    cap = capsys.readouterr()
-    assert cap.out == ""
-    assert "not settled" in cap.err
+    fails_naming(capsys, "settle", f, "not settled")
 
 
 def test_settle_fails_on_missing_vector(tmp_path, capsys):
     f = settle_file(tmp_path / "settle.txt")
     garble(f, 0, "vbb_b", "vbx_b")
-    assert main(["settle", str(f)]) != 0
-    cap = capsys.readouterr()
-    assert cap.out == "" and "vbb_b" in cap.err
+    fails_naming(capsys, "settle", f, "vbb_b")
 
 
 def test_settle_garbled_file(tmp_path):
@@ -448,9 +447,7 @@ def test_steps_known_answers_both_orders(tmp_path, taus, hr_taus):
 def test_steps_fails_on_missing_vector(tmp_path, capsys):
     f = steps_file(tmp_path / "steps.txt", [20e-9] * 3, [20e-9] * 3)
     garble(f, 0, " hr ", " hx ")
-    assert main(["steps", str(f)]) != 0
-    cap = capsys.readouterr()
-    assert cap.out == "" and "hr" in cap.err
+    fails_naming(capsys, "steps", f, "hr")
 
 
 def test_steps_garbled_file(tmp_path):

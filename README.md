@@ -30,8 +30,10 @@ timing and sizes: `doc/datasheet.md`.
 
 Every figure below is from the **extracted** column (Magic extraction of the drawn layout with coupling
 capacitance; the kit's buffers extracted too), ngspice 45 with the SKY130 models. Run: the whole `.ci/run`
-in a fresh clone of commit e2130a4, 2026-12-23 (1911 s on this 8-core machine; last line of `signoff run
-signoff/recolboost.toml` SIGNOFF OPEN: every transistor row met, the rows of parts not built yet open).
+in a fresh clone of commit e2130a4, 2026-12-23 (1911 s on this 8-core machine; later commits change only
+documents and tests). Last lines: SIGNOFF PASS for each of the eight leaf and column configurations
+(`signoff/rcb_*.toml`), and SIGNOFF OPEN for `signoff/recolboost.toml` (every transistor row met; the
+rows of parts not built yet open).
 The noise is an estimate from `.noise` (ngspice has no periodic noise analysis), as
 `recolboost/noisebench.py` says.
 

@@ -1,8 +1,9 @@
 # RecolBoost at the crossings
 
 Run: `make crossings` (signoff/crossings/recolboost-crossings.toml, the channel's configuration with seven
-crossing corners added), 2026-12-23, on the **extracted** column (Magic extraction with coupling
-capacitance), outside CI. The figures are copied from that run's printout. The shifter bench (ls) runs
+crossing corners added), 2026-12-23, on the sources of commit ac8fb38 (whose circuit, layout and ramp,
+steps, ls and rstdrv benches are those of the CI run of commit e2130a4), on the **extracted** column
+(Magic extraction with coupling capacitance), outside CI. The figures are copied from that run's printout. The shifter bench (ls) runs
 with VDDA at 3.6 V at every corner, its own worst case (R7). Every row held at every crossing; no block
 stopped working.
 

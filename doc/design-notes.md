@@ -4,7 +4,8 @@ Each entry: what failed, its cause, its fix. Figures are ngspice 45 simulations 
 through `signoff sim`, named by bench and corner, and marked schematic (the cells' SPICE) or extracted (the
 drawn column, Magic extraction with coupling capacitance); "ideal-drive" and "scratch" mark hand decks
 outside the project that drove the gates from ideal sources (design exploration only). The first section
-is the second pass (the review's R9-R15 and the drawn column); the sections after it are the first cut.
+is the second pass (the review's R9-R15 and the drawn column); the sections after it are the first cut,
+whose figures are all schematic. "CI run" is the whole `.ci/run` in a fresh clone of commit e2130a4.
 
 ## Second pass: review R9-R15 and the drawn column
 
@@ -21,9 +22,10 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   2.8 x 2.8 um (~23 fF), nominal sink 8 uA, boost leg of sixteen 1/0.8 units (~32 uA). The steps bench
   (benches/steps.sp: FD steps of 0 to 500 mV after dark and lit rows, signal and reset samples) and the
   project rows settle_any_step and reset_settle_any_step (at most 400 ns) guard it. Extracted, five
-  corners: worst signal 236/214/211/302/258 ns and reset 245/221/219/312/268 ns (tt/fs_cold/sf_cold/
-  ss_hot/ff_hot, `signoff sim ... steps`); at the crossings the worst is 296/305 ns (fs_hot at 3.0 V).
-- **The boost ratio failed after drawing (0.644 at tt, extracted, twelve 1/0.8 boost units; 0.6 max).**
+  corners, CI run: worst signal 236/214/211/302/258 ns and reset 245/221/219/312/268 ns (tt/fs_cold/
+  sf_cold/ss_hot/ff_hot); at the crossings the worst is 296/305 ns (fs_hot at 3.0 V).
+- **The boost ratio failed after drawing (0.644 at tt, extracted, twelve 1/0.8 boost units; 0.6 max;
+  `signoff sim signoff/recolboost.toml settle --corner tt`, as for each attempt below).**
   The boost leg's gate capacitance, switched from VSS onto VBB at each BST edge, pulled VBB down by 95 mV
   extracted against 63 mV on the schematic (the drawn gate and wiring capacitance), so the boost gave
   less current. Attempts: 14 units gave 0.569 (met, little margin); 15 units could not be drawn with a
@@ -42,7 +44,7 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   2.738 V and the column reset at 1.680/1.514/1.472 V at sf_cold, and the fs_cold floor at 0.931/0.794/
   0.772 V; an output pair 120/1 on 32/8 sources held 1 % gain to HR 1.675 V against 1.475 V for 40/2 on
   8/4. Fix: reset device L = 1, follower L = 0.8, output followers 24 x 5/1 (weak inversion, larger
-  |Vgs|) on 4 x 8/8 sources at 2 uA. Extracted: top headroom 0.822/0.954/0.477/0.798/0.918 V (tt/fs_cold/
+  |Vgs|) on 4 x 8/8 sources at 2 uA. Extracted, CI run: top headroom 0.822/0.954/0.477/0.798/0.918 V (tt/fs_cold/
   sf_cold/ss_hot/ff_hot), INL 0.119/0.223/0.128/0.100/0.062 %, column floor 0.678 V at fs_cold.
 
 ### Offset (R11)
@@ -55,8 +57,7 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   capacitance), output followers 1.32/1.33, their sources 0.95/0.97, reset 0.70, pixel follower 0.65.
 - Fix: the larger FD capacitor (the pedestal's share), the larger output pair. The same breakdown on the
   new sizes: 1.76 mV (followers 1.09 each, TX 0.59, sources 0.42 each). Schematic, 10 seeds at tt
-  (`signoff sim ... offset --samples 10`): sigma 1.84 mV. The row offset uses 30 seeds on the extracted
-  column in `signoff run`.
+  (`signoff sim ... offset --samples 10`): sigma 1.84 mV. Extracted, 30 seeds, CI run: 2.12 mV.
 - The photodiode model adds numerical noise of ~+-0.5 mV to a CDS value between circuits that differ only
   by a 20 mV gate offset on a switch (scratch, reltol 1e-5), so offsets below ~1 mV are not resolved.
 
@@ -65,12 +66,15 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
 - **FD and HS fell 0.54-0.75 mV/us before the SHS edge (CI waveforms, first cut).** Not the device: ngspice
   puts gmin (1 pS by default) across every junction, and FD has two (the reset device's source and the
   transfer gate's drain): ~2 pS x V(FD), ~5 pA. Fix: gmin 1e-15 in the settle deck; the kit's own junction
-  leakage remains, and the settle bench prints FD's slope before the final value as fd_drift_mv_per_us.
+  leakage remains, and the settle bench prints FD's slope before the final value as fd_drift_mv_per_us:
+  -0.00014/-0.00029/-0.00013/-0.0022/-0.0022 mV/us (tt/fs_cold/sf_cold/ss_hot/ff_hot, extracted, CI
+  run), at least 250 times below the first cut's figure.
 
 ### Run time (R13)
 
 - **The settle deck stalled at fs_cold (killed after 23 min CPU with no result).** Two causes were found.
-  (1) With signoff's `ngbehavior=hsa` the fs_cold settle and steps decks stopped advancing at the TX rise
+  Scratch copies of the fs_cold decks (schematic) showed them. (1) With signoff's `ngbehavior=hsa` the
+  fs_cold settle and steps decks stopped advancing at the TX rise
   (t = 0.8966 us); without hsa the same deck ran 2.5 us in 39 s; PWL controls in place of the d_cosim
   sequencer also ran. (2) The root cause: the bench column wire's four junction devices (the 319
   unselected select junctions, lumped) had as = 0 and ps = 0, so the model's body-resistance node had no
@@ -83,24 +87,25 @@ is the second pass (the review's R9-R15 and the drawn column); the sections afte
   (recolboost/noisebench.py, a command bench) runs a short transient of the column to find FD's operating
   reset level and holds FD there through the reset device, whose row line a noiseless 1 Gohm resistor
   sets; it finds the devices by their terminals, so it runs on the schematic and on the extracted netlist
-  alike. Extracted, tt: 162.7 uV (column 110.6, hold caps 91.0, select 26.0, output pair 72.7), FD at
+  alike. Extracted, tt, CI run: 162.7 uV (column 110.6, hold caps 91.0, select 26.0, output pair 72.7), FD at
   2.907 V; 32 device parts are left out (the on-switches and the reset line), printed as a note.
 
 ### Settling measurement
 
-- **The residual test failed at tt on a still tail (settle, schematic).** The three window means over the
+- **The residual test failed at tt on a still tail (settle, schematic, `signoff sim`).** The three window means over the
   tail differed by ~50 uV (1.59342, 1.59348, 1.59347 V), above the 20 uV floor of the geometric-tail test.
   Fix: the floor is 0.1 mV, a tenth of the 1 mV settling band.
-- **FD step per corner (settle, extracted).** With one light level the FD step read 481.8/450.6/469.0/
+- **FD step per corner (settle, extracted, `signoff sim` at the five corners).** With one light level the FD step read 481.8/450.6/469.0/
   471.6/504.6 mV (tt/fs_cold/sf_cold/ss_hot/ff_hot), outside 475-525 mV at three corners. Fix: the light
   scale per corner class in the bench (tt 1.038, cold 1.087, ss 1.060, ff 0.991).
-- **A dark row read 153.7 mV CDS at ff_hot on a one-row column bench (extracted).** The output pair started
+- **A dark row read 153.7 mV CDS at ff_hot on a one-row column bench (extracted, `signoff run
+  signoff/rcb_column.toml`).** The output pair started
   cold: a first row from a cold output pair reads ~91 mV. Fix: the column bench runs two rows and judges
   the second.
 
 ### Power-up on the drawn column
 
-- **The power-up rows gave no value at sf_cold (powerup, extracted, a `signoff run`).** The post script
+- **The power-up rows gave no value at sf_cold (powerup, extracted, `signoff run` in a fresh clone of commit 9c49fd5).** The post script
   refused case ah: with VDDA up and VDL absent, the RST shifter's OUT was low although its latch was
   started with Q high. Every shifter at sf_cold showed OUT and OUTB both low when VDL began to rise (at
   tt the VDDA-first case started low showed the same): with both NMOS pull-downs off (their gates are on
