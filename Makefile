@@ -1,6 +1,7 @@
 # RecolBoost: build, simulate and check.
 #   make setup   build everything from source (the sequencer for ngspice's d_cosim)
-#   make sim     the channel at the typical corner: ramp and settle benches, plots in doc/
+#   make sim     the channel at the typical corner: the ramp, settle and model benches
+#   make plots   the datasheet's plots in doc/, from the benches' output of the last make test
 #   make layout  the drawn leaves from layout/rcb_column.tcl (Magic), GDS in build/layout/
 #   make test    pytest, then signoff on every configuration in signoff/
 #   make crossings  the blocks' short benches once at the crossings of the ranges (outside CI)
@@ -12,13 +13,14 @@ PDK_ROOT ?= /opt/pdk
 
 include rtl/seq.mk
 
-.PHONY: setup sim layout test pytest signoff crossings records clean
+.PHONY: setup sim plots layout test pytest signoff crossings records clean
 setup: seq
 
-sim: seq
-	$(SIGNOFF) sim signoff/recolboost.toml ramp --corner tt
-	$(SIGNOFF) sim signoff/recolboost.toml settle --corner tt
-	$(PYTHON) -m recolboost.plots build/signoff doc
+sim: seq layout
+	$(SIGNOFF) sim signoff/recolboost.toml ramp settle model --corner tt --out build/sim
+
+plots:
+	$(PYTHON) -m recolboost.plots build/signoff/recolboost/spec build/layout doc
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rcb_column.tcl </dev/null

@@ -1,22 +1,5 @@
 `timescale 1ns/1ps
-// RecolBoost row sequencer.
-//
-// One row is ROW_CYCLES clock cycles (defaults: 200 cycles of 100 MHz = 2 us). Cycle numbers count
-// from the row's start edge; a signal "high from A to B" rises at the clock edge that starts cycle A
-// and falls at the edge that starts cycle B. Rows repeat back to back; the first row starts at the
-// first rising clock edge after rst_n rises.
-//
-//   SEL  SEL_ON  -> SEL_OFF            pixel on the column
-//   RST  RST_ON  -> RST_OFF            floating-diffusion reset
-//   SHR  SHR_ON  -> SHR_OFF            reset sample (sampling edge at SHR_OFF)
-//   TX   TX_ON   -> TX_OFF             charge transfer
-//   SHS  SHS_ON  -> SHS_OFF            signal sample (sampling edge at SHS_OFF)
-//   BST  BST1_ON -> BST1_ON+boost_len  and  BST2_ON -> BST2_ON+boost_len; boost_len = 0: never high
-//
-// Every output is a flip-flop output (glitch-free, changes only on a rising clock edge) and is 0
-// while rst_n is low. boost_len is a static configuration pin; it is read on every cycle.
-// d_cosim (Icarus) maps ports in declaration order: inputs [clk rst_n boost_len[4] .. boost_len[0]],
-// outputs [rst tx sel bst shr shs].
+// RecolBoost row sequencer
 
 module rcb_seq #(
     parameter int ROW_CYCLES = 200,
@@ -33,6 +16,7 @@ module rcb_seq #(
     parameter int BST1_ON    = 23,
     parameter int BST2_ON    = 84
 ) (
+    // d_cosim maps the ports in this order
     input  logic       clk,
     input  logic       rst_n,
     input  logic [4:0] boost_len,
@@ -53,15 +37,16 @@ module rcb_seq #(
 
     assign cycle_next = (cycle == CW'(ROW_CYCLES - 1)) ? '0 : cycle + 1'b1;
 
-    // Window comparators on the cycle that the next edge starts: the flip-flops below then hold
-    // the level of that cycle for its whole length.
-    function automatic logic in_window(input logic [CW-1:0] c, input int on, input int off);
-        return (int'(c) >= on) && (int'(c) < off);
+    // Window comparators on the cycle that the next edge starts, in the counter's width so that an
+    // unknown count or boost_len shows as an unknown output
+    function automatic logic in_window(input logic [CW-1:0] c, input logic [CW-1:0] on,
+                                       input logic [CW-1:0] off);
+        return (c >= on) && (c < off);
     endfunction
 
     logic bst_next;
-    assign bst_next = in_window(cycle_next, BST1_ON, BST1_ON + int'(boost_len))
-                    | in_window(cycle_next, BST2_ON, BST2_ON + int'(boost_len));
+    assign bst_next = in_window(cycle_next, CW'(BST1_ON), CW'(BST1_ON) + CW'(boost_len))
+                    | in_window(cycle_next, CW'(BST2_ON), CW'(BST2_ON) + CW'(boost_len));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -74,12 +59,12 @@ module rcb_seq #(
             shs   <= 1'b0;
         end else begin
             cycle <= cycle_next;
-            rst   <= in_window(cycle_next, RST_ON, RST_OFF);
-            tx    <= in_window(cycle_next, TX_ON, TX_OFF);
-            sel   <= in_window(cycle_next, SEL_ON, SEL_OFF);
+            rst   <= in_window(cycle_next, CW'(RST_ON), CW'(RST_OFF));
+            tx    <= in_window(cycle_next, CW'(TX_ON), CW'(TX_OFF));
+            sel   <= in_window(cycle_next, CW'(SEL_ON), CW'(SEL_OFF));
             bst   <= bst_next;
-            shr   <= in_window(cycle_next, SHR_ON, SHR_OFF);
-            shs   <= in_window(cycle_next, SHS_ON, SHS_OFF);
+            shr   <= in_window(cycle_next, CW'(SHR_ON), CW'(SHR_OFF));
+            shs   <= in_window(cycle_next, CW'(SHS_ON), CW'(SHS_OFF));
         end
     end
 

@@ -1,0 +1,1 @@
+"""RecolBoost channel model and its bench."""
