@@ -1,9 +1,4 @@
-RecolBoost rcb_bias unit bench: bias lines from the 5 uA reference and the currents they set
-* IREF: 5 uA from VDDA, as on the channel benches. Each line drives a kit copy of its load held at a
-* working level through 1 kohm by a source whose current is read: VBN an 8 x 4/4 sink (Mnom) at 1 V,
-* VBB a 16 x 1/0.8 boost leg (Mbst, gate on) at 1 V, VBP a 32/8 PMOS source (an output pair's) at 1.5 V.
-* Figures: bias_vbn_v, bias_vbb_v, bias_vbp_v (the lines), bias_sink_ua, bias_boost_ua, bias_source_ua
-* (the copies' currents).
+RecolBoost bias bench
 
 * supply and reference
 VDDA_SRC vdda_s 0 {vdd}
@@ -13,6 +8,8 @@ IREF vdda iref 5u
 XDUT iref vbn vbb vbp vdda 0 rcb_bias
 
 * nominal sink copy
+* Each bias line drives a kit copy of its load, held at a working level through 1 kohm by a source
+* whose current is read.
 VSINK sink_s 0 1
 RSINK sink_s sink 1k
 XSN1 sink vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,6 +48,7 @@ XSP source vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65
 
 .op
 
+* figures
 .control
 set num_threads=1
 run

@@ -1,14 +1,10 @@
-RecolBoost rcb_colsink unit bench: sink current at a 1 V column, boost off, then on
-* VBN from a 20/4 kit diode at the 5 uA reference (five fingers of 4/4, as rcb_bias draws it) and VBB
-* from a 1/0.8 kit diode at 2 uA with its 20 x 20 um MIM, as in rcb_bias. COL is held at 1 V through
-* 1 kohm by a source whose current is read. BST rises at 1 us and BSTB falls (5 ns edges, 1 kohm).
-* Figures: sink_nom_ua (column current, boost off), sink_boost_ua (current that the boost adds).
+RecolBoost sink bench
 
 * supply
 VDDA_SRC vdda_s 0 {vdd}
 RDDA vdda_s vdda 2
 
-* bias diodes
+* bias diodes, drawn as in rcb_bias
 IBN vdda vbn 5u
 XMN1 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN2 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -25,7 +21,7 @@ RBST bst_s bst 1k
 VBSTB bstb_s 0 PULSE({vdd} 0 1u 5n 5n 2u 4u)
 RBSTB bstb_s bstb 1k
 
-* column held at 1 V
+* column held at 1 V, its current read
 VCOL col_s 0 1
 RCOL col_s col 1k
 
@@ -33,6 +29,7 @@ XDUT col vbn vbb bst bstb 0 rcb_colsink
 
 .tran 2n 2u
 
+* figures
 .control
 set num_threads=1
 run

@@ -4,7 +4,7 @@ RecolBoost drawn column: two dark rows
 .include rcb_array.spice
 
 * supplies
-* Through 0.5 ohm, each with its decoupling; the buffers have their own logic supply.
+* Through 0.5 ohm, each with its decoupling. The buffers have their own logic supply.
 VDDA_SRC vdda_s 0 {vdd}
 RDDA vdda_s vdda 0.5
 CDDA vdda 0 100p

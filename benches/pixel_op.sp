@@ -1,13 +1,11 @@
-RecolBoost rcb_pixel unit bench: FD reset by a pulse, follower into an 8 uA kit sink
-* RST rises to VDDA + 1 V (the RST driver's lift) for 300 ns with 5 ns edges through 1 kohm; SEL is on
-* and TX off. The column carries a 2 pF wire and a 1:1 kit mirror from an 8 uA bench reference.
-* Figures: pix_col_v (column 1 us after RST falls), pix_col_reset_v (column at the end of the RST pulse).
+RecolBoost pixel bench
 
 * supply
 VDDA_SRC vdda_s 0 {vdd}
 RDDA vdda_s vdda 2
 
 * controls
+* RST rises to VDDA + 1 V, the RST driver's lift, for 300 ns. SEL is on and TX off.
 VRST rst_s 0 PULSE(0 {vdd+1} 100n 5n 5n 300n 10u)
 RRST rst_s rst 1k
 VSEL sel_s 0 PULSE(0 {vdd} 20n 5n 5n 10u 20u)
@@ -29,6 +27,7 @@ XMS col nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=16 as=16 pd=65 ps=65
 
 .tran 1n 1.5u
 
+* figures
 .control
 set num_threads=1
 run

@@ -1,32 +1,12 @@
-RecolBoost powerup bench: level-shifter latches, both supply orders, both latch starts (R8)
-* Four channels (rcb_harness) on one sequencer, each with its own VDDA and VDL (its level shifters'
-* logic supply), both ramped 0 -> full in 1 us through a source resistance:
-*   XAH  VDDA first, then VDL; all six shifter latches start with Q high (.ic)
-*   XAL  VDDA first, then VDL; all Q low
-*   XLH  VDL first, then VDDA; all Q high
-*   XLL  VDL first, then VDDA; all Q low
-* First ramp 0.01-1.01 us, second ramp 1.11-2.11 us. The sequencer's output buffers (VDLS) ramp with the
-* later 1.8 V supply; RSTN rises at 2.197 us, ~0.09 us after every VDL is up, and the first row
-* starts at the clock edge of 2.2025 us. Two whole rows follow (the record ends just after the third
-* row's SEL rise, 6.2125 us).
-* The .ic sets one latch node of every shifter to {qic} and the other to 0 at t = 0, when every supply
-* is still at 0 V: an imbalance below any junction's turn-on, which the latch keeps and amplifies as
-* VDDA rises with no input drive (VDL absent). It stands for the random start of a real latch; a
-* symmetric latch started without it sits at its metastable point (R8). In the VDL-first cases the
-* inputs (IN low, INB at VDL) set the latch as soon as VDDA rises, whatever the start.
-* The post script (recolboost.powerup) checks, per channel, that the VDDA-first latches really held
-* their .ic state until VDL came (else no figure), then samples every control's shifter outputs (OUT
-* and OUTB; for RST also the boosted row line RSTH) in the middle of each high and low phase of the
-* sequencer's 1.8 V control, and just before reset release. Figures: rows_to_valid (worst channel),
-* undefined_controls (count of channel x control with an output between 20% and 80% of its VDDA at a
-* check instant after both supplies are up), idle_wrong_controls (controls not low at the instant
-* before reset release), and per channel rows_to_valid_<case>.
+RecolBoost power-up bench
 .param vlogic=1.8 blen=6 qic=0.3 rsrc=2
 .param tr1a=10n tr1b=1.01u tr2a=1.11u tr2b=2.11u
 .include rcb_seqwrap.spice
 .include rcb_harness.spice
 
-* Supplies: piecewise-linear 1 us ramps through {rsrc} ohm (a regulator's output and its wiring).
+* supplies
+* Piecewise-linear 1 us ramps through {rsrc} ohm (a regulator's output and its wiring), the first from
+* 0.01 to 1.01 us and the second from 1.11 to 2.11 us.
 * VDDA first (cases ah, al): VDDA on the first ramp, VDL on the second.
 VAAH vdda_ah_s 0 pwl(0 0 {tr1a} 0 {tr1b} {vdd})
 RAAH vdda_ah_s vdda_ah {rsrc}
@@ -45,15 +25,14 @@ VALL vdda_ll_s 0 pwl(0 0 {tr2a} 0 {tr2b} {vdd})
 RALL vdda_ll_s vdda_ll {rsrc}
 VLLL vdl_ll_s 0 pwl(0 0 {tr1a} 0 {tr1b} {vlogic})
 RLLL vdl_ll_s vdl_ll {rsrc}
-* The sequencer's output buffers: with the later 1.8 V supply.
+* The sequencer's output buffers ramp with the later 1.8 V supply.
 VDLS vdls_s 0 pwl(0 0 {tr2a} 0 {tr2b} {vlogic})
 RDLS vdls_s vdls {rsrc}
 
-* 100 MHz clock through 50 ohm, running from the start: a sine from 0 to {vlogic} (rising through the
-* sequencer's threshold {vlogic}/2 at 2.5 ns + k*10 ns, ~3 ns 10-90% edges). A sine sets no
-* breakpoints: a pulse clock's four corners per period held the whole record to ~0.3 ns steps
-* (6 min a corner); the 2 ns maximum step keeps >= 2 points in each half period, so each edge is
-* seen within one step. RSTN (1 ns edge) crosses {vlogic}/2 at 2.1975 us, half a period before
+* clock, reset and sequencer
+* A 100 MHz sine from 0 to {vlogic}, rising through {vlogic}/2 at 2.5 ns + k x 10 ns. A sine sets no
+* breakpoints. A pulse clock held the whole record to ~0.3 ns steps (6 min a corner).
+* RSTN crosses {vlogic}/2 at 2.1975 us, about 0.09 us after every VDL is up and half a period before
 * the clock edge at 2.2025 us that starts the first row.
 VCK ck_s 0 sin({vlogic/2} {vlogic/2} 100meg 0 0 -90)
 RCK ck_s clk 50
@@ -61,15 +40,18 @@ VRN rn_s 0 pwl(0 0 2.197u 0 2.198u {vlogic})
 RRN rn_s rstn 50
 XSEQ clk rstn rst_l tx_l sel_l bst_l shr_l shs_l vdls 0 rcb_seqwrap blen={blen}
 
-* The four channels on the same six 1.8 V controls; no light (S floats at the photodiode model's
-* own dark level).
+* channels
+* Four channels on the same six 1.8 V controls, each with its own VDDA and VDL. There is no light, so
+* S floats at the photodiode model's own dark level.
 XAH rst_l tx_l sel_l bst_l shr_l shs_l s_ah col_ah outr_ah outs_ah vdda_ah vdl_ah 0 rcb_harness
 XAL rst_l tx_l sel_l bst_l shr_l shs_l s_al col_al outr_al outs_al vdda_al vdl_al 0 rcb_harness
 XLH rst_l tx_l sel_l bst_l shr_l shs_l s_lh col_lh outr_lh outs_lh vdda_lh vdl_lh 0 rcb_harness
 XLL rst_l tx_l sel_l bst_l shr_l shs_l s_ll col_ll outr_ll outs_ll vdda_ll vdl_ll 0 rcb_harness
 
-* Latch starts (shifters XLRST XLTX XLSEL XLBST XLSHR XLSHS; the extracted column names their nodes
-* xlrst_q and so on).
+* latch starts
+* One latch node of every shifter starts at {qic} and the other at 0, below any junction's turn-on, for
+* the random start of a real latch (a symmetric latch would sit at its metastable point). Q is high in
+* XAH and XLH and low in XAL and XLL. The node names (xlrst_q and so on) are the extracted column's.
 .ic v(xah.xcol.xlrst_q)={qic} v(xah.xcol.xlrst_qb)=0
 + v(xah.xcol.xltx_q)={qic} v(xah.xcol.xltx_qb)=0
 + v(xah.xcol.xlsel_q)={qic} v(xah.xcol.xlsel_qb)=0
@@ -95,8 +77,9 @@ XLL rst_l tx_l sel_l bst_l shr_l shs_l s_ll col_ll outr_ll outs_ll vdda_ll vdl_l
 + v(xll.xcol.xlshr_q)=0 v(xll.xcol.xlshr_qb)={qic}
 + v(xll.xcol.xlshs_q)=0 v(xll.xcol.xlshs_qb)={qic}
 
-* The figures judge 20%/80% levels: the default reltol (1e-3) serves, and takes ~30% fewer iterations
-* than 1e-4.
+* The figures judge 20 % and 80 % levels, so the default reltol (1e-3) serves, with ~30 % fewer
+* iterations than 1e-4. The 2 ns maximum step keeps two points in each half clock period.
+* The record ends just after the third row's SEL rise (6.2125 us), two whole rows after reset.
 .options reltol=1e-3 method=gear
 .tran 2n 6.23u 0 2n
 .control
@@ -104,8 +87,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-* Each control's shifter outputs per channel: OUT (rst tx sel bst shr shs), OUTB (..b), and the
-* boosted RST row line (rsth).
+* shifter outputs of each control and channel, and the boosted RST row line
 let rst_ah = v(xah.xcol.rsts)
 let rstb_ah = v(xah.xcol.rstsb)
 let rsth_ah = v(xah.rsth)

@@ -1,14 +1,12 @@
-RecolBoost ramp bench: the channel reads a ramp of diffusion steps over eight rows
-* One channel on the sequencer, eight 2 us rows. The light gives signal steps on FD of ~300 mV (row 0,
-* discarded), then ~0, 100, 200, 300, 400, 500 and 250 mV, on top of the transfer gate's own pedestal
-* (~90-230 mV with the corner, common to every row): the kept rows span the 500 mV signal swing. The
-* measured FD step of each row is the x of the fit. The post script (recolboost.post ramp) finds each row by TX rising,
-* measures the FD step and the CDS output OUTR - OUTS at the ADC read (90 ns after SHS falls), and prints
-* the endpoint gain cds_gain, the endpoint INL inl_pct, the column floor col_min_v and the output pair's
-* top headroom outr_headroom_v (the least VDDA - OUTR).
+RecolBoost ramp bench
 .param vlogic=1.8 blen=6 q100=3.0f
 .include rcb_top.spice
-* Light: charge per row, integrated while TX is off (0.3-0.6 us of each row).
+
+* light
+* Charge per row, integrated while TX is off (0.3 to 0.6 us of each row). The FD steps are ~300 mV in
+* row 0 (discarded), then ~0, 100, 200, 300, 400, 500 and 250 mV, over the 500 mV signal swing.
+* The transfer gate's own pedestal (~90 to 230 mV with the corner) comes on top in every row, so the
+* fit takes each row's measured FD step as its x.
 IL s 0 pwl(0 0
 + 350n 0 351n {q100*3/300n} 650n {q100*3/300n} 651n 0
 + 2350n 0 2351n {q100*0/300n} 2650n {q100*0/300n} 2651n 0
@@ -18,9 +16,13 @@ IL s 0 pwl(0 0
 + 10350n 0 10351n {q100*4/300n} 10650n {q100*4/300n} 10651n 0
 + 12350n 0 12351n {q100*5/300n} 12650n {q100*5/300n} 12651n 0
 + 14350n 0 14351n {q100*2.5/300n} 14650n {q100*2.5/300n} 14651n 0)
+
+* one channel
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
 .options reltol=1e-4 method=gear
 .tran 0.5n 16.1u 0 2n
+
+* waveforms for recolboost.post ramp
 .control
 set wr_singlescale
 set wr_vecnames

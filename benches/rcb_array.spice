@@ -1,11 +1,10 @@
-* rcb_array: the bench's column and row-line loads (not part of the IP).
-* rcb_colwire: the 2 pF column wire between the selected pixel (far end, PIXCOL) and the readout (COL), in
-* four RC sections, with the select-transistor drain junctions of the 319 unselected pixels as kit devices
-* (80 pixels of W = 4 um per section; their gates on other rows' SEL lines, held at VSS; their inner side
-* tied to VSS, so only the COL-side junction and overlap load the column). The inner side keeps a junction
-* area equal to the drain's, shorted and harmless: with none, the model's body-resistance node there
-* floated and held the solver at femtosecond steps whenever the column moved (fs_cold).
-* Wire: ~3.2 mm of 0.5 um metal2-like line, estimated 0.5 pF and ~50 ohm per section.
+* Bench loads of the column and row lines (not part of the IP)
+
+* column wire
+* 2 pF from the selected pixel (PIXCOL) to the readout (COL) in four RC sections of ~0.8 mm, each with
+* the select drains of about 80 unselected pixels as one kit device, gate and inner side at VSS.
+* The inner side keeps a junction area equal to the drain's. With none, the model's body-resistance
+* node there floated and held the solver at femtosecond steps whenever the column moved (fs_cold).
 .subckt rcb_colwire PIXCOL COL VSS
 R1 PIXCOL C1 sky130_fd_pr__res_generic_m1 w=0.5 l=200
 C1 C1 VSS 0.5p
@@ -21,7 +20,8 @@ C4 COL VSS 0.5p
 XJ4 COL VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=316 l=0.5 ad=158 as=158 pd=317 ps=317
 .ends rcb_colwire
 
-* rcb_rowline: one ~1 pF row line (RST, TX or SEL across the array), two RC sections.
+* row line
+* ~1 pF across the array (RST, TX or SEL) in two RC sections.
 .subckt rcb_rowline A VSS
 R1 A B sky130_fd_pr__res_generic_m1 w=0.5 l=400
 C1 A VSS 0.5p

@@ -1,23 +1,9 @@
-* rcb_seqwrap: bench-only co-simulation wrapper of the row sequencer (not part of the IP).
-* rtl/rcb_seq.sv runs in Icarus through ngspice's d_cosim (build it first: make seq, which writes
-* build/seq/rcb_seq.vvp). Each output leaves through a dac_bridge with real edges into a kit
-* sky130_fd_sc_hd__buf_2 at transistor level on VDL, so every *_L pin is a 1.8 V CMOS driver.
-*
-* Ports: CLK, RSTN  analog inputs from the bench (0/{vlogic}), sampled at {vlogic}/2
-*        RST_L TX_L SEL_L BST_L SHR_L SHS_L  buffered outputs (buf_2 X pins)
-*        VDL, VSS  logic supply and ground of the output buffers
-* Parameter: blen  boost length in clock cycles, 0..31 (0: boost off), fed to boost_len[4:0]
-* Needs the global parameter vlogic (signoff supplies it per corner).
-*
-* Limits: one rcb_seqwrap per deck. libvvp runs one Icarus simulation per ngspice process; a second
-* instance finds "This VVP simulation has already run" and gets no ports (signoff fails the run).
-* For the same reason a deck must run its transient once: no .control "run" after a .tran line
-* (ngspice -b runs both), no reset/alterparam loops.
+* Row sequencer co-simulation wrapper (not part of the IP)
 
 .subckt rcb_seqwrap CLK RSTN RST_L TX_L SEL_L BST_L SHR_L SHS_L VDL VSS params: blen=8
 
-* boost_len[4:0] strap: bit k of blen pulls BLk to VDL (1) or VSS (0) through 1 kohm; the other
-* side is 1 Tohm (a static bench strap, no signal).
+* boost_len[4:0] strap
+* Bit k of blen (boost cycles, 0 to 31) pulls BLk to VDL or VSS through 1 kohm, the other side 1 Tohm.
 Rbl4u VDL BL4 r={1e3 + 1e12*(1 - (floor(blen/16) - 2*floor(blen/32)))}
 Rbl4d BL4 VSS r={1e3 + 1e12*(floor(blen/16) - 2*floor(blen/32))}
 Rbl3u VDL BL3 r={1e3 + 1e12*(1 - (floor(blen/8) - 2*floor(blen/16)))}
@@ -29,20 +15,24 @@ Rbl1d BL1 VSS r={1e3 + 1e12*(floor(blen/2) - 2*floor(blen/4))}
 Rbl0u VDL BL0 r={1e3 + 1e12*(1 - (blen - 2*floor(blen/2)))}
 Rbl0d BL0 VSS r={1e3 + 1e12*(blen - 2*floor(blen/2))}
 
-* Inputs: threshold at half the logic supply; in_low = in_high, so an edge never reads as X
-* (a 0->X->1 clock would be two rising edges in Verilog).
+* inputs
+* The threshold is half the logic supply, with in_low = in_high so that an edge never reads as X (a
+* clock going 0, X, 1 would be two rising edges in Verilog). signoff sets vlogic per corner.
 ain [%vd(CLK VSS) %vd(RSTN VSS) %vd(BL4 VSS) %vd(BL3 VSS) %vd(BL2 VSS) %vd(BL1 VSS) %vd(BL0 VSS)]
 + [dclk drstn dbl4 dbl3 dbl2 dbl1 dbl0] seqwrap_in
 .model seqwrap_in adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=10p fall_delay=10p
 
-* The sequencer. Port order is rcb_seq's declaration order (vectors MSB first):
-* inputs clk rst_n boost_len[4:0]; outputs rst tx sel bst shr shs. delay: clock-to-output.
+* sequencer
+* rtl/rcb_seq.sv in Icarus through d_cosim, built beforehand by make seq. The ports follow rcb_seq's
+* declaration order, vectors MSB first, and delay is the clock-to-output delay.
+* One rcb_seqwrap per deck, and one transient run: libvvp runs one Icarus simulation per ngspice
+* process, so a second instance, a .control "run" after a .tran line or an alterparam loop gets no ports.
 aseq [dclk drstn dbl4 dbl3 dbl2 dbl1 dbl0] [drst dtx dsel dbst dshr dshs] seqwrap_vlog
 .model seqwrap_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/rcb_seq.vvp"] delay=0.3n
 
-* Outputs: 0/{vlogic} with 0.3 ns edges into the kit buffer. An X from the Verilog drives half the
-* logic supply, so an unknown output shows in the deck (none is expected: the outputs go from their
-* initial x straight to 0 at the first clock edge with RSTN low, and d_cosim starts them at 0).
+* outputs
+* 0.3 ns edges into kit buffers on VDL, so every *_L pin is a 1.8 V CMOS driver. An X from the Verilog
+* drives half the logic supply, so an unknown output shows in the deck.
 aout [drst dtx dsel dbst dshr dshs] [%vd(ARST VSS) %vd(ATX VSS) %vd(ASEL VSS) %vd(ABST VSS)
 + %vd(ASHR VSS) %vd(ASHS VSS)] seqwrap_out
 .model seqwrap_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=0.3n t_fall=0.3n

@@ -1,16 +1,7 @@
-RecolBoost rcb_rstdrv unit bench: kit buffer -> rcb_ls -> rcb_rstdrv -> 1 pF RST row line
-* Stimulus: a 200 ns RST pulse every 2 us (a 2 us row), 0.2 ns edges, 200 ohm into a
-* sky130_fd_sc_hd__buf_2 on VDL, into an rcb_ls whose OUT is the driver's IN (a real 3.3 V edge).
-* Load on RSTH: 1 pF row line plus the gate of one pixel reset transistor (nfet_g5v0d10v5
-* w=0.5 l=0.5, drain at VDDA, source on 5 fF as the floating diffusion).
-* The driver has its own VDDA source so its average current is read alone.
-* Figures (second row, after one row of start-up): rsth_high_v (at IN falling), rsth_max_v (peak
-* over both rows), rsth_lift_v (rsth_high_v - vdd), rsth_low_v (highest RSTH between pulses),
-* rsth_droop_mv (RSTH 40 ns after the lift's 50% point minus rsth_high_v), rstdrv_iavg_ua (driver VDDA current
-* over one 2 us row), rstdrv_b_under_v (largest VDDA - V(B), B = the n-well of the boosted PMOS),
-* rstdrv_b_max_v (peak of B), rstdrv_lift_ns (IN rising to RSTH at vdd + 0.5*lift), rstdrv_off_ns
-* (IN falling to RSTH below 10% of vdd).
+RecolBoost RST driver bench
 
+* supplies
+* The driver has its own VDDA source, so that its current is read alone.
 VDDA_SRC vdda_s 0 {vdd}
 RDDA vdda_s vdda 2
 VDRV_SRC vdrv_s 0 {vdd}
@@ -18,22 +9,26 @@ RDRV vdrv_s vdrv 2
 VDL_SRC vdl_s 0 {vlogic}
 RDL vdl_s vdl 2
 
+* input
+* A 200 ns RST pulse in each 2 us row, through a kit buffer and a level shifter for a real 3.3 V edge.
 VPULSE pin_s 0 PULSE(0 {vlogic} 100n 0.2n 0.2n 199.8n 2u)
 RIN pin_s pin 200
 XBUF pin 0 0 vdl vdl inl sky130_fd_sc_hd__buf_2
 XLS inl in inb vdl vdda 0 rcb_ls
-* OUTB of the shifter: unused in the channel for RST; a small wire load
+* The shifter's OUTB is unused for RST in the channel, so it carries only a small wire load.
 CLINB inb 0 20f
 
 XDUT in vdrv 0 rsth rcb_rstdrv
 
-* row line and one pixel reset transistor
+* row line and one pixel reset transistor, its source on 5 fF for FD
 CROW rsth 0 1p
 XMRST vdda rsth fd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 CFD fd 0 5f
 
 .tran 0.1n 4.1u
 
+* figures
+* From the second row, after one row of start-up. B is the n-well of the boosted PMOS.
 .control
 set num_threads=1
 run

@@ -14,8 +14,8 @@ RCOL fs col 1k
 CCOL col 0 2p
 
 * gate drive
-* 2 ns edges through 300 ohm, about a level shifter's output; reset half 100 to 600 ns, signal half
-* 800 to 1300 ns.
+* 2 ns edges through 300 ohm, about a level shifter's output. The reset half samples from 100 to
+* 600 ns, the signal half from 800 to 1300 ns.
 VSHR shr_s 0 PULSE(0 {vdd} 100n 2n 2n 498n 10u)
 RSHR shr_s shr 300
 VSHRB shrb_s 0 PULSE({vdd} 0 100n 2n 2n 498n 10u)

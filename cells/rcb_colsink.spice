@@ -5,7 +5,7 @@
 
 * Nominal sink
 * Alone on VBN. Eight 4/4 units against the master's five: the 5 uA reference gives 8 uA, where the
-* follower's gm sets the settling tail. L = 4 for output resistance and matching; saturated above ~0.2 V.
+* follower's gm sets the settling tail. L = 4 for output resistance and matching, saturated above ~0.2 V.
 XNOM1 COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XNOM2 COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XNOM3 COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
@@ -17,10 +17,8 @@ XNOM8 COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 
 
 * Boost leg
 * On its own line VBB, switched at its gate only: no series switch in the column and nothing on VBN.
-* L = 0.8 (its current need only hold +-30 %); sixteen units of the 1/0.8 VBB diode: ~32 uA, which
-* slews a 500 mV step within the boost on the drawn column, where VBB dips ~95 mV as the boost
-* gates charge, with little more undershoot after a dark row than twelve (steps, ss_hot: 302 against
-* 298 ns).
+* Sixteen units of the 1/0.8 VBB diode (~32 uA) slew a 500 mV step within the boost, with little more
+* undershoot after a dark row than twelve (302 against 298 ns at ss_hot). L = 0.8 suffices for +-30 %.
 XBST1 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 XBST2 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 XBST3 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
@@ -39,7 +37,7 @@ XBST15 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.
 XBST16 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 
 * Gate switches
-* Pass from VBB (~1.2 V) under a 3.3 V gate; minimum size keeps its charge kick on VBB small.
+* Pass from VBB (~1.2 V) under a 3.3 V gate, minimum size to keep its charge kick on VBB small.
 XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.15 pd=2.0 ps=0.6
 * Pull-down to VSS, minimum size: it only discharges ~25 fF.
 XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.25 pd=0.6 ps=2.0

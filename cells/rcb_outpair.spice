@@ -4,9 +4,8 @@
 * layout adds dummy fingers, which LVS drops.
 
 * Followers
-* Body on the source (own n-wells): no body effect, gain ~0.995. 120/1 as 24 fingers of 5/1, in weak
-* inversion at 2 uA, so |Vgs| stays near |Vt| (L = 1 has ~40 mV less than L = 2): OUTR clears VDDA by the
-* current source's knee up to HR ~1.67 V at sf_cold. WL = 120 um^2 gives a Vt sigma of ~1.1 mV each.
+* Body on the source (own n-wells), gain ~0.995. 120/1 in weak inversion at 2 uA (L = 2 adds ~40 mV of
+* |Vgs|) keeps OUTR a knee below VDDA up to HR ~1.67 V at sf_cold. 120 um^2 gives a Vt sigma of ~1.1 mV.
 XFR1 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
 XFR2 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
 XFR3 VSS HR OUTR OUTR sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
@@ -57,8 +56,8 @@ XFS23 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6
 XFS24 VSS HS OUTS OUTS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=5.6 ps=5.6
 
 * Current sources
-* 32/8 as four 8/8 fingers on VBP, 2 uA each. W = 32 keeps the knee near 0.15 V; 256 um^2 keeps their
-* mismatch, divided by the follower's gm, near 0.4 mV.
+* 32/8 as four 8/8 fingers on VBP, 2 uA each. W = 32 keeps the knee near 0.15 V, and 256 um^2 keeps
+* their mismatch, divided by the follower's gm, near 0.4 mV.
 XCR1 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
 XCR2 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
 XCR3 OUTR VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6

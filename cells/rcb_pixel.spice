@@ -13,9 +13,8 @@ XRST VDDA RST FD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2
 XTX FD TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0 pd=0.6 ps=0
 
 * Source follower
-* W/L = 8/0.8, four fingers of 2, near weak inversion at 8 uA (gm ~125 uS): the boosted and nominal Vgs
-* differ by only ~110 mV. L = 0.8 adds ~0.15 V of Vgs over L = 0.5 (column lower), and 6.4 um^2 cuts
-* the 1/f noise that CDS passes.
+* 8/0.8 near weak inversion at 8 uA (gm ~125 uS), so the boosted Vgs is only ~110 mV above the nominal.
+* L = 0.8 lowers the column ~0.15 V against L = 0.5, and 6.4 um^2 cuts the 1/f noise that CDS passes.
 XSF1 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6
 XSF2 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6
 XSF3 VDDA FD SFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8 ad=0.6 as=0.6 pd=2.6 ps=2.6

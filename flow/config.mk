@@ -8,10 +8,10 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/rcb_seq.sv
 export SDC_FILE = $(FLOW_DIR)/rcb_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The flow unsets SDC_FILE before the tree is built; post_cts.tcl reads the SDC under this name
+# The flow unsets SDC_FILE before the tree is built, so post_cts.tcl reads the SDC under this name
 export SEQ_SDC_FILE = $(FLOW_DIR)/rcb_seq.sdc
 
-# Abc takes the period in ps; read from the SDC it would be 10 (ps)
+# Abc takes the period in ps, and read from the SDC it would be 10 (ps)
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # Corners
@@ -23,8 +23,8 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# A fixed 60 um core, about a third filled by some 100 cells; two straps of the met4 and met5
-# power grid (27 um pitch) cross it
+# A fixed 60 um core, about a third filled by some 100 cells, crossed by two straps of the met4
+# and met5 power grid (27 um pitch)
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.45
@@ -38,6 +38,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 
 # Run
-# Detailed router's seed; two threads beside the CI's ngspice jobs
+# Fixed seed for the detailed router, and two threads beside the CI's ngspice jobs
 export OR_SEED = 7
 export NUM_CORES = 2

@@ -17,7 +17,7 @@ CONFIG = FLOW / "config.mk"
 DESIGN = "sky130hd/rcb_seq/base"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
-# A stage takes under a minute here; the limit only stops a hung tool
+# A stage takes under a minute here, so the limit only stops a hung tool
 STAGE_TIMEOUT_S = 3600
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
@@ -140,7 +140,7 @@ def main(argv):
     if shutil.which("make") is None:
         raise FlowError("make is not on PATH")
 
-    # Fresh work folder
+    # start a fresh work folder
     work_home = work / "orfs"
     if work_home.exists():
         shutil.rmtree(work_home)

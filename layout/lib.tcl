@@ -2,8 +2,7 @@
 
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
-# grid and boxes
-# Microns, on the 5 nm grid.
+# grid and boxes, in microns
 proc on_grid {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
 }
@@ -21,7 +20,7 @@ proc patch {layer x y wx {wy {}}} {
 }
 
 # wire segment
-# Horizontal or vertical; the ends run on by half the width so that segments meeting at a
+# Horizontal or vertical. The ends run on by half the width so that segments meeting at a
 # corner overlap.
 proc segment {layer x1 y1 x2 y2 {w 0.23}} {
     set h [/ $w 2.0]
@@ -30,7 +29,7 @@ proc segment {layer x1 y1 x2 y2 {w 0.23}} {
 }
 
 # via stack
-# Magic's contact types include their least enclosure; the pads add the directional overlap.
+# Magic's contact types include their least enclosure, and the pads add the directional overlap.
 proc via {from to x y} {
     set stack {li m1 m2 m3 m4}
     for {set k [lsearch $stack $from]} {$k < [lsearch $stack $to]} {incr k} {
@@ -50,11 +49,11 @@ proc via_row {x1 x2 y {h 0.26}} {
 
 # transistor
 # A kit device without guard ring or gate contacts, its diffusion's left edge at x and its
-# channel-side edge at y: the top for face up (NMOS row), the bottom for face down (PMOS
+# channel-side edge at y (the top facing up in the NMOS row, the bottom facing down in the PMOS
 # row). Returns the diffusion's extent and the x of each contact column and gate.
-# The device is placed by the generator's own box, the diffusion plus 0.13 um of poly
-# (NMOS) or 0.18 x 0.31 um (PMOS): measuring the diffusion inside that box would also catch
-# any diffusion already drawn where the generator first puts the device, and misplace it.
+# The device is placed by the generator's own box, the diffusion plus 0.13 um of poly (NMOS)
+# or 0.18 x 0.31 um (PMOS). Measuring the diffusion inside that box would also catch any
+# diffusion already drawn where the generator first puts the device, and misplace it.
 proc transistor {name type w l nf x y face} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
@@ -142,7 +141,7 @@ proc poly_contact {x y} {
 
 # gate contact
 # The fingers listed (default all) run on into a poly bar on the channel side, clear of the
-# source and drain contacts, with one contact at xg; returns its y.
+# source and drain contacts, with one contact at xg. Returns its y.
 proc gate {dev xg {fingers {}}} {
     set l [dict get $dev l]
     set s [dict get $dev sign]
@@ -164,7 +163,7 @@ proc gate {dev xg {fingers {}}} {
 }
 
 # tap strip
-# kind: ptap or ntap (5 V), ptap_lv or ntap_lv (1.8 V); metal1 over it unless metal is 0.
+# kind is ptap or ntap (5 V), ptap_lv or ntap_lv (1.8 V). Metal1 covers it unless metal is 0.
 proc tap {kind x1 y1 x2 y2 {metal 1}} {
     lassign [dict get {ptap {mvpsd mvpsc} ntap {mvnsd mvnsc} ptap_lv {psd psc}
         ntap_lv {nsd nsc}} $kind] diffusion contact
@@ -178,7 +177,7 @@ proc tap {kind x1 y1 x2 y2 {metal 1}} {
 }
 
 # guard ring
-# Four tap strips of width wd inside the box; metal1 on the sides listed.
+# Four tap strips of width wd inside the box, with metal1 on the sides listed.
 proc ring {kind x1 y1 x2 y2 wd {metal {s e w n}}} {
     tap $kind $x1 $y1 $x2 [+ $y1 $wd] [expr {"s" in $metal}]
     tap $kind $x1 [- $y2 $wd] $x2 $y2 [expr {"n" in $metal}]
@@ -187,7 +186,7 @@ proc ring {kind x1 y1 x2 y2 wd {metal {s e w n}}} {
 }
 
 # port pin
-# kind: input, output, power or ground; on metal2 unless another layer is given.
+# kind is input, output, power or ground. The pin is on metal2 unless another layer is given.
 proc pin {name kind x1 y1 x2 y2 {layer m2}} {
     rectangle $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.3um 0 0 0 c [dict get {m2 metal2 m3 metal3 m4 metal4} $layer]
@@ -246,7 +245,7 @@ proc pair {x ytop ybot n p} {
 }
 
 # terminals
-# Each is {x y}: where a metal1 line to a track starts.
+# Each is the {x y} where a metal1 line to a track starts.
 proc column_terminal {dev i} {
     return [list [lindex [dict get $dev cols] $i] \
         [/ [+ [dict get $dev yc] [dict get $dev yf]] 2.0]]
@@ -280,8 +279,7 @@ proc net {y terminals {reach {}}} {
     }
 }
 
-# drains joined
-# Metal1 bar in the channel at y across the drain columns of a multi-finger device.
+# drains joined by a metal1 bar
 proc join_drains {dev y} {
     set cols [dict get $dev cols]
     set ds [drains $dev]
@@ -297,8 +295,8 @@ proc tie_sources {dev y} {
 
 # MIM unit
 # A cap_mim_m3_1 square of side s, lower-left corner at (x, y), on a metal3 bottom plate
-# drawn beforehand (painting metal3 later would erase the capacitor); its top plate (metal4)
-# covers the contact. Returns the capm box.
+# drawn beforehand, since painting metal3 later would erase the capacitor. Its top plate
+# (metal4) covers the contact. Returns the capm box.
 proc mim_unit {x y s} {
     rectangle mimcap $x $y [+ $x $s] [+ $y $s]
     rectangle mimcc [+ $x 0.2] [+ $y 0.2] [- [+ $x $s] 0.2] [- [+ $y $s] 0.2]
@@ -307,9 +305,9 @@ proc mim_unit {x y s} {
 }
 
 # two nets exchange tracks
-# Net P runs on metal2 at ya left of x and at yb right of it, stepping at x; net Q runs at
+# Net P runs on metal2 at ya left of x and at yb right of it, stepping at x. Net Q runs at
 # yb left of x - d and at ya right of x + d, and passes under P's step on metal1 at ym,
-# between ya and yb. Draws the step and Q's crossing; the tracks are the caller's.
+# between ya and yb. Draws the step and Q's crossing, not the tracks.
 proc swap_tracks {x ya ym yb d} {
     segment m2 $x $ya $x $yb 0.26
     segment m2 [- $x $d] $yb [- $x $d] $ym 0.26

@@ -2,7 +2,7 @@
 
 # metal1 resistor
 # A meander of 0.5 um metal1 resistor (rm1) through the points given, with a metal1 terminal and
-# a via to metal2 centred on each end; the body runs from terminal edge to terminal edge.
+# a via to metal2 centred on each end. The body runs from terminal edge to terminal edge.
 proc bias_meander {points} {
     set h 0.25
     foreach end [list [lindex $points 0] [lindex $points end]] {
@@ -32,8 +32,7 @@ proc draw_rcb_bias {} {
     puts "rcb_bias: devices"
     load rcb_bias
 
-    # outline
-    # As in rcb_ls, the ring's outer edge is 0.215 um inside the cell's box.
+    # outline, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
     set x0 1.05
@@ -71,17 +70,17 @@ proc draw_rcb_bias {} {
     puts "rcb_bias: wiring, cell [format %.3f $width] x [format %.3f $height] um"
 
     # VBB capacitor
-    # Mirrored, its bottom plate's contact strip on the left; the top plate is tapped on the right
-    # onto the VBB track, 1.7 um out (capm.11, capm.2b).
+    # Mirrored, its bottom plate's contact strip on the left. The top plate is tapped on the
+    # right onto the VBB track, 1.7 um out (capm.11, capm.2b).
     set x_cap 15.0
     set cap [capacitor XCB 20 20 $x_cap [- $y_track 2.0] 1]
     lassign [dict get $cap capm] cx0 cy0 cx1 cy1
     set x_top_tap [+ $cx1 1.7]
 
     # wells, taps and rails
-    # The well is tapped above and below the 16 um fingers (LU.3: p-diffusion within 15 um of
-    # an n-tap); the lower strip, crossed by the drain columns, has no metal1 but under the
-    # source columns.
+    # The well is tapped above and below the 16 um fingers, as LU.3 wants p-diffusion within
+    # 15 um of an n-tap. The lower strip, crossed by the drain columns, has metal1 only under
+    # the source columns.
     rectangle nwell $well_left [- $y_ntap 0.6] $well_right $well_top
     tap ntap [+ $well_left 0.4] [- $y_vdda 0.205] [- $well_right 0.4] [+ $y_vdda 0.205]
     tap ntap [+ $well_left 0.4] [- $y_ntap 0.205] [- $well_right 0.4] [+ $y_ntap 0.205] 0
@@ -124,14 +123,14 @@ proc draw_rcb_bias {} {
     top_plate_tap $cap $x_top_tap $y_track 0 0
 
     # capacitor bottom plate to VSS
-    # A via2 inside the VSS pin would cut its label short: it sits on a stub above the pin.
+    # A via2 inside the VSS pin would cut its label short, so it sits on a stub above the pin.
     set x_strap [+ $cx0 2.0]
     rectangle m2 [- $x_strap 0.3] 0.5 [+ $x_strap 0.3] 1.55
     via m2 m3 $x_strap 1.3
     rectangle m3 [- $x_strap 0.5] 1.0 [+ $x_strap 0.5] [+ [lindex [dict get $cap plate] 1] 0.1]
 
     # reference wire
-    # RWIR, 0.5 um x 100 um of metal1 resistor: IREF enters on the right, VBN leaves on the left
+    # RWIR, 0.5 x 100 um of metal1 resistor. IREF enters on the right, VBN leaves on the left
     # at the master's first drain column.
     lassign $y_runs y1 y2 y3
     set x_a 1.5

@@ -4,15 +4,14 @@ proc draw_rcb_colsink {} {
     puts "rcb_colsink: devices"
     load rcb_colsink
 
-    # outline
-    # As in rcb_ls, the ring's outer edge is 0.215 um inside the cell's box.
+    # outline, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
     set x0 1.05
 
     # rows, tracks and rails
-    # Mnom in two rows of four fingers about one shared gate bar; above them a substrate strip
-    # (VSS), the boost leg facing up and the gate switches facing down, their gates between.
+    # Mnom in two rows of four fingers about one shared gate bar. Above them come a substrate
+    # strip (VSS), the boost leg facing up and the gate switches facing down, gates between.
     set y_nom_a 5.05
     set y_nom_b [+ $y_nom_a 0.76]
     set y_vbn [+ $y_nom_a 0.38]
@@ -25,21 +24,21 @@ proc draw_rcb_colsink {} {
     set height [on_grid [+ $y_vbb 1.115]]
 
     # nominal sink
-    # Unit fingers of 4/4, as rcb_bias draws its 20/4 master (five) and 8/4 leg (two): equal
-    # fingers keep the 8:5 ratio in every corner (the kit's models are binned by W).
+    # Unit fingers of 4/4, as rcb_bias draws its 20/4 master (five) and 8/4 leg (two). Equal
+    # fingers keep the 8:5 ratio in every corner, since the kit's models are binned by W.
     set nom_a [transistor XNOMA nfet_g5v0d10v5 4 4 4 $x0 $y_nom_a up]
     set nom_b [transistor XNOMB nfet_g5v0d10v5 4 4 4 $x0 $y_nom_b down]
 
     # boost leg
-    # Sixteen fingers of 1/0.8, the VBB diode's own size in rcb_bias, so 16 x its 2 uA; the kit
-    # bins models by finger width, and one 12 um finger gave 27 to 34 uA against twelve 1 um ones'
-    # 24 uA.
+    # Sixteen fingers of 1/0.8, the VBB diode's own size in rcb_bias, for 16 x its 2 uA. The
+    # kit bins models by finger width, and one 12 um finger gave 27 to 34 uA where twelve 1 um
+    # ones gave 24 uA.
     set bst [transistor XBST nfet_g5v0d10v5 1 0.8 16 $x0 $y_bst_row up]
     set width [on_grid [+ [max [dict get $nom_a x1] [dict get $bst x1]] 0.425 $ring $edge]]
 
     # gate switches
-    # One diffusion, VBB | XON | GB | XOFF | VSS: GB is its middle contact, right above the boost
-    # leg's gate contact in the middle of its bar.
+    # One diffusion, VBB | XON | GB | XOFF | VSS, with GB its middle contact right above the
+    # boost leg's gate contact in the middle of its bar.
     set x_gb [lindex [dict get $bst cols] 8]
     set sw [transistor XSW nfet_g5v0d10v5 0.5 0.5 2 [- $x_gb 0.935] $y_strip down]
     puts "rcb_colsink: wiring, cell [format %.3f $width] x [format %.3f $height] um"
@@ -67,8 +66,7 @@ proc draw_rcb_colsink {} {
     }
     segment m2 $x_col [lindex $y_cols 0] $x_col [lindex $y_cols end] 0.3
 
-    # VBN
-    # One contact on the shared bar.
+    # VBN, one contact on the shared bar
     set x_vbn [lindex [dict get $nom_a cols] 0]
     gate $nom_a $x_vbn
     gate $nom_b $x_vbn

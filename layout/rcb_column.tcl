@@ -82,9 +82,10 @@ proc draw_rcb_column {} {
     set x_hs [- $W $x_hr]
 
     # rows, bottom to top
-    # Output pair; sample-and-hold; SHR and SHS shifters; sink and BST shifter (raised, so
-    # that COL passes under it to its port); bias; RST shifter and driver; TX shifter, pixel
-    # and SEL shifter. The pixel touches the top edge to keep PD's wire to its port short.
+    # Output pair, sample-and-hold, SHR and SHS shifters, sink and BST shifter, bias, RST
+    # shifter and driver, then TX shifter, pixel and SEL shifter. The BST shifter is raised so
+    # that COL passes under it to its port. The pixel touches the top edge to keep PD's wire
+    # to its port short.
     set y_op 0.0
     set y_sh 45.41
     set y_r2 [+ $y_sh 60.19 2.5]
@@ -133,9 +134,9 @@ proc draw_rcb_column {} {
     }
 
     # rails to straps
-    # Each leaf's rails run out on metal2 to the straps of its side (both sides for the
-    # full-width cells); the pixel's rails join its neighbours' rails (VDDA on the right only,
-    # away from PD).
+    # Each leaf's rails run out on metal2 to the straps of its side, both sides for the
+    # full-width cells. The pixel's rails join its neighbours' rails, VDDA on the right only,
+    # away from PD.
     set ls_rails [list VSS 0 1.015 VDDA 11.62 12.32 VDL 12.715 13.63]
     set straps [dict create VSS $s_vss VDDA $s_vdda VDL $s_vdl]
     set leaves [list $op {VSS 0 1.015 VDDA 41.4 42.1} {l r} 56.2 \
@@ -174,7 +175,7 @@ proc draw_rcb_column {} {
 
     # hold nodes
     # HR leaves the sample-and-hold at its top left corner and runs down its channel to the
-    # output pair; HS is its mirror image. Each runs between two VSS shields, tied to the
+    # output pair, and HS is its mirror image. Each runs between two VSS shields, tied to the
     # rails of both cells that they pass.
     set y_hold_top [lindex [pt $sh 0 56.885] 1]
     set y_hold_op [lindex [pt $op 0 10.48] 1]
@@ -198,7 +199,7 @@ proc draw_rcb_column {} {
     wire m2 0.3 [list [+ $x_op 55.95] $y_out [- $W 0.15] $y_out]
 
     # VBP
-    # Down the left channel outside HR's shields into the output pair's left end; the track's
+    # Down the left channel outside HR's shields into the output pair's left end. The track's
     # right end runs out under HS to the mirror place, so both hold nodes cross it alike.
     lassign [pt $bias 0.25 10.3] x_b y_vbp_b
     set y_vbp_op [lindex [pt $op 0 29.19] 1]
@@ -210,8 +211,8 @@ proc draw_rcb_column {} {
     wire m2 0.3 [list [+ $x_op 55.95] $y_vbp_op [- $W $x_vbp] $y_vbp_op]
 
     # sampling controls and COL
-    # Five metal2 lines up from the sample-and-hold's top pins at a 0.7 um pitch: SHR SHRB
-    # COL SHSB SHS; each shifter's OUT and OUTB turn off to its side.
+    # Five metal2 lines up from the sample-and-hold's top pins at a 0.7 um pitch, SHR SHRB
+    # COL SHSB SHS. Each shifter's OUT and OUTB turn off to its side.
     set y_sh_top [- [lindex [pt $sh 0 60.19] 1] 0.25]
     foreach side {-1 1} ls [list $lshr $lshs] {
         set x_edge [lindex [pt $ls 24.87 0] 0]
@@ -250,7 +251,7 @@ proc draw_rcb_column {} {
     wire m2 0.3 [list $x_bst_b $y_bst_sink [+ $x_sink 0.25] $y_bst_sink]
 
     # VBN
-    # Straight down the left of the bias and the sink; nothing of the boost leg runs beside it.
+    # Straight down the left of the bias and the sink, with nothing of the boost leg beside it.
     set x_vbn [- $x_sink 2.75]
     set y_vbn_b [lindex [pt $bias 0 6.8] 1]
     set y_vbn_s [lindex [pt $sink 0 5.43] 1]
@@ -288,7 +289,7 @@ proc draw_rcb_column {} {
     }
 
     # RSTS
-    # The shifter's OUT and the driver's IN overlap in y: one bar across the gap.
+    # The shifter's OUT and the driver's IN overlap in y, so one bar crosses the gap.
     rectangle m2 [- $x_rd 1.25] [+ $y_r5 6.115] [+ $x_rd 0.25] [+ $y_r5 6.515]
 
     # RSTH
@@ -310,7 +311,7 @@ proc draw_rcb_column {} {
 
     # TXH and PD
     # TXH rises from the shifter's OUT to the top edge on metal3 and turns into the pixel's
-    # TX on the way. PD goes straight up at the pixel's edge with nothing under it: each fF
+    # TX on the way. PD goes straight up at the pixel's edge with nothing under it. Each fF
     # on the bench's photodiode node takes charge from FD at every transfer (about 15 mV of
     # dark CDS per fF at ff_hot), and in the array that node has no wire.
     set x_txh [- $x_pix 3.6]
@@ -328,7 +329,7 @@ proc draw_rcb_column {} {
     wire m3 0.3 [list $x_pd $y_pd $x_pd [- $H 0.15]]
 
     # SELH and PIXCOL
-    # Both rise to the top edge; the pixel's SEL crosses PIXCOL once.
+    # Both rise to the top edge, and the pixel's SEL crosses PIXCOL once.
     set x_pixcol [+ $x_pix 10.7]
     set x_selh [+ $x_pix 11.6]
     set y_sel [lindex [pt $pix 0 4.28] 1]
@@ -383,7 +384,7 @@ proc draw_rcb_column {} {
     top_pin VSS ground {*}$s_vss $H
 }
 
-# Run from the project root (make layout); every error ends Magic with exit status 1.
+# Run from the project root (make layout). Any error ends Magic with exit status 1.
 if {[catch {
     # helpers and leaves
     puts "layout: sourcing"

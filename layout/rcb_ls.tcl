@@ -27,8 +27,8 @@ proc draw_rcb_ls {} {
         {MI1N nfet_01v8 0.65 0.15 1} {MI1P pfet_01v8 1.0 0.15 1}]
 
     # latch
-    # Its x keeps the VDDA well 2 um (nwell.8) from the VDL well; MN1 and MN2 in two fingers
-    # to fit the 2.5 um NMOS row.
+    # Its x keeps the VDDA well 2 um (nwell.8) from the VDL well. MN1 and MN2 are in two
+    # fingers to fit the 2.5 um NMOS row.
     set s1 [pair [+ $edge 4.55] $y_nmos $y_pmos \
         {MN1 nfet_g5v0d10v5 1.5 0.5 2} {MP1 pfet_g5v0d10v5 0.42 1 1}]
     set s2 [pair [+ [dict get $s1 next] $gap] $y_nmos $y_pmos \
@@ -77,7 +77,7 @@ proc draw_rcb_ls {} {
     join_drains [dict get $s5 p] [- $y_pmos 0.85]
 
     # nets
-    # IN t0, INB t1, QB t2, Q t3; the chains alternate t0 and t1; OUT t2, OUTB t3.
+    # IN t0, INB t1, QB t2, Q t3, OUT t2 and OUTB t3. The chains alternate t0 and t1.
     set n0 [dict get $s0 n]; set p0 [dict get $s0 p]
     set n1 [dict get $s1 n]; set p1 [dict get $s1 p]
     set n2 [dict get $s2 n]; set p2 [dict get $s2 p]

@@ -4,8 +4,7 @@ proc draw_rcb_outpair {} {
     puts "rcb_outpair: devices"
     load rcb_outpair
 
-    # outline
-    # As in rcb_ls, the ring's outer edge is 0.215 um inside the cell's box.
+    # outline, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
     set axis 28.1
@@ -14,7 +13,7 @@ proc draw_rcb_outpair {} {
     set x_vdda 1.7
 
     # rows and tracks, bottom to top
-    # Each pair of rows faces its gate tracks; OUTR and OUTS gather on a spine at their
+    # Each pair of rows faces its gate tracks. OUTR and OUTS gather on a spine at their
     # side's edge, by their pins.
     set y_vss [+ $edge [/ $ring 2.0]]
     set y_b2 1.5
@@ -41,8 +40,8 @@ proc draw_rcb_outpair {} {
     puts "rcb_outpair: cell [format %.3f $width] x [format %.3f $height] um"
 
     # current sources
-    # Each row: dummy, OUTR pair, OUTS pair, dummy (8/8 fingers); the top row the other way
-    # round.
+    # Each row holds a dummy, the OUTR pair, the OUTS pair and a dummy (8/8 fingers), the top
+    # row the other way round.
     set x_cs [- $axis 25.015]
     set cb [transistor XCB pfet_g5v0d10v5 8 8 6 $x_cs $y_cb up]
     set ct [transistor XCT pfet_g5v0d10v5 8 8 6 $x_cs $y_ct down]
@@ -130,7 +129,7 @@ proc draw_rcb_outpair {} {
     segment m2 $axis $y_b2 [- $width $x_spine] $y_b2 0.26
     swap_tracks $axis $y_b1 $y_bm $y_b2 $d
 
-    # top follower drains to the ring; output tracks to the pins
+    # top follower drains and output tracks
     segment m2 $y_vss $y_t2 [- $width $y_vss] $y_t2 0.26
     via m1 m2 $y_vss $y_t2
     via m1 m2 [- $width $y_vss] $y_t2
@@ -197,7 +196,7 @@ proc draw_rcb_outpair {} {
     tap ntap [+ $well_left 0.35] [- $y_vdda 0.205] [- $well_right 0.35] [+ $y_vdda 0.205]
 
     # second tap under the bottom row
-    # For LU.3 (15 um); the source columns that cross it tie it to VDDA.
+    # For LU.3 (15 um). The source columns that cross it tie it to VDDA.
     set y_tap [+ $y_h1 0.745]
     tap ntap [+ $well_left 0.35] [- $y_tap 0.205] [- $well_right 0.35] [+ $y_tap 0.205] 0
     foreach i {0 1 3 5 6} {patch mcon [lindex $cols_b $i] $y_tap 0.17}

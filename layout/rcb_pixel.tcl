@@ -20,7 +20,7 @@ proc draw_rcb_pixel {} {
     load rcb_pixel
 
     # outline
-    # Pitch 10 x 10 um; the ring's outer edge is 0.215 um inside that outline, as in rcb_ls.
+    # Pitch 10 x 10 um, with the ring's outer edge 0.215 um inside it, as in rcb_ls.
     set edge 0.215
     set ring 0.41
     set width 10.0

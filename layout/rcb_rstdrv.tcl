@@ -4,14 +4,13 @@ proc draw_rcb_rstdrv {} {
     puts "rcb_rstdrv: devices"
     load rcb_rstdrv
 
-    # outline
-    # As in rcb_ls, the ring's outer edge is 0.215 um inside the cell's box.
+    # outline, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
     set gap 0.5
 
     # rows, tracks and rails
-    # MD1S (L = 20) lies under the NMOS row; the PMOS row is at most 2.5 um tall, with the B
+    # MD1S (L = 20) lies under the NMOS row. The PMOS row is at most 2.5 um tall, with the B
     # bar, the B ring's top side and the VDDA rail above it.
     set y_md1s [+ $edge 1.3]
     set y_nmos [+ $edge 3.35]
@@ -25,7 +24,7 @@ proc draw_rcb_rstdrv {} {
     set y_vss [+ $edge [/ $ring 2.0]]
     set height [on_grid [+ $y_vdda 1.64]]
 
-    # delay: MD1N over the left end of MD1S
+    # delay, MD1N over the left end of MD1S
     set A [pair [+ $edge 1.3] $y_nmos $y_pmos \
         {MD1N nfet_g5v0d10v5 0.42 0.5 1} {MD1P pfet_g5v0d10v5 0.42 3 1}]
     set md1n [dict get $A n]
@@ -45,7 +44,8 @@ proc draw_rcb_rstdrv {} {
         {MI1N nfet_g5v0d10v5 0.42 0.5 1} {MI1P pfet_g5v0d10v5 1 0.5 1}]
 
     # P1 = NOR(IB, DL)
-    # MP1A and MP1B in series on one diffusion (equal W): VDDA, gate DL, PS1, gate IB, P1.
+    # MP1A and MP1B in series on one diffusion (equal W), in the order VDDA, gate DL, PS1,
+    # gate IB, P1.
     set x [+ [dict get $E next] $gap]
     set mp1ab [transistor MP1AB pfet_g5v0d10v5 1 0.5 2 $x $y_pmos down]
     set mp1d [transistor MP1D nfet_g5v0d10v5 1 0.5 1 [+ $x 0.79] $y_nmos up]
@@ -53,7 +53,7 @@ proc draw_rcb_rstdrv {} {
     set mp1c [transistor MP1C nfet_g5v0d10v5 0.42 0.5 1 [- $x_ib 0.145] $y_nmos up]
 
     # LB = NAND(IN, DL)
-    # ML1 and ML2 in series (VSS, gate DL, LS1, gate IN, LB); ML3 and ML4 share LB.
+    # ML1 and ML2 in series (VSS, gate DL, LS1, gate IN, LB), ML3 and ML4 sharing LB.
     set x [+ [dict get $mp1c x1] $gap]
     set ml12 [transistor ML12 nfet_g5v0d10v5 1 0.5 2 $x $y_nmos up]
     set ml34 [transistor ML34 pfet_g5v0d10v5 1 0.5 2 $x $y_pmos down]
@@ -70,7 +70,7 @@ proc draw_rcb_rstdrv {} {
         {MA3N nfet_g5v0d10v5 1 0.5 1} {MA3P pfet_g5v0d10v5 2.4 0.5 1}]
 
     # EN = NOR(IN, DL)
-    # ME1 and ME2 in series (VDDA, gate DL, ES1, gate IN, EN); ME3 and ME4 share EN.
+    # ME1 and ME2 in series (VDDA, gate DL, ES1, gate IN, EN), ME3 and ME4 sharing EN.
     set x [+ [dict get $J next] $gap]
     set me12 [transistor ME12 pfet_g5v0d10v5 2 0.5 2 $x $y_pmos down]
     set me34 [transistor ME34 nfet_g5v0d10v5 0.42 0.5 2 $x $y_nmos up]
@@ -106,9 +106,10 @@ proc draw_rcb_rstdrv {} {
     puts "rcb_rstdrv: wiring, cell [format %.3f $width] x [format %.3f $height] um"
 
     # capacitors
-    # C_B mirrored: its bottom plate (D) contact on the left over the logic, its top plate
-    # (B) tapped on the right onto the B bar. XCD bottom left, its bottom plate on the VSS
-    # rail. A top plate's metal3 island keeps 1.34 um from the capacitor (capm.11, capm.2b).
+    # C_B is mirrored, its bottom plate (D) contact on the left over the logic and its top
+    # plate (B) tapped on the right onto the B bar. XCD sits bottom left, its bottom plate on
+    # the VSS rail. A top plate's metal3 island keeps 1.34 um from the capacitor (capm.11,
+    # capm.2b).
     set cb [capacitor XCB 15.2 15.2 [- $well_b1 2.0 15.2] 0.4 1]
     set xcd [capacitor XCD 5 5 1.2 0.45]
     set x_b_tap [+ [lindex [dict get $cb capm] 2] 1.7]
@@ -116,7 +117,7 @@ proc draw_rcb_rstdrv {} {
 
     # wells and taps
     # The B well is tapped on both sides onto the B bar. The B ring's bottom side (in the
-    # channel) and top side (crossed by VDDA columns) have no metal1; its left side runs
+    # channel) and top side (crossed by VDDA columns) have no metal1. Its left side runs
     # down to the outer ring on metal1.
     rectangle nwell {*}[lindex $well_a 0] [- $y_pmos 0.4] [lindex $well_a 1] [+ $y_vdda 0.535]
     tap ntap [+ [lindex $well_a 0] 0.35] [- $y_vdda 0.205] \
@@ -202,7 +203,7 @@ proc draw_rcb_rstdrv {} {
 
     # nets on tracks
     # Left-edge assignment under the vertical constraints (a gate and a drain of two nets at
-    # one x): LB below IN below EN, EB below DLB; N1 high enough to clear XCD.
+    # one x) puts LB below IN below EN and EB below DLB. N1 is high enough to clear XCD.
     set track [dict create DLI $t0 DL $t0 EI $t0 G3 $t0 RSTH $t0 IB $t1 LB $t1 DC $t1 \
         EB $t1 IN $t2 G4 $t2 DLB $t3 N1 $t4 P1 $t4 DA $t5 D $t5 EN $t6]
     set reach [dict create IN 0 RSTH $width D $x_d_via]

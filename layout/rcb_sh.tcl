@@ -4,13 +4,12 @@ proc draw_rcb_sh {} {
     puts "rcb_sh: hold capacitor array"
     load rcb_sh
 
-    # outline
-    # As in rcb_ls, the ring's outer edge is 0.215 um inside the cell's box.
+    # outline, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
 
     # array grid
-    # Six by four 11.1 um units, the outer sixteen dummies; the middle gap holds the
+    # Six by four 11.1 um units, the outer sixteen dummies. The middle gap holds the
     # top-plate wires.
     set unit 11.1
     set gap 1.0

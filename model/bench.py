@@ -24,13 +24,13 @@ from . import channel, predict
 
 FD_STEP = 0.5              # the specification's diffusion step
 T_TRANSFER = 2e-9          # the bench photodiode empties within ~2 ns of TX rising
-FD_SETTLE = 200e-9        # FD's reset level read this long after RST falls
-BOOST_CYCLES = 6          # the benches' boost length
+FD_SETTLE = 200e-9         # FD's reset level read this long after RST falls
+BOOST_CYCLES = 6           # the benches' boost length
 CLOCK = 10e-9
-SHS_WINDOW = 1.06e-6      # SHS 84 -> 190, from TX rising
+SHS_WINDOW = 1.06e-6       # TX rising (cycle 84) to SHS falling (cycle 190)
 IV_CURRENT = (1e-6, 61e-6, 3e-6)
 AC_BOTTOM = 1e6            # below it the sink's conductance alone
-AC_TOP = 300e6             # above it the column wire's own sections show; the fit is lumped
+AC_TOP = 300e6             # above it the column wire's sections show, and the fit is lumped
 IV_COL = (0.1, 2.4, 0.05)
 IV_FD = (2.0, 3.2, 0.15)
 

@@ -1,7 +1,4 @@
-"""RecolBoost measurement code: the wrdata reader, the measurements and the benches' post-processing.
-
-    python3 -m recolboost.post {settle,ramp,power,offset} FILE
-"""
+"""RecolBoost measurements and post-processing"""
 
 from .measure import MeasureError
 from .wave import WaveError, read_wrdata

@@ -1,19 +1,4 @@
-"""Couplings of the drawn column from its extracted netlist: ``python3 -m recolboost.coupling FILE``.
-
-Reads the flat subcircuit that Magic's extraction writes (two-terminal C elements between named nets,
-device lines ignored) and prints, in fF:
-
-- shr_hr_ff, shs_hs_ff, shrb_hr_ff, shsb_hs_ff: each sample switch's gate line to its hold node;
-- sample_coupling_diff_ff, sample_coupling_diff_b_ff: SHR-HR less SHS-HS, and SHRB-HR less SHSB-HS.
-  A control edge of VDDA through a coupling C onto the 1 pF hold cap moves the held level by
-  VDDA x C / 1 pF, and CDS cancels only the common part, so each difference is a CDS offset
-  (0.3 fF is ~1 mV at 3.3 V);
-- hr_hs_ff: between the two hold nodes;
-- col_wiring_ff, hr_wiring_ff, hs_wiring_ff: every extracted C on COL, HR and HS (to any net).
-
-Net names are compared without case. A net that the file does not hold, a value that is not a
-number, or a file with no C element fails (exit 1, nothing printed on stdout).
-"""
+"""Hold-node couplings of the extracted column"""
 
 from __future__ import annotations
 
@@ -87,6 +72,11 @@ def total_on(caps: dict, net: str) -> float:
 
 
 def couplings(caps: dict) -> list:
+    """The figures in fF. Net names compare without case.
+
+    sample_coupling_diff_ff is SHR-HR less SHS-HS, sample_coupling_diff_b_ff SHRB-HR less SHSB-HS,
+    and col_wiring_ff, hr_wiring_ff and hs_wiring_ff sum every C on their net.
+    """
     need = ("shr", "shs", "shrb", "shsb", "hr", "hs", "col")
     missing = [n for n in need if n not in nets(caps)]
     if missing:
@@ -94,6 +84,9 @@ def couplings(caps: dict) -> list:
     shr_hr, shs_hs = between(caps, "shr", "hr"), between(caps, "shs", "hs")
     shrb_hr, shsb_hs = between(caps, "shrb", "hr"), between(caps, "shsb", "hs")
     ff = 1e15
+
+    # A VDDA edge through C onto the 1 pF hold cap moves the held level by VDDA x C / 1 pF, and CDS
+    # cancels only the common part, so each difference is a CDS offset (0.3 fF is ~1 mV at 3.3 V).
     return [
         ("shr_hr_ff", shr_hr * ff), ("shs_hs_ff", shs_hs * ff),
         ("shrb_hr_ff", shrb_hr * ff), ("shsb_hs_ff", shsb_hs * ff),
@@ -107,6 +100,7 @@ def couplings(caps: dict) -> list:
 
 
 def main(argv=None) -> int:
+    """A missing net, a value that is not a number or no C element exits 1, nothing on stdout."""
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.coupling",
                                  description="Hold-node couplings of the extracted column.")
     ap.add_argument("netlist")

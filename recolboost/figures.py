@@ -1,4 +1,4 @@
-"""Printing of a bench's figures: ``name = value`` lines on stdout, and nothing if one is not finite."""
+"""Bench figure printing"""
 
 from __future__ import annotations
 
@@ -14,5 +14,6 @@ def finite(figs, error):
 
 
 def emit(figs):
+    """Print ``name = value`` lines on stdout, nine significant digits."""
     for name, value in figs:
         print(f"{name} = {value:.9g}")

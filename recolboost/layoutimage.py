@@ -1,7 +1,7 @@
 """Drawn column as a bitmap (KLayout)"""
 
-# Run as a script, not as a module: it imports nothing from the project, so the kit's Python, which has
-# klayout but no matplotlib, can run it for recolboost.plots.
+# Run as a script, not as a module. It imports nothing from the project, so the kit's Python, which
+# has klayout but no matplotlib, can run it for recolboost.plots.
 
 import glob
 import os
@@ -20,7 +20,7 @@ def kit_layer_properties():
 def main(gds, png, height):
     height = int(height)
 
-    # cell boxes
+    # read the layout's one top cell
     layout = db.Layout()
     try:
         layout.read(gds)
@@ -37,7 +37,7 @@ def main(gds, png, height):
         print(f"layoutimage: {gds}: top cell {top.name} is empty", file=sys.stderr)
         return 1
 
-    # view
+    # set up the view
     view = lay.LayoutView()
     view.load_layout(gds)
     lyp = kit_layer_properties()
@@ -52,11 +52,11 @@ def main(gds, png, height):
     view.max_hier()
     view.zoom_box(box)
 
-    # bitmap at the box's aspect, oversampled 2x
+    # save the bitmap at the box's aspect, oversampled 2x
     width = max(1, round(height * box.width() / box.height()))
     view.save_image_with_options(png, width, height, 0, 2, 0, box, False)
 
-    # boxes in um, one line each
+    # print the boxes in um, one line each
     print(f"{top.name} {box.left:.4f} {box.bottom:.4f} {box.right:.4f} {box.top:.4f}")
     for inst in top.each_inst():
         b = inst.dbbox()

@@ -1,10 +1,4 @@
-"""Measurements on simulated waveforms (SI units in and out).
-
-Every function works on a time vector that is not evenly stepped (ngspice's transient output):
-values between samples are linear interpolations, averages are trapezoid integrals over time,
-and nothing counts or averages samples as if they were equally spaced.
-Every function raises ``MeasureError`` (a ``ValueError``) when it cannot give a figure.
-"""
+"""Waveform measurements, SI units in and out"""
 
 from __future__ import annotations
 
@@ -23,6 +17,9 @@ class MeasureError(ValueError):
     """A measurement could not be made on the given waveform."""
 
 
+# ngspice steps time unevenly, so values between samples are linear interpolations and averages are
+# trapezoid integrals over time, never sample counts. Every function raises MeasureError when it
+# can't give a figure.
 def _check_tv(t, v, name="v"):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -101,7 +98,7 @@ def window(t, v, t0, t1):
 
 def settle_time(t, v, t_start, t_end_window, band=1e-3, final_before=10e-9,
                 still_span=100e-9, still_tol=1e-4):
-    """Settling time of ``v`` after ``t_start`` (seconds), the architecture's definition.
+    """Settling time of ``v`` after ``t_start``, in seconds.
 
     - final value = ``v`` at ``t_final = t_end_window - final_before`` (interpolated);
     - it is accepted only if ``v`` stays within ``still_tol`` of it over
@@ -145,14 +142,13 @@ def time_average(t, y, t0, t1):
 def drift_rate(t, v, t0, t1):
     """Slope of the least-squares line through ``v`` over [t0, t1] (volts per second, signed).
 
-    The fit is over time, not over samples: the waveform is the linear interpolation of its
-    samples, and slope = integral((t - tc) * v dt) / integral((t - tc)**2 dt) with tc the
-    window's middle, i.e. 12 / T**3 * integral((t - tc) * v dt). Each segment's integrand is a
-    quadratic, so Simpson's rule on it is exact: uneven steps weigh by their length, and a
-    linear waveform gives its slope exactly however it is sampled.
+    The fit is over time, not over samples, so a linear waveform gives its slope exactly however it
+    is sampled.
     """
+    # slope = 12 / T**3 * integral((t - tc) v dt) with tc the window's middle. Each segment's
+    # integrand is a quadratic, so Simpson's rule on it is exact.
     tw, vw = window(t, v, t0, t1)
-    vw = vw - vw[0]  # an offset leaves the slope alone; removing it keeps rounding small
+    vw = vw - vw[0]  # the slope ignores an offset, and removing it keeps rounding small
     tc = 0.5 * (t0 + t1)
     a, b = tw[:-1], tw[1:]
     va, vb = vw[:-1], vw[1:]
@@ -164,22 +160,17 @@ def drift_rate(t, v, t0, t1):
 
 
 def residual(t, v, t_edge, span=300e-9, floor=1e-4, r_max=0.9):
-    """Signed distance of ``v`` at ``t_edge`` from the value it is heading to (R4).
+    """Signed distance of ``v`` at ``t_edge`` from the value it is heading to.
 
-    Method (Aitken's delta-squared on window means): the ``span`` before ``t_edge`` is cut into
-    three equal, adjacent windows; m0, m1, m2 are their time averages (trapezoid, so uneven steps
-    weigh correctly). For v = a + b*exp(-t/tau) the window means are a + b'*r**k with
-    r = exp(-(span/3)/tau), so with d1 = m1 - m0, d2 = m2 - m1 and r = d2/d1 the limit is
-    a = m2 + d2*r/(1 - r), exact for any tau, and averaging suppresses solver noise.
-    Result: residual = v(t_edge) - a (positive when v is above where it is going).
-    The estimate is used for 0 < r < ``r_max`` (0.9: tau below ~9.5 span/3, noise gain
-    1/(1 - r) at most 10); a slower tail is treated as not settling.
+    residual = v(t_edge) - a, positive when v is above where it is going. The ``span`` before
+    ``t_edge`` is cut into three windows with time averages m0, m1, m2, and for a decay
+    a + b exp(-t/tau) Aitken's delta-squared gives a = m2 + d2 r / (1 - r), with d1 = m1 - m0,
+    d2 = m2 - m1 and r = d2 / d1, exact for any tau. It is used for 0 < r < ``r_max`` (noise gain
+    at most 10), and a slower tail is not settling.
 
-    If the tail is not such a decay but moved no more than ``floor`` (0.1 mV, the settle
-    measurement's stillness tolerance) in either window difference, the waveform is flat at this
-    resolution and the residual is
-    v(t_edge) - m2 (at most of the order of ``floor``). A tail that is neither a decay nor flat
-    (a ramp, a growth, ringing above ``floor``) raises ``MeasureError``.
+    A tail whose window differences stay within ``floor`` (0.1 mV, the settle measurement's
+    stillness tolerance) is flat, and its residual is v(t_edge) - m2. A tail that is neither a decay
+    nor flat raises ``MeasureError``.
     """
     if span <= 0:
         raise MeasureError("span must be positive")

@@ -1,16 +1,4 @@
-"""SPICE netlist reader and flattener, to find devices by what they connect.
-
-The extracted column is one flat subcircuit whose devices Magic numbers (X0, X1, ...), while the
-schematic nests the leaf cells; a bench that must name a device (to print its operating point or its
-noise line) finds it here by its terminals instead, in either form.
-
-``read_netlist(paths)`` returns the subcircuits of the files (``.include`` followed); ``flatten(subckts,
-top, path, nets)`` expands an instance of ``top`` down to the devices, which are the elements that are
-not instances of a subcircuit defined in the files (kit devices, R, C). Each device is a ``Device``
-with its ngspice path (``xcol.xpix.xsf1``), its model and its terminal nets, named at the level of the
-instance given (port nets as given, inner nets prefixed with their instance path). Names are lower
-case, as ngspice keeps them.
-"""
+"""SPICE netlist reader and flattener"""
 
 from __future__ import annotations
 
@@ -110,7 +98,13 @@ def _split_instance(words):
 
 
 def flatten(subckts: dict, top: str, path: str, nets: list, _depth=0) -> list:
-    """Devices of an instance ``path`` of subcircuit ``top`` whose ports connect to ``nets``."""
+    """Devices of an instance ``path`` of subcircuit ``top`` whose ports connect to ``nets``.
+
+    A device is an element that is not an instance of a subcircuit in the files (kit devices, R, C),
+    so a bench can find it by its terminals in the nested schematic and the flat extracted column
+    alike. Its path is ngspice's (xcol.xpix.xsf1), port nets are as given, inner nets get the
+    instance path, and every name is lower case.
+    """
     if _depth > 20:
         raise NetlistError("subcircuits nested more than 20 deep")
     top = top.lower()

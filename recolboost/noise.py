@@ -1,16 +1,4 @@
-"""CDS output noise of the clocked channel, an estimate from ngspice's .noise.
-
-ngspice has no periodic noise analysis, so the noise bench holds the channel at the signal sample's
-tracking point and runs .noise twice; this module turns the spectra into the CDS output noise:
-
-* column: the PSD S(f) at the hold node, less the lines of the on-switches in the path, seen through
-  the CDS difference of two samples dt apart: sigma^2 = integral S(f) 4 sin^2(pi f dt) df;
-* hold caps: kT/C for each of the two samples (the on-switches' own share, added by hand because a
-  fully-on nfet_g5v0d10v5 has wrong thermal noise in this kit);
-* select device: a resistor of its .op on-resistance in series with the follower's source adds
-  kT/C_col x Ron x gm' to each sample (by hand, for the same reason);
-* output pair: both halves, each sigma^2 = integral of its follower's and current source's PSD.
-"""
+"""CDS output noise estimate from .noise"""
 
 import math
 
@@ -45,8 +33,8 @@ def integrate_psd(f, psd):
 
 
 def _loglog_integral(f, psd):
-    # Each piece between two points is a power law S = a f^k; its exact integral is used, which is
-    # right for the 1/f and 1/f^2 parts of a spectrum sampled a few points a decade.
+    # Integrate each piece as the power law S = a f^k through its two points, exact for the 1/f and
+    # 1/f^2 parts of a spectrum sampled a few points a decade.
     total = 0.0
     for f0, f1, s0, s1 in zip(f[:-1], f[1:], psd[:-1], psd[1:]):
         if s0 <= 0 or s1 <= 0:

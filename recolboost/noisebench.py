@@ -1,26 +1,4 @@
-"""Noise bench of the channel: ``python3 -m recolboost.noisebench`` (a signoff command bench).
-
-ngspice has no periodic noise analysis, so the CDS output noise is an estimate from .noise at the
-signal sample's tracking point (recolboost.noise has the method). This command writes and runs two
-decks in $SIGNOFF_DIR, each on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which must define rcb_column
-(schematic or extracted; its devices are found by what they connect, recolboost.netlist):
-
-1. fdlevel.sp, a 1 us transient: SEL on, one 200 ns RST pulse through the column's own shifter and
-   bootstrapped driver; FD's level 200 ns after RST falls is its operating reset level.
-2. noise.sp: SEL and SHS on, TX, SHR and BST off, each from a kit buffer with its input tied. In DC
-   the floating diffusion has no path of its own, and the bootstrapped RST line none either (its
-   driver leaves it floating while lifted), so RST_L is held high and a noiseless 1 Gohm resistor
-   from a bench source holds the RST row line at the level that puts FD, through the reset device in
-   its soft-reset tail, at the level of deck 1 (the source is set by at most four operating points,
-   noise_op.sp, each corrected by FD's error). Two .noise runs, 1 Hz to 10 GHz: at HS, and at OUTR;
-   every element's line is written (an ASCII rawfile), and the estimate sums them without the
-   on-switches (the transfer and signal-sample gates, the select and reset devices), whose thermal
-   noise this kit's model gets wrong when fully on, adding their share by hand instead.
-
-Figures: noise_uv (the estimate) and its parts noise_col_uv, noise_hold_uv, noise_sel_uv,
-noise_out_uv, and fd_op_v, ron_sel_ohm, gm_sf_us, c_col_pf. Any failed simulation or missing
-device exits non-zero with nothing on stdout.
-"""
+"""Noise bench of the channel"""
 
 from __future__ import annotations
 
@@ -111,6 +89,8 @@ def _buffer(name, level, out):
 
 
 def fdlevel_deck(common, fd):
+    """A 1 us transient with SEL on and one 200 ns RST pulse through the column's own shifter and
+    driver. FD's level FD_SETTLE after RST falls is its operating reset level."""
     return f"""RecolBoost noise bench, step 1: FD's operating reset level
 {common}
 RPD pd 0 1T
@@ -130,6 +110,13 @@ print fd_op > fdlevel.txt
 
 
 def noise_deck(common, vrh, cls, op_only=False):
+    """The operating point and two .noise runs (1 Hz to 10 GHz, at HS and at OUTR) with SEL and SHS
+    on, TX, SHR and BST off, each element's line written to an ASCII rawfile.
+
+    In DC neither FD nor the lifted RST row line has a path of its own, so RST_L is held high and a
+    noiseless 1 Gohm from the source ``vrh`` holds the row line where the reset device's soft-reset
+    tail puts FD at its operating level.
+    """
     sel = " + ".join(f"@{mos(d)}[gds]" for d in cls["select"])
     sf = " + ".join(f"@{mos(d)}[gm] + @{mos(d)}[gmbs]" for d in cls["follower"])
     return f"""RecolBoost noise bench, step 2: .noise at the signal sample's tracking point
@@ -220,6 +207,15 @@ def psd_without(table, drop, what):
 
 
 def estimate(folder, temp_c, cls, fd_op):
+    """The CDS output noise and its parts, in uV.
+
+    ngspice has no periodic noise analysis, so this is an estimate from .noise at the signal
+    sample's tracking point. The column's PSD at HS, less the on-switches' lines, goes through the
+    CDS difference of two samples CDS_DT apart. The on-switches' share is added by hand because
+    this kit gets a fully on nfet_g5v0d10v5's thermal noise wrong: kT/C for each of the two
+    samples, and for the select device kT/C_col x Ron x gm of the follower. The output pair adds
+    both halves' PSD.
+    """
     col = read_raw_ascii(os.path.join(folder, "noise_col.raw"))
     out = read_raw_ascii(os.path.join(folder, "noise_out.raw"))
     op = read_values(os.path.join(folder, "noise_op.txt"), ("ron_sel", "gm_sf", "c_col", "fd_dc"))
@@ -265,6 +261,7 @@ def _ngspice(folder, deck, name):
 
 
 def main(argv=None) -> int:
+    """Any failed simulation or missing device exits 1 with nothing on stdout."""
     env = os.environ
     try:
         folder, header, netlist = (env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"],
@@ -276,13 +273,18 @@ def main(argv=None) -> int:
         return 1
     root = os.getcwd()
     try:
+        # find the column's devices by what they connect
         subckts = read_netlist([netlist, os.path.join(root, "benches", "rcb_array.spice")])
         cls = classify(flatten(subckts, "rcb_column", "xcol", COLUMN_PORTS))
         print(f"noisebench: FD is {cls['fd']}; "
               f"{sum(len(v) for k, v in cls.items() if k != 'fd')} devices named", file=sys.stderr)
+
+        # find FD's operating reset level
         common = _common(header, netlist, root, vdd, vlogic)
         _ngspice(folder, fdlevel_deck(common, cls["fd"]), "fdlevel.sp")
         fd_op = read_values(os.path.join(folder, "fdlevel.txt"), ("fd_op",))["fd_op"]
+
+        # Set the RST row line for FD's level, each operating point correcting by FD's error.
         vrh = fd_op + 1.2
         for _ in range(RST_TRIES):
             _ngspice(folder, noise_deck(common, vrh, cls, op_only=True), "noise_op.sp")
@@ -290,6 +292,8 @@ def main(argv=None) -> int:
             if abs(fd_dc - fd_op) < 1e-3:
                 break
             vrh += fd_op - fd_dc
+
+        # run the noise deck at the tracking point
         _ngspice(folder, noise_deck(common, vrh, cls), "noise.sp")
         figs = finite(estimate(folder, temp_c, cls, fd_op) + [("fd_op_v", fd_op)], BenchError)
     except (NetlistError, BenchError, PostError, WaveError, noise.NoiseError) as exc:

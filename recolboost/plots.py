@@ -33,11 +33,11 @@ NAMES = ("settle_corners.png", "settle_steps.png", "cds_transfer.png", "noise_br
          "layout_column.png")
 
 # settle plot spans
-SETTLE_SPAN = 700e-9        # from TX rising; every corner's SHS falls later (1.06 us)
+SETTLE_SPAN = 700e-9        # from TX rising, shorter than every corner's SHS (1.06 us)
 ZOOM_MV = 5.0
 FINAL_BEFORE = inspect.signature(settle_time).parameters["final_before"].default
 
-# benches/steps.sp: the row before each kept row (row 0 is dark and discarded)
+# the row before each kept row of benches/steps.sp, whose row 0 is dark and discarded
 STEPS_BEFORE = ("dark", "dark", "lit", "dark", "lit")
 
 # noise parts as noisebench prints them
@@ -61,7 +61,7 @@ def say(text):
     print(f"plots: {text}", flush=True)
 
 
-# ---------------------------------------------------------------- run folders
+# run folders
 
 def run_folder(spec, bench, corner):
     folder = Path(spec) / bench / corner
@@ -135,7 +135,7 @@ def load_wave(path):
         raise PlotError(str(exc)) from None
 
 
-# ---------------------------------------------------------------- settle
+# settle
 
 def read_settle(spec):
     runs = []
@@ -208,7 +208,7 @@ def draw_settle(runs, spec):
     return fig
 
 
-# ---------------------------------------------------------------- steps
+# steps
 
 def read_steps(spec):
     runs = []
@@ -257,7 +257,7 @@ def draw_steps(runs, spec):
     return fig
 
 
-# ---------------------------------------------------------------- ramp
+# ramp
 
 def read_ramp(spec):
     runs = []
@@ -272,7 +272,7 @@ def read_ramp(spec):
         order = np.argsort(step, kind="stable")
         step, cds = step[order], cds[order]
 
-        # INL per row from post's endpoint gain; its largest must be post's inl_pct
+        # INL per row from post's endpoint gain, its largest being post's inl_pct
         line = cds[0] + figures["cds_gain"] * (step - step[0])
         inl = (cds - line) / abs(cds[-1] - cds[0]) * 100.0
         if not math.isclose(np.max(np.abs(inl)), figures["inl_pct"], rel_tol=1e-6, abs_tol=1e-9):
@@ -312,7 +312,7 @@ def draw_ramp(runs, spec):
     return fig
 
 
-# ---------------------------------------------------------------- noise
+# noise
 
 def read_noise(spec):
     folder = run_folder(spec, "noise", "tt")
@@ -366,7 +366,7 @@ def draw_noise(run, spec):
     return fig
 
 
-# ---------------------------------------------------------------- layout
+# layout
 
 def klayout_python():
     """This Python if it has klayout, else $PYTHON_EXE (the kit's Python)."""
@@ -427,7 +427,7 @@ def draw_layout(run):
     return fig
 
 
-# ---------------------------------------------------------------- main
+# rendering and command line
 
 def render(fig):
     """PNG bytes on a 256-colour palette: the layout's stipples make a full-colour file ~5x larger."""
@@ -453,7 +453,7 @@ def main(argv=None):
         print(f"plots: error: {doc}: no such folder", file=sys.stderr)
         return 1
 
-    # every figure read and drawn before any file is written
+    # read and draw every figure before writing any file
     try:
         with tempfile.TemporaryDirectory() as scratch:
             settle, steps, ramp, noise = (read_settle(args.spec), read_steps(args.spec),

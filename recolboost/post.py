@@ -1,42 +1,4 @@
-"""Post-processing of the benches' wrdata files: ``python3 -m recolboost.post BENCH FILE``.
-
-Each sub-command reads one file written by its deck, prints its figures as ``name = value`` lines
-on stdout (nothing else), sends diagnostics to stderr, and exits non-zero if any figure cannot be
-made. All figures are computed before anything is printed, so a failed run prints no figure.
-
-Gate signals (tx, shs, shr) are thresholded at 50 % of each signal's own maximum in the file.
-
-Sub-commands and the vectors they read (names after normalisation, see recolboost.wave):
-
-- settle: time, tx_b, shs_b, hs_b, hr_b, shr_b, fd_b, vbn_b, vbb_b, tx_n, shs_n, hs_n, hr_n,
-  shr_n, fd_n (_b boosted channel, _n the same channel with boost_len = 0). Per channel, in the
-  last row: t_tx = last TX rise; the window ends at the first SHS fall after it; the reset-sample
-  edge is the last SHR fall before t_tx. Prints settle_ns, settle_noboost_ns, boost_ratio,
-  hr_residual_mv, hr_residual_noboost_mv, fd_step_mv, fd_step_noboost_mv, vbn_excursion_mv,
-  vbb_excursion_mv and fd_drift_mv_per_us: the slope of the boosted channel's FD (least-squares
-  line over time) in the 300 ns that end where the settling measurement takes its final value,
-  10 ns before SHS falls (negative when FD falls).
-- sink: time, tx, shs, shr, inom, vbn, vbb (one channel, schematic: the nominal sink's current
-  summed over its fingers). In the last row: inom_shr_ua and inom_shs_ua at the reset-sample and
-  signal-sample edges, inom_idle_ua 20 ns before SHR rises, and the VBN and VBB excursions over
-  the two samples (R1).
-- steps: time, tx, shs, shr, hs, hr, fd. One row per TX rise, the first discarded. Per kept row K:
-  the signal sample's settling from TX rising to the SHS fall after it (settle_ns_rK), the reset
-  sample's from the SHR rise to the SHR fall before that TX rise (hr_settle_ns_rK), both with the
-  settle measurement's 1 mV band and stillness rule, and the FD step (fd_step_mv_rK). Prints them and
-  the worst of each, settle_worst_ns and hr_settle_worst_ns.
-- ramp: time, tx, shs, fd, outr, outs, col, vdda. One row per TX rise, the first discarded. Prints
-  fd_step_mv_rK and cds_mv_rK for the kept rows K = 1.., cds_gain, inl_pct, col_min_v (the lowest
-  COL from the first kept row's TX rise to the end of the record) and outr_headroom_v (the least
-  VDDA - OUTR over the same span: the output pair's top headroom).
-- power: time, i_vdda, v_vdda, i_vdl, v_vdl (currents into the circuit, positive), over the last
-  --window-us (4 us, two rows). Prints power_uw, power_vdda_uw, power_vdl_uw.
-- offset: time, tx, shs, outr, outs. Prints cds_offset_mv, OUTR - OUTS 90 ns after the last SHS
-  fall (signed).
-- powerup: see recolboost.powerup (time, rstn, the six 1.8 V controls, and per case ah al lh ll
-  the supplies and every control's shifter outputs). Prints rows_to_valid, undefined_controls,
-  idle_wrong_controls, rows_recorded, starts_held, starts_unlatched and rows_to_valid_<case>.
-"""
+"""Post-processing of the benches' wrdata files"""
 
 from __future__ import annotations
 
@@ -72,6 +34,7 @@ def _need(w, *names):
 
 
 def _threshold(sig, name):
+    """Half the gate signal's own maximum in the file."""
     top = float(np.max(sig))
     if not top > 0.0:
         raise PostError(f"gate signal '{name}' never goes positive (max {top:.6g} V)")
@@ -85,6 +48,12 @@ def _fd_step(t, fd, t_rise, t_shs_fall):
 
 
 def _settle_channel(w, sfx):
+    """Instants and figures of one channel (suffix ``b`` or ``n``) in the last row.
+
+    t_tx is the last TX rise, the window ends at the first SHS fall after it, and the reset-sample
+    edge is the last SHR fall before t_tx. The FD drift is the slope of FD over the DRIFT_SPAN that
+    ends FD_AFTER before SHS falls, where the settling measurement takes its final value.
+    """
     t = w["time"]
     tx, shs, hs, hr, shr, fd = _need(w, *(f"{n}_{sfx}" for n in
                                           ("tx", "shs", "hs", "hr", "shr", "fd")))
@@ -105,6 +74,11 @@ def _settle_channel(w, sfx):
 
 
 def cmd_settle(w):
+    """Settling with and without boost, from the boosted (_b) and boost-off (_n) channels.
+
+    Reads time and tx, shs, hs, hr, shr, fd of each channel, and vbn_b, vbb_b. fd_drift_mv_per_us is
+    the boosted FD's least-squares slope (negative when FD falls).
+    """
     t = w["time"]
     b = _settle_channel(w, "b")
     n = _settle_channel(w, "n")
@@ -131,6 +105,11 @@ def cmd_settle(w):
 
 
 def cmd_sink(w):
+    """The nominal sink's current (inom, summed over its fingers) in the last row, in uA.
+
+    Taken at the SHR and SHS falls and 20 ns before SHR rises, with the VBN and VBB excursions over
+    the two samples.
+    """
     t, tx, shs, shr, inom, vbn, vbb = _need(w, "time", "tx", "shs", "shr", "inom", "vbn", "vbb")
     t_tx = crossing(t, tx, _threshold(tx, "tx"), "rise", nth=-1)
     t_shs = crossing(t, shs, _threshold(shs, "shs"), "fall", after=t_tx)
@@ -148,6 +127,11 @@ def cmd_sink(w):
 
 
 def cmd_steps(w):
+    """Settling of each kept row (one row per TX rise, the first discarded) and the worst of each.
+
+    The signal sample settles from TX rising to the SHS fall after it, the reset sample from the SHR
+    rise to the SHR fall before that TX rise, both by settle_time's 1 mV band and stillness rule.
+    """
     t, tx, shs, shr, hs, hr, fd = _need(w, "time", "tx", "shs", "shr", "hs", "hr", "fd")
     thr_tx, thr_shs, thr_shr = (_threshold(tx, "tx"), _threshold(shs, "shs"),
                                 _threshold(shr, "shr"))
@@ -172,6 +156,12 @@ def cmd_steps(w):
 
 
 def cmd_ramp(w):
+    """Endpoint gain and INL of the CDS output against the FD step (one row per TX rise, the first
+    discarded).
+
+    col_min_v and outr_headroom_v (the least VDDA - OUTR) run from the first kept TX rise to the end
+    of the record.
+    """
     t, tx, shs, fd, outr, outs, col, vdda = _need(w, "time", "tx", "shs", "fd", "outr", "outs",
                                                   "col", "vdda")
     thr_tx = _threshold(tx, "tx")
@@ -201,6 +191,7 @@ def cmd_ramp(w):
 
 
 def cmd_power(w, window_s=4e-6):
+    """Average power over the last ``window_s`` seconds, currents into the circuit positive."""
     t = w["time"]
     i_vdda, v_vdda, i_vdl, v_vdl = _need(w, "i_vdda", "v_vdda", "i_vdl", "v_vdl")
     t1 = float(t[-1])
@@ -214,6 +205,7 @@ def cmd_power(w, window_s=4e-6):
 
 
 def cmd_offset(w):
+    """Signed OUTR - OUTS at the ADC read after the last SHS fall."""
     t, tx, shs, outr, outs = _need(w, "time", "tx", "shs", "outr", "outs")
     t_shs = crossing(t, shs, _threshold(shs, "shs"), "fall", nth=-1)
     crossing(t, tx, _threshold(tx, "tx"), "rise", before=t_shs, nth=-1)  # a row must precede it
@@ -247,6 +239,7 @@ def read_values(path, names):
 
 
 def main(argv=None) -> int:
+    """Every figure is made before any is printed, so a failed run prints none and exits 1."""
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.post",
                                  description="Figures of a RecolBoost bench from its wrdata file.")
     sub = ap.add_subparsers(dest="bench", required=True)

@@ -1,54 +1,4 @@
-"""Figures of the power-up bench (benches/powerup.sp, design review R8).
-
-    python3 -m recolboost.post powerup FILE
-
-FILE is the deck's wrdata table. Vectors (names after normalisation, see recolboost.wave):
-
-- ``time``, ``rstn`` (the sequencer's reset; its maximum is the logic level),
-- the sequencer's six buffered 1.8 V controls, i.e. the shifter inputs: ``rst_l tx_l sel_l bst_l
-  shr_l shs_l``,
-- for each case C of ``CASES``: the channel's supplies ``vdda_C`` and ``vdl_C`` and its control
-  outputs ``rst_C rstb_C rsth_C`` (shifter OUT, OUTB and the boosted RST row line), ``tx_C txb_C``,
-  ``sel_C selb_C``, ``bst_C bstb_C``, ``shr_C shrb_C``, ``shs_C shsb_C``.
-
-Cases: ``ah``/``al`` VDDA first, then VDL, latches started with Q high/low; ``lh``/``ll`` VDL
-first, then VDDA, Q high/low. All four must be in the file.
-
-Check instants. A row starts at a rising crossing of ``sel_l`` (row 0 at the reset release, the
-rising crossing of ``rstn``) and ends at the next one; the record must hold ``MIN_ROWS`` whole rows
-(rows after the last whole one are ignored). Each control's input is cut into phases at its own
-crossings and at the row boundaries; the middle of each phase (of at least ``MIN_PHASE`` s) is a
-check instant of the row that holds it, with the input's level there. Every control must have a
-high and a low check instant in every row. One more instant, ``IDLE_BEFORE`` before the reset
-release, checks the idle state. Logic threshold: half the maximum of ``rstn``.
-
-At a check instant an output *follows* if it lies above ``HIGH_FRAC`` of the case's VDDA at that
-instant when it should be high (OUT and RSTH with the input high, OUTB with the input low), below
-``LOW_FRAC`` when it should be low; it is *undefined* between the two. Both supplies count as up
-from the last time they rise through ``UP_FRAC`` of their final value (the value at the end).
-
-Figures (``name = value``):
-
-- ``rows_to_valid_C``: the first row index K such that every row from K to the last whole row has
-  every control of case C following at all its check instants with both supplies up (0: the first
-  row after reset release already follows). If the last whole row does not follow, it is the
-  number of whole rows recorded (not shown within the record).
-- ``rows_to_valid``: the worst case.
-- ``undefined_controls``: the number of (case, control) pairs with an output undefined at some
-  check instant (idle instant included) at which both of the case's supplies are up.
-- ``idle_wrong_controls``: the number of (case, control) pairs not following their input at the
-  idle instant (the sequencer holds every control low in reset).
-- ``rows_recorded``: the number of whole rows checked.
-- ``starts_held``: VDDA-first (case, control) pairs whose OUT and OUTB show the latch's start when
-  VDL begins to rise; ``starts_unlatched``: those with OUT and OUTB both low there (both latch nodes
-  floated up to VDDA with no pull-down on: the drawn shifter holds no state without VDL).
-
-The run is refused (no figure, exit 1) if the bench does not exercise what it claims: a missing or
-malformed vector, fewer than ``MIN_ROWS`` whole rows, no reset release, a VDL not up at reset
-release, the wrong supply order in a case, or a VDDA-first case whose shifter outputs show neither the
-latch's start (OUT high and OUTB low for Q high, the reverse for Q low) nor the unlatched state
-(both low) when its VDL begins to rise.
-"""
+"""Power-up bench figures"""
 
 from __future__ import annotations
 
@@ -59,7 +9,7 @@ import numpy as np
 from .measure import MeasureError, crossings, value_at
 
 
-__all__ = ["PowerupError", "CASES", "CONTROLS", "cmd_powerup", "main"]
+__all__ = ["PowerupError", "CASES", "CONTROLS", "cmd_powerup"]
 
 # case: (supply order, latch start)
 CASES = {
@@ -138,7 +88,7 @@ def _rows(t, rstn, sel, thr):
 
 
 def _check_instants(t, x, thr, bounds):
-    """[(row, instant, level_high)] for one control input, see the module's doc."""
+    """[(row, instant, level_high)] for one control input, see cmd_powerup."""
     t_end = bounds[-1]
     cuts = [bounds[0]]
     for edge in ("rise", "fall"):
@@ -164,7 +114,31 @@ def _state(v, vdda):
 
 
 def cmd_powerup(w):
-    """The figures as a list of (name, value); raises PowerupError, MeasureError."""
+    """The figures as a list of (name, value); raises PowerupError, MeasureError.
+
+    Reads time, rstn (its maximum is the logic level, half of it the threshold), the six shifter
+    inputs rst_l .. shs_l, and for each case C of CASES the supplies vdda_C, vdl_C and the outputs
+    named in CONTROLS (OUT, OUTB, and RSTH for rst).
+
+    A row starts at a rise of sel_l, row 0 at the reset release, and runs to the next one. Each
+    input is cut into phases at its own crossings and the row boundaries, and the middle of each
+    phase of at least MIN_PHASE is a check instant with the input's level there. Every control must
+    be high and low in every row. One more instant, IDLE_BEFORE the release, checks the idle state.
+
+    At an instant an output follows if it is above HIGH_FRAC of the case's VDDA when it should be
+    high and below LOW_FRAC when it should be low, and is undefined between. A supply is up from its
+    last rise through UP_FRAC of its final value.
+
+    rows_to_valid_C is the first row K from which every row follows with both supplies up (the
+    number of whole rows if the last one does not), rows_to_valid the worst case and rows_recorded
+    the number of whole rows checked.
+    undefined_controls and idle_wrong_controls count (case, control) pairs undefined with both
+    supplies up, or not following at the idle instant. starts_held and starts_unlatched count
+    VDDA-first pairs showing the latch's start, or OUT and OUTB both low, when VDL starts to rise.
+
+    Refused: missing vectors, fewer than MIN_ROWS whole rows, no reset release, VDL not up at the
+    release, the wrong supply order, or a VDDA-first output pair showing neither state.
+    """
     t, rstn = _need(w, "time", "rstn")
     inputs = dict(zip(CONTROLS, _need(w, *(CONTROLS[c][0] for c in CONTROLS))))
     top = float(np.max(rstn))
@@ -212,9 +186,9 @@ def cmd_powerup(w):
         if t_second < t_first_up:
             raise PowerupError(f"case {case}: {first} is not up before the other supply starts "
                                f"({t_first_up * 1e6:.4g} us > {t_second * 1e6:.4g} us)")
-        # the latch start while VDDA is up and VDL absent: the start (OUT and OUTB as started), or
-        # the unlatched state (OUT and OUTB both low: both latch nodes floated up to VDDA with the
-        # pull-downs off); anything else means the start did not reach the latch
+        # With VDDA up and VDL absent, the outputs show the latch's start or the unlatched state,
+        # OUT and OUTB both low as both latch nodes float up to VDDA with the pull-downs off.
+        # Anything else means the start did not reach the latch.
         if order == "vdda_first":
             va = value_at(t, vdda, t_second)
             for c in CONTROLS:

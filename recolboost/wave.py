@@ -1,17 +1,4 @@
-"""Reader for ngspice ``wrdata`` tables.
-
-The benches write their waveforms with::
-
-    set wr_singlescale
-    set wr_vecnames
-    option numdgt=12
-    wrdata FILE vec1 vec2 ...
-
-which gives a whitespace table: one header line with the vector names (the scale ``time`` first),
-then one row of numbers per time point. Time steps are not even. ``read_wrdata`` returns a dict
-``{name: numpy array}`` with normalised names (see ``normalise_name``) and refuses anything that
-is not a complete, finite, strictly time-ordered table.
-"""
+"""ngspice wrdata reader"""
 
 from __future__ import annotations
 
@@ -59,8 +46,9 @@ def _is_number(tok: str) -> bool:
 def read_wrdata(path, min_rows: int = MIN_ROWS, scale: str = "time") -> dict[str, np.ndarray]:
     """Read a ``wrdata`` table written with ``wr_singlescale`` and ``wr_vecnames``.
 
-    Returns ``{normalised name: float array}``, the scale (``'time'``, or ``'frequency'`` for a
-    noise table) included.
+    The table is one header line of vector names, the scale first, then a row of numbers per point,
+    unevenly stepped. Returns ``{normalised name: float array}``, the scale (``'time'``, or
+    ``'frequency'`` for a noise table) included.
     Raises ``WaveError`` on: a missing or unreadable file, an empty file, a header that is
     missing, holds no ``time`` or repeats a name, a row with the wrong number of columns,
     a non-numeric token, a nan or inf, time not strictly increasing, fewer than ``min_rows`` rows.

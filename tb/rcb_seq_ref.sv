@@ -1,7 +1,7 @@
-`timescale 1ns/1ps
 // Row sequencer reference model
+`timescale 1ns/1ps
 
-// Written from the row timing table alone: a row is 200 cycles, the first row starts at the first
+// Written from the row timing table alone. A row is 200 cycles, the first row starts at the first
 // rising clock edge after rst_n rises, and every level is 0 while rst_n is low.
 module rcb_seq_ref (
     input  logic       clk,
@@ -11,7 +11,7 @@ module rcb_seq_ref (
     output int         cycle      // row cycle, -1 in reset and before the first row
 );
 
-    // Rising edges since release
+    // rising edges since release
     int edges = 0;
 
     always @(posedge clk)
@@ -24,7 +24,7 @@ module rcb_seq_ref (
         return c >= from && c < to;
     endfunction
 
-    // Timing table
+    // timing table
     always_comb begin
         int len;
         len = int'(boost_len);

@@ -1,18 +1,16 @@
-`timescale 1ns/1ps
 // Row sequencer reset test
+`timescale 1ns/1ps
 
-// Sequencer 0 has rst_n x from time 0, then low for four cycles; sequencer 1 has it 1 from time 0,
-// then low between two clock edges. Outputs are unknown until reset, so checks start as rst_n falls.
 module rcb_seq_reset_tb;
 
     localparam real PERIOD = 10.0;        // 100 MHz
     localparam int  ROW = 200;
 
-    // Clock, rising at 5, 15, 25 ns
+    // clock, rising at 5, 15, 25 ns
     logic clk = 1'b0;
     always #(PERIOD / 2) clk = ~clk;
 
-    // Devices and models
+    // devices and models
     logic       rst_n[2];
     logic [4:0] boost_len = 5'd6;
     logic [5:0] seen[2];
@@ -27,7 +25,8 @@ module rcb_seq_reset_tb;
         rcb_seq_ref model (.clk, .rst_n(rst_n[d]), .boost_len, .level(level[d]), .cycle(cycle[d]));
     end
 
-    // Checks
+    // checks
+    // Outputs are unknown until reset, so each sequencer's checks start as its rst_n falls.
     string names[6] = '{"rst", "tx", "sel", "bst", "shr", "shs"};
     bit    checking[2] = '{1'b0, 1'b0};
     int    checks = 0;
@@ -42,7 +41,7 @@ module rcb_seq_reset_tb;
         return $sformatf("row cycle %0d", c);
     endfunction
 
-    // Every output, three quarters into each cycle; an unknown output is counted apart
+    // Check every output three quarters into each cycle, counting an unknown output apart.
     always @(posedge clk) begin
         #(0.75 * PERIOD);
         for (int d = 0; d < 2; d++) begin
@@ -64,7 +63,9 @@ module rcb_seq_reset_tb;
         end
     end
 
-    // Stimulus, a quarter into a cycle or at its falling edge
+    // stimulus, a quarter into a cycle or at its falling edge
+    // Sequencer 0 has rst_n x from time 0, then low for four cycles. Sequencer 1 has it 1 from time 0,
+    // then low between two clock edges.
     initial begin
         repeat (2) @(posedge clk);
         #(0.25 * PERIOD);

@@ -1,20 +1,20 @@
-`timescale 1ns/1ps
 // Row sequencer bench
+`timescale 1ns/1ps
 
 module rcb_seq_tb;
 
     localparam real PERIOD = 10.0;        // 100 MHz
     localparam int  ROW = 200;
 
-    // Clock, rising at 5, 15, 25 ns
+    // clock, rising at 5, 15, 25 ns
     logic clk = 1'b0;
     always #(PERIOD / 2) clk = ~clk;
 
-    // Boost lengths and the row cycle in which each mid-row reset falls
+    // boost lengths, and the row cycle in which each mid-row reset falls
     int lengths[4] = '{0, 1, 6, 31};
     int cuts[4] = '{87, 199, 26, 100};
 
-    // Device and model
+    // device and model
     logic       rst_n = 1'b1;
     logic [4:0] boost_len = 5'd6;
     logic       rst, tx, sel, bst, shr, shs;
@@ -24,7 +24,7 @@ module rcb_seq_tb;
     rcb_seq dut (.clk, .rst_n, .boost_len, .rst, .tx, .sel, .bst, .shr, .shs);
     rcb_seq_ref model (.clk, .rst_n, .boost_len, .level, .cycle);
 
-    // Checks
+    // checks
     string names[6] = '{"rst", "tx", "sel", "bst", "shr", "shs"};
     bit    checking = 1'b0;
     int    checks = 0;
@@ -37,7 +37,7 @@ module rcb_seq_tb;
         return $sformatf("row cycle %0d", c);
     endfunction
 
-    // Every output, three quarters into each cycle (inputs change a quarter into it)
+    // Check every output three quarters into each cycle, as inputs change a quarter into it.
     always @(posedge clk) begin
         last_rise = $realtime;
         #(0.75 * PERIOD);
@@ -57,7 +57,7 @@ module rcb_seq_tb;
 
     always @(negedge rst_n) last_reset = $realtime;
 
-    // An output may change only at a rising clock edge or as reset falls
+    // Flag an output that changes other than at a rising clock edge or as reset falls.
     always @(rst, tx, sel, bst, shr, shs) begin
         if (checking && $realtime != last_rise && $realtime != last_reset) begin
             failures++;
@@ -66,13 +66,13 @@ module rcb_seq_tb;
         end
     end
 
-    // Wait for count rising edges, then a quarter cycle
+    // Wait for count rising edges, then a quarter cycle.
     task automatic cycles(input int count);
         repeat (count) @(posedge clk);
         #(0.25 * PERIOD);
     endtask
 
-    // Stimulus
+    // stimulus
     initial begin
         cycles(1);
         foreach (lengths[k]) begin

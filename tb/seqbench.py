@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tb/rcb_seq_ref.sv", "rtl/rcb_seq.sv"]
 BENCHES = {"rcb_seq_tb": "tb/rcb_seq_tb.sv", "rcb_seq_reset_tb": "tb/rcb_seq_reset_tb.sv"}
 TOOLS = ["iverilog", "vvp"]
-TIMEOUT_S = 600          # far above the benches' fraction of a second; reaching it fails the run
+TIMEOUT_S = 600          # far above the benches' fraction of a second, reaching it fails the run
 
 SUMMARY = re.compile(r"SUMMARY (\S+) checks (\d+) failures (\d+)(?: unknown (\d+))?")
 
@@ -33,7 +33,7 @@ def parse_summary(text, top):
     checks, failures = int(match[2]), int(match[3])
     unknown = int(match[4] or 0)
 
-    # The bench prints each failure and each unknown output on a line of its own
+    # match the counts against the bench's own FAIL and UNKNOWN lines
     printed = sum(line.startswith("FAIL ") for line in text.splitlines())
     printed_unknown = sum(line.startswith("UNKNOWN ") for line in text.splitlines())
     if checks == 0 or printed != failures or printed_unknown != unknown:
@@ -75,12 +75,12 @@ def main(argv):
         folder = run_folder(argv)
         print(f"seqbench: run folder {folder}", flush=True)
 
-        # Tools
+        # check the tools
         for tool in TOOLS:
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found on PATH")
 
-        # Compile and run each bench
+        # compile and run each bench
         counts = {}
         for top, bench in BENCHES.items():
             print(f"seqbench: compiling {top}", flush=True)
@@ -98,7 +98,7 @@ def main(argv):
         print(f"seqbench: error: {exc}", file=sys.stderr)
         return 1
 
-    # Figures
+    # print the figures
     failures = sum(c["failures"] for c in counts.values())
     unknown = counts["rcb_seq_reset_tb"]["unknown"]
     print(f"seqbench: done in {time.monotonic() - start:.1f} s", flush=True)

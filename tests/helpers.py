@@ -1,4 +1,4 @@
-"""Shared helpers of the tests: a writer of ngspice wrdata tables."""
+"""Test helpers"""
 
 import numpy as np
 

@@ -1,4 +1,4 @@
-"""Tests of the extracted-coupling reader (python3 -m recolboost.coupling FILE)."""
+"""Extracted coupling reader tests"""
 
 import subprocess
 import sys
@@ -53,7 +53,7 @@ def test_known_couplings(tmp_path):
     code, out, err = run_cli(write(tmp_path, NETLIST))
     assert code == 0, err
     got = dict((k, float(v)) for k, _, v in (line.partition(" = ") for line in out.splitlines()))
-    # C0 and C1 join the same pair in both orders; names compare without case
+    # C0 and C1 join the same pair in both orders, and names compare without case
     assert got["shr_hr_ff"] == pytest.approx(0.15)
     assert got["shs_hs_ff"] == pytest.approx(0.1)
     assert got["shrb_hr_ff"] == pytest.approx(0.05)

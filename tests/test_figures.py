@@ -1,4 +1,4 @@
-"""Figure printing."""
+"""Figure printing tests"""
 import math
 
 import pytest

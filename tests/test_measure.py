@@ -1,4 +1,4 @@
-"""Known-answer tests of recolboost.measure, on uneven time steps."""
+"""Waveform measurement tests on uneven time steps"""
 
 import math
 
@@ -24,7 +24,7 @@ def trapezoid_pulse(t, t_rise, t_fall, high=3.3, edge=1e-9):
     return np.interp(t, [t_rise, t_rise + edge, t_fall, t_fall + edge], [0, high, high, 0])
 
 
-# ---------------------------------------------------------------- crossing, value_at
+# crossing, value_at
 
 
 def test_crossing_rise_and_fall_interpolated():
@@ -68,7 +68,7 @@ def test_value_at_interpolates_and_refuses_outside():
         value_at(t, v, -1e-12)
 
 
-# ---------------------------------------------------------------- settle_time
+# settle_time
 
 
 @pytest.mark.parametrize("tau,step,sign,seed", [
@@ -100,7 +100,7 @@ def test_settle_interpolates_between_coarse_samples():
 def test_settle_ringing_uses_last_exit_either_side():
     """Overshoot beyond the band on the other side counts: last instant outside wins."""
     t = uneven_grid(0.0, 1e-6, 0.1e-9, 0.7e-9, seed=4, extra=[200e-9, 260e-9, 300e-9])
-    # final 0.5 V; a +5 mV bump ending at 260 ns, then a -3 mV dip ending at 300 ns
+    # final 0.5 V, a +5 mV bump ending at 260 ns, then a -3 mV dip ending at 300 ns
     v = 0.5 + np.interp(t, [0, 200e-9, 230e-9, 260e-9, 270e-9, 285e-9, 300e-9, 1e-6],
                         [0.1, 0.0, 0.005, 0.0, 0.0, -0.003, 0.0, 0.0])
     # dip: -3 mV at 285 ns back to 0 at 300 ns, crosses -1 mV at 285 + 15*(2/3) = 295 ns
@@ -129,7 +129,7 @@ def test_settle_fails_when_not_still():
     v = 0.5 - 0.5 * (1 - np.exp(-t / 300e-9))
     with pytest.raises(MeasureError, match="not settled"):
         settle_time(t, v, 0.0, 0.9e-6)
-    # a ramp of 0.2 mV per 100 ns also fails; 0.05 mV per 100 ns passes
+    # a ramp of 0.2 mV per 100 ns also fails, and 0.05 mV per 100 ns passes
     ramp = 1.0 + 2e-3 * t / 1e-6
     with pytest.raises(MeasureError, match="not settled"):
         settle_time(t, ramp, 0.0, 0.9e-6)
@@ -145,7 +145,7 @@ def test_settle_window_outside_record():
         settle_time(t, v, 0.5e-6, 0.5e-6)   # empty window
 
 
-# ---------------------------------------------------------------- residual
+# residual
 
 
 @pytest.mark.parametrize("b,tau", [(+0.2, 100e-9), (-0.1, 120e-9), (0.05, 40e-9)])
@@ -183,7 +183,7 @@ def test_residual_flat_is_zero_and_ramp_fails():
         residual(t, noisy, 200e-9, span=300e-9)  # window before the record
 
 
-# ---------------------------------------------------------------- drift_rate
+# drift_rate
 
 
 @pytest.mark.parametrize("rate,seed", [(-140.0, 31), (+140.0, 32), (-280.0, 33), (-0.5, 34)])
@@ -226,7 +226,7 @@ def test_drift_rate_refuses_bad_window_and_input():
         drift_rate(t, bad, 0.1e-6, 0.5e-6)
 
 
-# ---------------------------------------------------------------- excursion, cds_rows
+# excursion, cds_rows
 
 
 def test_excursion_picks_largest_either_sign_within_window():
@@ -237,7 +237,7 @@ def test_excursion_picks_largest_either_sign_within_window():
         t, [0, 0.3e-6, 0.35e-6, 0.4e-6, 0.8e-6, 0.85e-6, 0.9e-6, 1.5e-6, 1.55e-6, 1.6e-6, 2e-6],
         [0, 0, a1, 0, 0, a2, 0, 0, 0.05, 0, 0])
     base = 0.9
-    # +3 mV then -5 mV: 5 mV; -5 mV then +3 mV: 5 mV; the 50 mV kick at 1.55 us is outside
+    # 5 mV for +3 then -5 mV and for -5 then +3 mV, as the 50 mV kick at 1.55 us is outside
     assert excursion(t, base + kicks(3e-3, -5e-3), 0.1e-6, 0.2e-6, 1.2e-6) == pytest.approx(5e-3)
     assert excursion(t, base + kicks(-5e-3, 3e-3), 0.1e-6, 0.2e-6, 1.2e-6) == pytest.approx(5e-3)
     assert excursion(t, base + kicks(7e-3, -2e-3), 0.1e-6, 0.2e-6, 1.2e-6) == pytest.approx(7e-3)
@@ -255,18 +255,18 @@ def test_cds_rows_sign_and_interpolation():
     assert np.all(got > 0)  # OUTR - OUTS, not OUTS - OUTR
 
 
-# ---------------------------------------------------------------- endpoint_fit
+# endpoint_fit
 
 
 def test_endpoint_fit_known_bow_any_order():
     x = np.array([0.0, 0.1, 0.2, 0.25, 0.3, 0.4, 0.5])
     y = 0.003 + 0.76 * x + 0.02 * x**2
-    # endpoint gain 0.77; deviation 0.02*x*(x - 0.5), largest at 0.25: 1.25 mV of 0.385 V
+    # endpoint gain 0.77, deviation 0.02*x*(x - 0.5), largest at 0.25 (1.25 mV of 0.385 V)
     for order in (np.arange(7), np.arange(7)[::-1], np.array([3, 0, 6, 1, 5, 2, 4])):
         gain, inl = endpoint_fit(x[order], y[order])
         assert gain == pytest.approx(0.77)
         assert inl == pytest.approx(0.00125 / 0.385 * 100)
-    # a negative bow gives the same INL; a falling line gives a negative gain
+    # a negative bow gives the same INL, and a falling line a negative gain
     gain, inl = endpoint_fit(x, 0.76 * x - 0.02 * x**2)
     assert gain == pytest.approx(0.75) and inl == pytest.approx(0.00125 / 0.375 * 100)
     gain, _ = endpoint_fit(x, -0.5 * x)
@@ -286,7 +286,7 @@ def test_endpoint_fit_refuses_bad_input():
         endpoint_fit([0.0, np.nan, 0.5], [0.0, 0.1, 0.3])
 
 
-# ---------------------------------------------------------------- average_power
+# average_power
 
 
 def test_time_average_weights_uneven_steps():
@@ -307,7 +307,7 @@ def test_average_power_known_answer():
                                  [0, 300e-6, 300e-6, 0], left=0, right=0)
     i_a = 30e-6 + pulse(2.5e-6) + pulse(4.5e-6)
     i_l = np.full_like(t, 2e-6)
-    # over [2, 6] us: 30 uA + 2 * 300 uA * 80 ns / 4 us = 42 uA at 3.3 V; 2 uA at 1.8 V
+    # over [2, 6] us, 30 uA + 2 * 300 uA * 80 ns / 4 us = 42 uA at 3.3 V and 2 uA at 1.8 V
     p = average_power(t, [(3.3, i_a), (np.full_like(t, 1.8), i_l)], 2e-6, 6e-6)
     assert p == pytest.approx(3.3 * 42e-6 + 1.8 * 2e-6, rel=1e-9)
     # voltage varying in time: v = 3 + t/1us, i = 1 uA over [0, 2] us -> mean v 4 V -> 4 uW

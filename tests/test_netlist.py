@@ -1,4 +1,4 @@
-"""Tests of the netlist reader and flattener, and of the noise bench's device finding."""
+"""Netlist reader and device finding tests"""
 
 from pathlib import Path
 
@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_flatten_hierarchy_names_and_nets():
     subckts = read_netlist([CASES / "column_schematic.spice"])
     devs = {d.path: d for d in flatten(subckts, "rcb_column", "xcol", COLUMN_PORTS)}
-    # kit devices are the leaves, named by their instance path; a continuation line is joined
+    # kit devices are the leaves, named by their instance path, and a continuation line is joined
     assert devs["xcol.xpix.xsf2"].model == "sky130_fd_pr__nfet_g5v0d10v5"
     assert devs["xcol.xpix.xsf2"].nets == ["vdda", "xcol.xpix.fd", "xcol.xpix.sfs", "0"]
     # ports map to the caller's nets, inner nets get the instance path, params are skipped

@@ -1,5 +1,4 @@
-"""Tests of the noise estimate: the integrals on spectra with a closed form, the rawfile reader and
-the sum of element lines without the on-switches."""
+"""Noise estimate tests"""
 
 import math
 

@@ -1,4 +1,4 @@
-"""Plots command line"""
+"""Plots command tests"""
 
 import os
 import shutil

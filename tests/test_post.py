@@ -1,5 +1,4 @@
-"""Tests of the command line (python3 -m recolboost.post BENCH FILE) on synthetic wrdata files
-with known answers, written in the format ngspice's wrdata gives (see tests/cases/)."""
+"""Post-processing command tests"""
 
 import math
 import subprocess
@@ -14,7 +13,7 @@ from helpers import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW = 2e-6
-EDGE = 1e-9     # gate edges of the synthetic files; 50 % points at the edge's middle
+EDGE = 1e-9     # gate edges of the synthetic files, 50 % points at the edge's middle
 HIGH = 3.3
 
 
@@ -71,18 +70,18 @@ def fails_naming(capsys, bench, f, text):
     assert cap.out == "" and text in cap.err
 
 
-# ---------------------------------------------------------------- settle
+# settle
 
 SETTLE = dict(
-    # boosted: HS falls 0.4 V with tau 25 ns; HR decays +0.2 V with tau 100 ns from SHR rise
+    # boosted, HS falls 0.4 V with tau 25 ns and HR decays +0.2 V with tau 100 ns from SHR rise
     b=dict(tau_hs=25e-9, a_hs=0.4, hr_b=0.2, tau_hr=100e-9, fd_step=0.5),
-    # boost off: tau 60 ns; HR approaches from below
+    # boost off, tau 60 ns and HR approaching from below
     n=dict(tau_hs=60e-9, a_hs=0.4, hr_b=-0.1, tau_hr=120e-9, fd_step=0.48),
 )
 
 
 INOM_SLOPE = dict(b=1.0, n=2.0)   # uA per us
-# FD's slope after TX rises (V/s): -0.14 mV/us on the boosted channel, none on the other
+# FD's slope after TX rises in V/s, -0.14 mV/us on the boosted channel and none on the other
 FD_DRIFT = dict(b=-140.0, n=0.0)
 
 
@@ -111,15 +110,15 @@ def settle_file(path, seed=1, still=True, drift=None):
         vecs[f"hr_{sfx}"] = 0.8 + p["hr_b"] * np.exp(-np.clip(t - t_shr, 0, None) / p["tau_hr"])
         vecs[f"fd_{sfx}"] = (2.0 - p["fd_step"] * np.clip((t - t_tx) / 50e-9, 0, 1)
                              + drift.get(sfx, FD_DRIFT[sfx]) * np.clip(t - t_tx, 0, None))
-        # the nominal sink's current: 5 uA plus a known ramp (1 uA/us boosted, 2 uA/us boost off), so
-        # the two sampling edges read different values
+        # the nominal sink's current, 5 uA plus a known ramp (1 uA/us boosted, 2 uA/us boost
+        # off), so the two sampling edges read different values
         vecs[f"inom_{sfx}"] = 5e-6 + INOM_SLOPE[sfx] * (t - ROW)
         if sfx == "b":
             def kicks(amps):
                 return 0.9 + np.interp(t, shift, [0, 1e-3]) + sum(np.interp(t, [k - 10e-9, k, k + 10e-9], [0, a, 0], left=0, right=0)
                                  for k, a in zip(t_kick, amps))
-            # in the window: +3 mV then -5 mV (VBN), +7 mV then -2 mV (VBB); 50 mV one row
-            # before; both measured from the level 20 ns before SHR rises (after the 1 mV shift)
+            # +3 then -5 mV (VBN) and +7 then -2 mV (VBB) in the window, 50 mV one row before,
+            # both from the level 20 ns before SHR rises (after the 1 mV shift)
             vecs["vbn_b"] = kicks([3e-3, -5e-3, 50e-3])
             vecs["vbb_b"] = kicks([7e-3, -2e-3, 50e-3])
     return write_wrdata(path, vecs)
@@ -248,7 +247,7 @@ def test_missing_and_empty_file(tmp_path):
     assert code != 0 and out == "" and "empty" in err
 
 
-# ---------------------------------------------------------------- ramp
+# ramp
 
 RAMP_STEPS = [0.6, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.25]   # first row discarded
 
@@ -294,9 +293,9 @@ def test_ramp_known_answers(tmp_path):
         assert got[f"cds_mv_r{k}"] == pytest.approx(ramp_cds(s) * 1e3, rel=1e-9)
     assert got["cds_gain"] == pytest.approx(0.77, rel=1e-9)      # positive: OUTR - OUTS grows
     assert got["inl_pct"] == pytest.approx(0.00125 / 0.385 * 100, rel=1e-6)
-    # the discarded first row goes lower (0.344 V); the kept rows reach 0.8 - 0.76*0.5
+    # the discarded first row goes lower (0.344 V), the kept rows reach 0.8 - 0.76*0.5
     assert got["col_min_v"] == pytest.approx(0.42, rel=1e-9)
-    # OUTR peaks at 1.95 V; the discarded row's supply dip does not count
+    # OUTR peaks at 1.95 V, and the discarded row's supply dip does not count
     assert got["outr_headroom_v"] == pytest.approx(1.05, abs=1e-4)
 
 
@@ -322,7 +321,7 @@ def test_ramp_too_few_rows_and_garbled(tmp_path, capsys):
     assert code != 0 and out == "" and "columns" in err
 
 
-# ---------------------------------------------------------------- power
+# power
 
 
 def power_file(path, seed=3):
@@ -356,7 +355,7 @@ def test_power_short_record_and_garbled(tmp_path, capsys):
     assert code != 0 and out == ""
 
 
-# ---------------------------------------------------------------- offset
+# offset
 
 
 def offset_file(path, seed=4, last_mv=-2.5):
@@ -387,7 +386,7 @@ def test_offset_garbled_and_bad_bench(tmp_path):
     assert code != 0 and out == ""
 
 
-# ---------------------------------------------------------------- steps
+# steps
 
 def steps_file(path, taus, hr_taus, seed=5):
     """Rows of 2 us; in row k HS falls 0.3 V with taus[k] after TX rises, HR falls 0.2 V with

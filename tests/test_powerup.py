@@ -1,7 +1,4 @@
-"""Tests of recolboost.powerup (the power-up bench's figures, R8) on synthetic records with known
-answers: uneven time steps, a control that follows only from the second row, an output parked
-mid-rail, swapped outputs, and records that must be refused (garbled, missing vectors, too short,
-reset before VDL, wrong supply order, a latch start that does not show)."""
+"""Power-up figure tests"""
 
 import subprocess
 import sys
@@ -17,7 +14,7 @@ from helpers import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLE = 10e-9
-ROW_CYCLES = 40                 # short synthetic rows; the code reads rows from sel_l alone
+ROW_CYCLES = 40                 # short synthetic rows, read from sel_l alone
 ROW = ROW_CYCLES * CYCLE
 EDGE = 1e-9
 DELAY = 3e-9                    # shifter delay of the synthetic outputs
@@ -95,7 +92,7 @@ def run_cli(*args):
     return p.returncode, p.stdout, p.stderr
 
 
-# --- known answers -----------------------------------------------------------------------------
+# known answers
 
 def test_clean_record_is_valid_from_row_0():
     f = figs(record())
@@ -193,7 +190,7 @@ def test_rsth_checked_with_rst():
     assert figs(w)["rows_to_valid_ah"] == 2
 
 
-# --- refused records -----------------------------------------------------------------------------
+# refused records
 
 def test_missing_case_refused():
     w = record()
@@ -285,7 +282,7 @@ def test_control_never_high_refused():
         cmd_powerup(w)
 
 
-# --- command line ----------------------------------------------------------------------------------
+# command line
 
 def test_cli_prints_figures(tmp_path):
     path = write_wrdata(tmp_path / "powerup.txt", record())

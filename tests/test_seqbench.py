@@ -31,7 +31,7 @@ def figures(stdout):
     return {m[1]: m[2] for m in map(FIGURE.match, stdout.splitlines()) if m}
 
 
-# ---------------------------------------------------------------- parser
+# parser
 
 GOOD = """\
 VCD info: nothing dumped
@@ -88,7 +88,7 @@ def test_parser_garbled_summary_raises(line):
         seqbench.parse_summary(line + "\n", "rcb_seq_tb")
 
 
-# ---------------------------------------------------------------- runner
+# runner
 
 def test_runner_on_the_real_rtl(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"

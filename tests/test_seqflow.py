@@ -1,4 +1,4 @@
-"""Parsing of the sequencer flow's reports (no flow run)."""
+"""Sequencer flow report parsing tests"""
 
 import importlib.util
 from pathlib import Path
@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-# flow/ is no package: load the script by its path
+# flow/ is no package, so load the script by its path
 spec = importlib.util.spec_from_file_location("seqflow", ROOT / "flow" / "seqflow.py")
 seqflow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(seqflow)

@@ -1,4 +1,4 @@
-"""Tests of the wrdata reader (recolboost.wave)."""
+"""wrdata reader tests"""
 
 from pathlib import Path
 

@@ -69,24 +69,29 @@ sequencer's bench and flow, the model and logic faults, and the two-row shared p
 ## Use
 
 The project needs `signoff` (the sign-off command on this machine's PATH; `signoff help`), ngspice 45 with
-d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT`. Only a
+d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its
+OpenROAD and Yosys), Python 3 and the SKY130 kit under `$PDK_ROOT`. Only a
 last line of **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list, which is not a sign-off.
 
-Set up and run the channel at the typical corner (builds the sequencer for d_cosim and the layout, runs
-the ramp and settle benches, writes `doc/ramp_tt.png` and `doc/settle_tt.png`):
+Set up and run the channel at the typical corner (builds the sequencer for d_cosim and the layout, then
+runs the ramp, settle and model benches into `build/sim`):
 
     python3 -m pip install -r requirements.txt && make setup layout sim
 
-Run the tests (pytest on the measurement code, then `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest on the measurement code, the model and the sequencer's scripts, then `signoff run`
+on every configuration in `signoff/`):
 
     make test
 
+After `make test`, `make plots` redraws the datasheet's plots in `doc/` from the benches' output.
+
 ## Layout of the repository
 
-`cells/` leaf cells and rcb_column · `layout/` Magic scripts of the leaves and the column, PNG writer ·
+`cells/` leaf cells and rcb_column · `layout/` Magic scripts of the leaves and the column ·
 `benches/` ngspice decks and bench-only parts (photodiode model, column and row-line loads, sequencer
-co-simulation wrapper), `benches/records/` the record decks · `rtl/` sequencer · `recolboost/`
-measurement code the benches call · `tests/` pytest, `tests/cases/`, `tests/faults/` · `signoff/`
-configurations, locked limits, pending list, crossings and records · `doc/` datasheet, design notes,
-review table, crossings, plots.
+co-simulation wrapper), `benches/records/` the record decks · `rtl/` sequencer · `tb/` its Icarus
+testbench and reset test · `flow/` its OpenROAD flow script · `model/` the channel model and its bench ·
+`recolboost/` measurement code the benches call, and the plot script · `tests/` pytest, `tests/cases/`,
+`tests/faults/` · `signoff/` configurations, locked limits, pending list, crossings and records · `doc/`
+datasheet, design notes, review table, crossings, plots.

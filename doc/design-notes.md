@@ -4,8 +4,64 @@ Each entry: what failed, its cause, its fix. Figures are ngspice 45 simulations 
 through `signoff sim`, named by bench and corner, and marked schematic (the cells' SPICE) or extracted (the
 drawn column, Magic extraction with coupling capacitance); "ideal-drive" and "scratch" mark hand decks
 outside the project that drove the gates from ideal sources (design exploration only). The first section
-is the second pass (the review's R9-R15 and the drawn column); the sections after it are the first cut,
-whose figures are all schematic. "CI run" is the whole `.ci/run` in a fresh clone of commit e2130a4.
+is the third pass (the model, the sequencer's bench and flow), the second is the second pass (the
+review's R9-R15 and the drawn column); the sections after it are the first cut, whose figures are all
+schematic. "CI run" is the whole `.ci/run` in a fresh clone of commit e2130a4.
+
+## Third pass: the model, the sequencer's bench and flow
+
+### Channel model
+
+The model (`model/`) integrates the column and hold node with an EKV follower, the select device as a
+resistance in its source, the diffusion coupled to the follower's source by beta, and the sink's DC
+curves with the boost's measured time shape. Its parameters come from block simulations of the drawn
+column in the model bench (`python3 -m model.bench`). Figures here are `signoff sim signoff/recolboost.toml
+model` runs of the extracted column ("model bench") unless marked.
+
+- **The follower and select device fitted as one device, against the column (scratch, tt).** A
+  constant-slope EKV fitted to the current against FD and COL was 10.5 % rms off (33 % worst), because
+  the select device's drop grows with the current. Fix: the bench brings FD and the follower's source
+  out as two more ports of a copy of the extracted column, fits the follower against its own source, and
+  takes the select device (with the column wire) as a resistance against the column level.
+- **The select resistance as a line went negative (scratch, tt).** A straight line through the drops
+  (-643 + 1710 V x ohm) was negative below 0.38 V, and the source-level solver then found no root at a
+  0.1 V column. A quadratic did no better at fs_cold (105 % worst point). Fix: a table of medians in
+  50 mV bands of column level, held flat beyond the levels swept (spread 0.8-2.5 % over the corners).
+- **The source-level solver returned a midpoint (scratch, tt).** The guarded Newton step bisected after it
+  had converged, so a 1.245 V column gave a source at 2.64 V and a 0.3 V error in the dark column level.
+  Fix: the convergence test comes before the bracket test; pytest checks the solver through the tail
+  time constant and the final level.
+- **The admittance fit read the column wire's sections as the hold branch (scratch, tt).** Fitted from
+  100 kHz to 10 GHz, C_col + C_h / (1 + jwRC_h) gave C_col 0.88 pF, C_h 2.72 pF and R 98 ohm (21 % off).
+  Fix: the fit stops at 300 MHz, where the 2 pF wire is still lumped: 2.56 pF, 1.51 pF and 2.02 kohm,
+  the low-frequency sum within 1 % of the 4.02 pF that the admittance shows at 100 kHz.
+- **A constant slope factor n made the model's INL 0.82 % at fs_cold (model bench, fs_cold, against
+  0.223 % on the ramp).** With n fixed, the follower's level shift is linear in FD, and the model's
+  curvature came only from the select device. Fix: the EKV pinch-off voltage with the body factor gamma
+  (PHI 0.8 V): the fit's rms error fell from 2.0-2.9 % to 1.1-1.4 % and the INL to 0.09 % at fs_cold.
+- **The DC sweeps took 4 min 37 s a corner under signoff's start-up file (scratch, tt).** The first
+  bench swept 29 FD levels by 116 column levels. With `ngbehavior=hsa`, which signoff's start-up file
+  sets, a 192-point sweep took 34 s, and 6.5 s without it. The start-up file is signoff's and stays. Fix: the bench draws 21 currents from
+  the column at 9 FD levels (189 points, all inside the fitted range), 16 s.
+- **The model settles slower than the transistors (model bench, five corners).** After the fixes above
+  the error is 1-10 %, always with the model slower. A static check agrees within 2 %: a 2 uA step drawn
+  from the column moves it 19.23 mV on the transistors (FD floating) and 19.64 mV in the model. The
+  difference is in the dynamics, most likely the lumped column (the wire's sections and the hold branch
+  as one pole each). Not pursued further; the row holds with margin.
+
+### Sequencer bench and flow
+
+- **The sequencer hid unknown states from the reset test.** Its window comparators converted the count to
+  int, which maps x to 0 in Icarus, so a counter left unreset gave known (wrong) outputs and
+  unknown_outputs stayed 0 (a planted unreset counter, in a throwaway copy: 10,730 failures, 0 unknown).
+  Fix: the comparators work in the counter's width, so an unknown count or boost_len shows as an unknown
+  output (the same planted bug: 4,860 unknown outputs).
+- **rst_n missed removal by 77 ps at 9 flip-flops after the clock tree (flow, fast corner).** Hold repair
+  put one delay buffer on rst_n; the final hold slack is 0.270 ns at the fast corner.
+- **The flow script refused a work folder inside the repository,** which is where `signoff run` puts its
+  run folders. Fix: the folder comes from `$SIGNOFF_DIR` as given.
+- **The flow passes the SDC's period to abc in ps.** Read from the SDC, abc got 10 ps. Fix:
+  ABC_CLOCK_PERIOD_IN_PS = 10000.
 
 ## Second pass: review R9-R15 and the drawn column
 
@@ -237,7 +293,7 @@ whose figures are all schematic. "CI run" is the whole `.ci/run` in a fresh clon
 
 - **Icarus outputs unknown until the first clock edge in a stand-alone run.** The asynchronous reset
   at time 0 is missed when rst_n starts at 0 (a time-0 race in the simulator). In co-simulation d_cosim
-  starts the outputs at 0; the reset test (not built yet) must take rst_n low after time 0.
+  starts the outputs at 0; the reset test (tb/rcb_seq_reset_tb.sv) takes rst_n low after time 0.
 - **An adc_bridge with in_low < in_high could pass an X to the clock** (0 -> X -> 1 is two rising edges in
   Verilog). Fix: in_low = in_high = vlogic / 2.
 
