@@ -27,17 +27,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff on every configuration
-# The leaf and column configurations are light (one tool or ngspice run each), so they run side by
-# side, each into its own log, printed in order. The channel's follows and spreads over every core.
+# Every configuration runs at once, each into its own log, printed in order. The leaf and column ones
+# are light (one tool or ngspice run each) and finish early; the channel's spreads over every core.
 BLOCKS := $(filter-out signoff/recolboost.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 signoff: seq layout
 	@mkdir -p build/logs; \
-	for cfg in $(BLOCKS); do n=$$(basename $$cfg .toml); \
+	for cfg in $(BLOCKS) signoff/recolboost.toml; do n=$$(basename $$cfg .toml); \
 	  ( $(SIGNOFF) run $$cfg > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; wait; \
-	status=0; for cfg in $(BLOCKS); do n=$$(basename $$cfg .toml); \
+	status=0; for cfg in $(BLOCKS) signoff/recolboost.toml; do n=$$(basename $$cfg .toml); \
 	  echo "== $(SIGNOFF) run $$cfg"; cat build/logs/$$n.log; \
 	  [ "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \
-	echo "== $(SIGNOFF) run signoff/recolboost.toml"; $(SIGNOFF) run signoff/recolboost.toml || status=1; \
 	exit $$status
 
 test: pytest signoff
