@@ -44,8 +44,12 @@ Where a figure says "CI run" it is the whole ``.ci/run`` in a fresh clone of com
    * - R5
      - The model's tau and beta were assumed.
      - Medium
-     - The model integrates C dV/dt = I_SF - I_sink with beta from the pixel's capacitances.
-     - Row model at every corner: not built yet (pending ``model``).
+     - The model integrates C dV/dt = I_SF - I_sink with an EKV follower, the select device in its
+       source and beta measured on the drawn column (FD's coupling to the follower's source).
+     - Row model at every corner: settle_err_pct 9.7 / 8.9 / 7.0 / 6.1 / 1.2 % at tt / fs_cold /
+       sf_cold / ss_hot / ff_hot (model bench, extracted, the ``.ci/run`` of commit 788af11); pytest of
+       the model on a constant-current slew, a pure exponential of known tau with beta 0 and 0.4, and
+       missing or garbled parameter files (tests/test_model.py).
    * - R6
      - The solver's default reltol was coarser than the 1 mV band.
      - Medium

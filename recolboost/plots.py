@@ -107,7 +107,12 @@ def corner_text(folder, deck):
     return f"{folder.name}, {vdd.group(1)} V, {temp.group(1)} C"
 
 
+RUN_LABEL = []
+
+
 def source_line(spec, bench, netlist, corner="<corner>"):
+    if RUN_LABEL:
+        return f"{netlist} column, {RUN_LABEL[0]}"
     return f"{netlist} column, run folders {spec}/{bench}/{corner}"
 
 
@@ -447,7 +452,9 @@ def main(argv=None):
     parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/recolboost/spec")
     parser.add_argument("layout", help="the folder of rcb_column.gds, e.g. build/layout")
     parser.add_argument("doc", help="where the PNGs go, e.g. doc")
+    parser.add_argument("--run", help="names the run in the titles in place of its folders")
     args = parser.parse_args(argv)
+    RUN_LABEL[:] = [args.run] if args.run else []
     doc = Path(args.doc)
     if not doc.is_dir():
         print(f"plots: error: {doc}: no such folder", file=sys.stderr)

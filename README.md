@@ -28,14 +28,13 @@ timing and sizes: `doc/datasheet.md`.
 
 ## Results
 
-Every figure below is from the **extracted** column (Magic extraction of the drawn layout with coupling
-capacitance; the kit's buffers extracted too), ngspice 45 with the SKY130 models. Run: the whole `.ci/run`
-in a fresh clone of commit e2130a4, 2026-12-23 (1911 s on this 8-core machine; later commits change only
-documents and tests). Last lines: SIGNOFF PASS for each of the eight leaf and column configurations
-(`signoff/rcb_*.toml`), and SIGNOFF OPEN for `signoff/recolboost.toml` (every transistor row met; the
-rows of parts not built yet open).
-The noise is an estimate from `.noise` (ngspice has no periodic noise analysis), as
-`recolboost/noisebench.py` says.
+Every transistor figure below is from the **extracted** column (Magic extraction of the drawn layout
+with coupling capacitance; the kit's buffers extracted too), ngspice 45 with the SKY130 models; model
+figures are from the Python channel model (`model/`), whose parameters come from block simulations of
+the same extracted column at each corner. Run: the whole `.ci/run` in a fresh clone of commit 788af11,
+2026-12-23, with an empty HOME. Its last lines: SIGNOFF PASS for each of the eight leaf and column
+configurations (`signoff/rcb_*.toml`) and SIGNOFF PASS for `signoff/recolboost.toml`. The noise is an
+estimate from `.noise` (ngspice has no periodic noise analysis).
 
 | row | limit | tt | fs_cold | sf_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -47,24 +46,33 @@ The noise is an estimate from `.noise` (ngspice has no periodic noise analysis),
 | noise (noise.noise_uv, estimate from .noise) | <= 300 uV (stretch 200) | 162.7 | - | - | - | - | extracted, estimate |
 | offset (sigma of cds_offset_mv, 30 fixed seeds) | <= 4 mV | 2.12 | - | - | - | - | extracted |
 | power (power.power_uw, 2 us row) | <= 230 uW | 100.5 | - | - | - | - | extracted |
-| model settling error | <= 15 % | not built | | | | | - |
-| sequencer bench, reset test, flow slack and routing | 0 failures, >= 0 ns | not built | | | | | - |
-| project: any step 0-500 mV, signal sample (steps, R9) | <= 400 ns | 236 | 214 | 211 | 302 | 258 | extracted |
-| project: any step, reset sample (R9) | <= 400 ns | 245 | 221 | 219 | 312 | 268 | extracted |
-| project: top headroom VDDA - OUTR (R10) | >= 0.2 V | 0.822 | 0.954 | 0.477 | 0.798 | 0.918 | extracted |
+| model (model.settle_err_pct) | <= 15 % | 9.7 | 8.9 | 7.0 | 6.1 | 1.2 | model against extracted |
+| seq_bench / seq_reset (failed checks / unknown outputs) | 0 / 0 | 0 / 0 | | | | | Icarus |
+| seq_setup / seq_hold (slack, slow and fast, 5 % derate) | >= 0 ns | 1.461 / 0.270 | | | | | OpenROAD flow |
+| seq_route (routing violations) | 0 | 0 | | | | | OpenROAD flow |
+| project: any step 0-500 mV, signal sample (steps) | <= 400 ns | 236 | 214 | 211 | 302 | 258 | extracted |
+| project: any step, reset sample | <= 400 ns | 245 | 221 | 219 | 312 | 268 | extracted |
+| project: top headroom VDDA - OUTR | >= 0.2 V | 0.822 | 0.954 | 0.477 | 0.798 | 0.918 | extracted |
 | project: RST row line peak (rsth_max) | <= 5.0 V | 4.31 | 4.00 | 4.00 | 4.00 | 4.60 | extracted |
 | project: RST lift above VDDA (rsth_lift) | >= 0.8 V | 1.009 | 0.998 | 0.998 | 0.997 | 1.000 | extracted |
-| project: shifter delay at fs_cold, VDDA 3.6 V (R7) | <= 5 ns | | 2.29 | | | | extracted |
+| project: shifter delay at fs_cold, VDDA 3.6 V | <= 5 ns | | 2.29 | | | | extracted |
 | project: settle bench FD step (fd_step) | 475-525 mV | 498 | 487 | 506 | 497 | 501 | extracted |
-| project: power-up rows to valid / undefined / idle-wrong controls (R8) | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | extracted |
-| column floor (ramp.col_min_v) | - | 1.090 V | 0.678 V | 0.956 V | 0.904 V | 1.435 V | extracted |
+| project: model bench FD step (model_fd_step) | 475-525 mV | 498 | 487 | 506 | 497 | 500 | extracted |
+| project: power-up rows to valid / undefined / idle-wrong controls | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | extracted |
 
-Noise parts (tt): column through the CDS filter 110.6 uV, hold caps' kT/C 91.0 uV, select device 26.0 uV,
-output pair 72.7 uV. At the seven crossings of the ranges and with 30 seeds at fs_cold and sf_cold every
-row holds (`make crossings`, `doc/crossings.md`).
+Model predictions, from the same run: shortest row time 850-1040 ns (1040 ns at ss_hot), full-scale
+INL over 51 steps 0.09-0.43 %, frame noise 1.65-1.69 mV rms (temporal 135-175 uV, column FPN from the
+output pair ~1.66 mV). The datasheet has them per corner. At the seven crossings of the ranges and with
+30 seeds at fs_cold and sf_cold every row holds (`make crossings`, `doc/crossings.md`).
 
-Open items, each with its reason and best figure, are in `signoff/pending`: the Python model, the
-sequencer's bench and flow, the model and logic faults, and the two-row shared pixel (later work).
+Planted faults, each a patch applied to a copy: the VBB diode drawn four times too wide (caught by
+boost_ratio), the RST driver's boost capacitor drawn too small (caught by rsth_lift; it moves the model's
+reset level from 2.89 to 2.47 V at tt), a missing via on VBP in the column's layout (caught by LVS), and
+bit 4 of boost_len ignored by the sequencer (caught by seq_bench). A fifth, the FD capacitor left out
+(caught by model_fd_step), is planted at release only, because its row runs the model bench at five
+corners.
+
+`signoff/pending` lists what is not built: the two-row shared pixel (later work in the specification).
 
 ## Use
 

@@ -1,91 +1,189 @@
 # RecolBoost datasheet
 
-Pixel-to-column readout channel, SKY130 (g5v0d10v5 devices at 3.3 V; 01v8 only on the 1.8 V side of the
-level shifters). The figures are ngspice 45 simulations with the SKY130 models of the **extracted** column
-(the drawn layout, Magic extraction with coupling capacitance) unless marked schematic; each names its
-run; "CI run" is the whole `.ci/run` in a fresh clone of commit e2130a4, 2026-12-23. The Python model
-is not built yet. Runs: `signoff sim signoff/recolboost.toml BENCH --corner C`; the
-table of results is that of the whole `signoff run` recorded in the README and in doc/design-notes.md
-(section CI).
+RecolBoost reads one pixel per row onto its column and hands the ADC a correlated double sample. It is
+the pixel-to-column channel of a capsule-endoscope image sensor on SKY130, built from g5v0d10v5 devices
+at 3.3 V (01v8 devices only on the 1.8 V side of the level shifters). One column holds a 4T pixel on a
+2 pF column wire, a long-channel NMOS column sink with a switched boost leg, a CDS sample-and-hold on two
+1 pF MIM capacitors, a PMOS source-follower output pair into the ADC's 1 pF sampling capacitors, six
+1.8-to-3.3 V level shifters, a bootstrapped RST row driver and a bias mirror. A SystemVerilog row
+sequencer on sky130_fd_sc_hd at 1.8 V makes the six controls.
 
-## Conditions
+Every figure names its source. **Extracted** is the drawn column (Magic extraction with coupling
+capacitance) simulated in ngspice 45 with the SKY130 models; **model** is the Python channel model
+(`model/`), whose parameters come from block simulations of the same extracted column at the same
+corner; **schematic** is the cells' SPICE. Unless a line says otherwise, the run is the whole `.ci/run`
+in a fresh clone of commit 788af11, 2026-12-23 (the "CI run"); the model bench, the sequencer bench and
+the flow are parts of it.
 
-| | min | typ | max |
-|---|---|---|---|
-| VDDA (analog, 3.3 V devices) | 3.0 V | 3.3 V | 3.6 V |
-| VDL (logic, sequencer and shifter inputs) | 1.62 V | 1.8 V | 1.98 V |
-| temperature | -20 C | 27 C | 85 C |
-| row time (100 MHz clock, 200 cycles) | | 2 us | |
-| column load at COL (2 pF wire, 319 unselected select junctions, drawn wiring) | | 2.80 pF (noise bench, tt, extracted, CI run) plus the 1 pF hold cap | |
-| IREF (bias reference, sunk by rcb_bias) | | 5 uA | |
+## Normal operation
 
-Corners: tt (3.3 V, 27 C), fs_cold (fs, 3.0 V, -20 C, high R/C, VDL 1.62 V), sf_cold (sf, 3.0 V, -20 C),
-ss_hot (ss, 3.0 V, 85 C, high R/C, VDL 1.62 V), ff_hot (ff, 3.6 V, 85 C, low R/C, VDL 1.98 V). Seven more
-crossings are run outside CI (`make crossings`, doc/crossings.md).
+You clock the sequencer at 100 MHz; a row is 200 cycles (2 us). In each row the sequencer selects the
+pixel, resets its floating diffusion (FD) through the bootstrapped RST line, samples the reset level on
+HR, transfers the photodiode's charge with TX and samples the signal level on HS. The ADC reads
+OUTR - OUTS 90 ns after SHS falls; this difference is the CDS output, about 0.80 times the FD step.
 
-## rcb_column pins
+The column sink carries 8 uA. At the start of each sample the boost leg adds about 32 uA for
+`boost_len` clock cycles, so the column slews a 500 mV step within the 60 ns transfer pulse; the boost
+then turns off and the column settles, and is sampled, at the low nominal current. You set the boost
+length on the sequencer's `boost_len[4:0]` pins; 0 turns the boost off, and every figure here is for 6
+(the boost ends with TX).
 
-| pin | dir | level | function |
+The bias mirror takes a 5 uA reference current (IREF) from your reference; its branches count in the
+column's power.
+
+## Pins of rcb_column
+
+| pin | direction | level | function |
 |---|---|---|---|
 | IREF | in | current | 5 uA bias reference, sunk |
 | RST_L TX_L SEL_L | in | 1.8 V | row controls from the sequencer's buffers |
 | BST_L SHR_L SHS_L | in | 1.8 V | boost and sample controls |
-| PD | analog | | the pixel's photodiode node (transfer-gate source) |
+| PD | analog | | photodiode node (the transfer gate's source) |
 | PIXCOL | analog | | the pixel's column pin (far end of the column wire) |
-| COL | analog | 0.68-2.4 V | column at the readout end (floor 0.678 V at fs_cold, ramp, extracted, CI run) |
+| COL | analog | 0.68-2.4 V | column at the readout end |
 | RSTH | out | VDDA + ~1 V | bootstrapped RST row line (1 pF load) |
 | TXH SELH | out | VDDA | TX and SEL row lines (1 pF load each) |
-| OUTR OUTS | out | up to VDDA - 0.48 V (sf_cold, ramp, extracted, CI run) | CDS outputs into the ADC (1 pF sampling cap each); CDS = OUTR - OUTS |
-| VDDA VDL VSS | supply | | |
+| OUTR OUTS | out | up to VDDA - 0.48 V | CDS outputs into the ADC (1 pF sampling cap each) |
+| VDDA VDL VSS | supply | | analog 3.3 V, logic 1.8 V, ground |
 
-## Row timing (rtl/rcb_seq.sv parameters, clock cycles of 10 ns from the row start)
+## Pins of rcb_seq
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 100 MHz row clock |
+| rst_n | in | asynchronous reset, active low; the first row starts at the first rising clock edge after release |
+| boost_len[4:0] | in | boost length in clock cycles, 0 to 31 (0: no boost); a static setting |
+| rst tx sel bst shr shs | out | flip-flop outputs, 0 while rst_n is low |
+
+## Row timing
+
+Clock cycles from the row's start edge; a signal rises at the edge that starts its first cycle and falls
+at the edge that starts its last.
 
 | signal | high | purpose |
 |---|---|---|
 | SEL | 1 -> 199 | pixel on the column |
-| RST | 2 -> 22 | reset of FD (row line lifted to VDDA + ~1 V by rcb_rstdrv) |
-| SHR | 23 -> 80 | reset sample, edge at 0.80 us |
+| RST | 2 -> 22 | soft reset of FD (row line lifted to VDDA + ~1 V) |
+| SHR | 23 -> 80 | reset sample, sampling edge at 0.80 us |
 | TX | 84 -> 90 | transfer, 60 ns |
-| BST | 23 -> 23 + len, 84 -> 84 + len | boost, len = boost_len[4:0] (0 = off); the benches use 6 |
-| SHS | 84 -> 190 | signal sample, edge at 1.90 us |
+| BST | 23 -> 23 + boost_len, 84 -> 84 + boost_len | boost at the start of each sample |
+| SHS | 84 -> 190 | signal sample, sampling edge at 1.90 us |
 | ADC read | 90 ns after SHS falls | OUTR - OUTS |
 
-The reset is soft: the lifted RST line (VDDA + ~1 V) leaves FD one threshold below it, 2.907 V at tt
-(noise bench, extracted, CI run), below VDDA; its kTC/2 is in the reset sample and CDS removes it.
+## Operating conditions
 
-## Blocks and main sizes (W/L in um; n x W/L = n fingers, written and drawn finger by finger)
+| | min | typ | max |
+|---|---|---|---|
+| VDDA | 3.0 V | 3.3 V | 3.6 V |
+| VDL (sequencer and shifter inputs) | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -20 C | 27 C | 85 C |
+| row time | 0.85-1.04 us (model, see below) | 2 us | |
+| IREF | | 5 uA | |
 
-| cell | devices |
-|---|---|
-| rcb_pixel | RST 0.5/1, TX 0.5/0.5, SF 4 x 2/0.8, SEL 2 x 2/0.5, FD capacitor (NMOS gate) 2.8/2.8 (~23 fF); 10 x 10 um |
-| rcb_colsink | Mnom 8 x 4/4 on VBN (8 uA), boost leg 16 x 1/0.8 on VBB (31.5 uA, sink leaf, extracted, CI run), gate switch and pull-down 0.5/0.5 |
-| rcb_bias | VBN master and legs 4/4 units, PMOS 16/8 units (VBP), VBB diode 1/0.8 at 2 uA, 20 x 20 um MIM on VBB |
-| rcb_sh | two TGs 1/0.5 + 1/0.5, two 1 pF cap_mim_m3_1 of four 11.1 um units each, common centroid with dummies |
-| rcb_outpair | PMOS followers 24 x 5/1 each (body to source, weak inversion), current sources 4 x 8/8 each at 2 uA |
-| rcb_ls | 01v8 input inverter, 3/0.5 NMOS pull-downs, 0.42/1 cross-coupled PMOS, three-stage 3.3 V outputs (OUT sized for 1 pF) |
-| rcb_rstdrv | C_B 15.2 x 15.2 um MIM (~0.47 pF), boosted-domain PMOS in an n-well on the boosted plate |
-
-Measured on the extracted leaves at tt (leaf configurations, `signoff run signoff/rcb_*.toml` in the
-`.ci/run` of 2026-12-23): sink leaf 8.02 uA nominal and 31.5 uA boost on its bench bias; bias leaf
-8.02 uA to the sink, 34.3 uA to a boost leg on VBB, 2.07 uA to each of the output pair's sources. On the
-column the boost edges dip VBB by 87-95 mV (settle bench, extracted, CI run), which sets the boost ratio.
-Area: column 99.8 x 208.5 um (20805 um^2), pixel 99.7 um^2; the column's drawn wiring is 1374 fF
-(rcb_column.toml, CI run).
+The five corners are tt (3.3 V, 27 C), fs_cold (fs, 3.0 V, -20 C, VDL 1.62 V), sf_cold (sf, 3.0 V,
+-20 C), ss_hot (ss, 3.0 V, 85 C, VDL 1.62 V) and ff_hot (ff, 3.6 V, 85 C, VDL 1.98 V). Seven more
+crossings of the ranges were run outside CI (doc/crossings.md).
 
 ## Results
 
-See the README's table (extracted, five corners) and doc/crossings.md (seven crossings and 60 seeds).
-Main figures at tt (extracted, CI run): CDS gain 0.804, INL 0.119 %, settling 166 ns for a 500 mV step (355 ns with the
-boost held off, ratio 0.469), worst step 0-500 mV 236 ns (302 ns at ss_hot), noise 162.7 uV (estimate
-from .noise), power 100.5 uW per column with its bias and row drivers.
+Min and max are over the five corners; typ is tt. The specification's limit is in the second column.
 
-## Notes
+| figure | limit | min | typ | max | source |
+|---|---|---|---|---|---|
+| signal-sample settling, 500 mV FD step to 1 mV | <= 400 ns (stretch 300) | 166 | 166 | 219 ns | extracted |
+| settling with the boost held off | | 334 | 355 | 414 ns | extracted |
+| boost ratio (with / without boost) | <= 0.6 at tt | | 0.469 | | extracted |
+| worst step 0-500 mV after a dark or lit row, signal sample | <= 400 ns | 211 | 236 | 302 ns | extracted |
+| same, reset sample | <= 400 ns | 219 | 245 | 312 ns | extracted |
+| CDS gain | | 0.785 | 0.804 | 0.811 | extracted |
+| endpoint INL over 500 mV, six steps | <= 1.5 % | 0.062 | 0.119 | 0.223 % | extracted |
+| CDS output noise, 27 C (an estimate from .noise) | <= 300 uV (stretch 200) | | 162.7 uV | | extracted |
+| column-to-column offset sigma, 30 seeds | <= 4 mV | | 2.12 mV | | extracted |
+| power per column, 2 us row | <= 230 uW | | 100.5 uW | | extracted |
+| model settling against the transistors | <= 15 % | 1.2 | 9.7 | 9.7 % | model and extracted |
+| top headroom VDDA - OUTR | >= 0.2 V | 0.477 | 0.822 | 0.954 V | extracted |
+| lowest column level | | 0.678 | 1.090 | 1.435 V | extracted |
+| RST row line peak | <= 5.0 V | 3.998 | 4.310 | 4.601 V | extracted |
+| RST lift above VDDA | >= 0.8 V | 0.997 | 1.009 | 1.009 V | extracted |
+| shifter delay, VDDA 3.6 V, VDL 1.62 V, fs_cold | <= 5 ns | | 2.29 ns | | extracted |
+| rows after reset until every shifter follows | <= 1 | 0 | 0 | 0 | extracted |
 
-- The noise is an estimate from `.noise` with FD held at its operating reset level; the on-switches and
-  the reset line are left out (recolboost/noisebench.py says how). ngspice has no periodic noise analysis.
-- The CDS output of a dark row carries a 39.1 mV pedestal (mean of the 30 offset samples, tt, extracted,
-  CI run; first row after start-up, ~6 mV more from the second row on): the transfer gate's channel
-  charge, common to every column (it is not in the offset sigma).
-- The settle bench scales its light per corner so that the FD step is 500 mV +- 5 % (row fd_step).
-- With VDDA up and VDL absent the shifters hold no state: at sf_cold both outputs of every shifter sit
-  low (powerup bench, extracted, CI run). Within the first row after both supplies are up every control follows.
+The noise at tt splits into the column through the CDS difference (110.5 uV), the hold capacitors' kT/C
+(91.0 uV), the select device (26.0 uV) and the output pair (72.7 uV). ngspice has no periodic noise
+analysis, so this is an estimate from .noise at the signal sample's tracking point, with FD held at its
+operating reset level (2.907 V at tt).
+
+## Model predictions
+
+The model integrates the column and the hold node, C dV/dt = I_SF(V_FD, V_S) - I_sink(t, V), with an EKV
+follower, the select device as a resistance in its source, FD coupled to the follower's source by
+beta = Cgs / (C_FD - Cgs) (P. Centen, "The source-to-gate capacitance of the in-pixel source follower",
+the feedback factor), and the small-signal tail tau = (1 + beta) C / (gm + (1 + beta) gmb). Its figures
+below come from the model bench of the CI run, one run per corner, and are **model** figures.
+
+| model figure | tt | fs_cold | sf_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settling, 500 mV step (ns) | 183.5 | 238.5 | 195.5 | 215.7 | 218.3 |
+| the bench's own transistor run (ns, extracted) | 167.3 | 219.0 | 182.7 | 203.3 | 215.7 |
+| worst step 0-500 mV, dark or lit row before (ns) | 265 | 239 | 236 | 332 | 294 |
+| reset-sample settling (ns) | 262 | 235 | 233 | 325 | 292 |
+| shortest row time (ns) | 910 | 850 | 850 | 1040 | 970 |
+| full linearity, endpoint INL over 51 steps (%) | 0.087 | 0.088 | 0.107 | 0.431 | 0.210 |
+| CDS gain | 0.800 | 0.792 | 0.801 | 0.778 | 0.809 |
+| beta | 0.409 | 0.407 | 0.410 | 0.404 | 0.408 |
+| tail tau after a 500 mV step (ns) | 36.3 | 33.5 | 31.7 | 45.0 | 39.8 |
+| temporal noise (uV rms) | 154.4 | 135.4 | 137.7 | 161.0 | 175.4 |
+| column FPN from the output pair (uV rms) | 1659 | 1648 | 1645 | 1673 | 1676 |
+| frame noise, temporal and column FPN (uV rms) | 1666 | 1654 | 1651 | 1681 | 1685 |
+
+The shortest row time is the sequencer's fixed cycles (23 before the reset sample, 4 between the samples
+and 10 after the signal sample) with each sample's worst settling rounded up to whole clock cycles. The
+2 us row leaves you at least 960 ns of margin. The column FPN holds the output pair's threshold mismatch
+alone (the kit's A_VT for the g5v0d10v5 PMOS, 12 mV um); the offset bench, which also sees the transfer
+gate and the sample-and-hold's injection, gives 2.12 mV. The model settles 1-10 % slower than the
+transistors at every corner (doc/design-notes.md, "Channel model").
+
+## Sequencer
+
+| figure | limit | value | source |
+|---|---|---|---|
+| self-checking bench against its reference model: failed checks | 0 | 0 of 26,736 | Icarus 13, tb/ |
+| reset test: outputs unknown after reset | 0 | 0 of 4,896 | Icarus 13, tb/ |
+| setup slack, slow and fast corners, 5 % derate | >= 0 | 1.461 ns | OpenROAD flow, flow/ |
+| hold slack, same | >= 0 | 0.270 ns | OpenROAD flow, flow/ |
+| routing violations | 0 | 0 | OpenROAD flow, flow/ |
+
+The bench checks every output on every cycle for boost_len 0, 1, 6 and 31, with rst_n asserted in mid-row.
+The flow times the routed block at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, one corner at a
+time: 97 cells after synthesis, 1190 um^2.
+
+## Blocks and main sizes
+
+W/L in um; n x W/L is n fingers, written and drawn finger by finger.
+
+| cell | devices |
+|---|---|
+| rcb_pixel | RST 0.5/1, TX 0.5/0.5, SF 4 x 2/0.8, SEL 2 x 2/0.5, FD capacitor (NMOS gate) 2.8/2.8; 10 x 10 um |
+| rcb_colsink | nominal sink 8 x 4/4 on VBN (8 uA), boost leg 16 x 1/0.8 on VBB, gate switch and pull-down 0.5/0.5 |
+| rcb_bias | VBN master 5 x 4/4, PMOS 16/8 units (VBP), VBB diode 1/0.8 at 2 uA, 20 x 20 um MIM on VBB |
+| rcb_sh | two transmission gates 1/0.5 + 1/0.5, two 1 pF MIM of four units each, common centroid with dummies |
+| rcb_outpair | PMOS followers 24 x 5/1 each, current sources 4 x 8/8 each at 2 uA |
+| rcb_ls | 01v8 input inverter, 3/0.5 NMOS pull-downs, 0.42/1 cross-coupled PMOS, 3.3 V output buffers |
+| rcb_rstdrv | boost capacitor 15.2 x 15.2 um MIM (~0.47 pF), boosted-domain PMOS in an n-well on its top plate |
+
+The drawn column is 99.8 x 208.5 um; its drawn wiring adds 1374 fF (rcb_column.toml, CI run).
+
+## Plots
+
+Made by `make plots` (recolboost/plots.py) from the benches' output of the CI run of commit e2130a4,
+whose figures are the same as above: `settle_corners.png` (HS after the 500 mV step at the five
+corners), `settle_steps.png` (settling against FD step), `cds_transfer.png` (CDS transfer and INL),
+`noise_breakdown.png` (the noise estimate's parts at tt) and `layout_column.png` (the drawn column).
+
+## Special cases
+
+- The CDS output of a dark row carries a pedestal of about 39 mV (tt): the transfer gate's channel
+  charge, common to every column.
+- With VDDA up and VDL absent the shifters hold no state; at sf_cold both outputs of every shifter sit
+  low. Within the first row after both supplies are up every control follows.
+- The settle bench scales its light per corner so that the FD step is 500 mV +- 5 %.

@@ -49,6 +49,23 @@ model` runs of the extracted column ("model bench") unless marked.
   difference is in the dynamics, most likely the lumped column (the wire's sections and the hold branch
   as one pole each). Not pursued further; the row holds with margin.
 
+### Planted faults and CI time
+
+- **The FD-capacitor fault made the fault stage 13 min long (CI run of commit db43581).** Left out of
+  the pixel, the FD capacitor takes beta from 0.41 to 1.79-1.83 and the model bench's own step to
+  1498-1615 mV, so model_fd_step fails at every corner (and the model row, 51-64 % at tt, fs_cold and
+  ss_hot, `signoff sim` of a patched copy). signoff ran the row's five model-bench runs two at a time
+  beside the other faults: 791 s for the faults, 2692 s for the whole `.ci/run` here. Fix: that fault is
+  planted at release only, and the circuit fault that moves a model figure in CI is the RST driver's
+  boost capacitor drawn 10 x 10 um: rsth_lift falls to 0.48-0.52 V at the five corners (rstdrv,
+  extracted, a patched copy), and the model's reset level fd_reset_v from 2.890 to 2.467 V at tt (model
+  bench, extracted, a patched copy), where the model row also fails (48 %). The configurations now run
+  side by side with the channel's.
+- **Tried and dropped: one row for the model bench's transistor run.** Starting HS at the dark level
+  with `.ic` and simulating 1.97 us instead of 4.0 us failed the reset sample's residual check in the
+  first row (HR still moving 0.2 mV per window, scratch, tt): the first row after the operating point is
+  not a settled row, which is why the channel benches discard it. The bench keeps two rows.
+
 ### Sequencer bench and flow
 
 - **The sequencer hid unknown states from the reset test.** Its window comparators converted the count to
