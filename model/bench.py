@@ -16,7 +16,8 @@ from recolboost.figures import emit, finite
 from recolboost.measure import MeasureError, crossing
 from recolboost.netlist import NetlistError, flatten, read_netlist
 from recolboost.noise import NoiseError, integrate_psd
-from recolboost.noisebench import COLUMN_PORTS, BenchError, classify, psd_without
+from recolboost.noisebench import COLUMN_PORTS, NOISE_RUNS, BenchError, classify, psd_without
+from recolboost.noisebench import _common as noise_common
 from recolboost.post import PostError, _settle_channel
 from recolboost.wave import WaveError, read_raw_ascii, read_wrdata
 
@@ -76,27 +77,8 @@ def _buffer(name, source, out):
 
 
 def common(header, probe, root, vdd, vlogic):
-    return f"""* supplies, column and its bench loads
-.include {header}
-.include {probe}
-.include {os.path.join(root, "benches", "rcb_array.spice")}
-VDDA vdda_s 0 {vdd}
-RDDA vdda_s vdda 0.5
-CDDA vdda 0 100p
-VDL vdl_s 0 {vlogic}
-RDL vdl_s vdl 0.5
-CDL vdl 0 20p
-IREF vdda iref 5u
-XCOL iref rst_l tx_l sel_l bst_l shr_l shs_l pd pixcol col rsth txh selh outr outs vdda vdl 0 fd sfs rcb_column_probe
-XWIRE pixcol col 0 rcb_colwire
-XLRST rsth 0 rcb_rowline
-XLTX txh 0 rcb_rowline
-XLSEL selh 0 rcb_rowline
-XADR outr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XADS outs 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-VPIN vpin 0 1.2
-RPD pd vpin 1meg
-"""
+    return noise_common(header, probe, root, vdd, vlogic, column="fd sfs rcb_column_probe",
+                        photodiode="VPIN vpin 0 1.2\nRPD pd vpin 1meg")
 
 
 def pulse(name, vlogic, t_on, t_off):
@@ -245,16 +227,7 @@ ac dec 20 1 10g
 let z_re = real(v(col))
 let z_im = imag(v(col))
 wrdata noise_z.txt z_re z_im
-set filetype=ascii
-noise v(xcol.hs) VNIN dec 20 1 10g 1
-setplot previous
-write noise_col.raw
-noise v(outr) VNIN dec 20 1 10g 1
-setplot previous
-write noise_out.raw
-.endc
-.end
-"""
+{NOISE_RUNS}"""
 
 
 def device_sizes(netlist):

@@ -59,7 +59,7 @@ def mos(d):
     return f"m.{d.path}.m{d.model}"
 
 
-def _common(header, netlist, root, vdd, vlogic):
+def _common(header, netlist, root, vdd, vlogic, column="rcb_column", photodiode="CPD pd 0 1f"):
     array = os.path.join(root, "benches", "rcb_array.spice")
     return f"""* supplies, column and its bench loads
 .include {header}
@@ -72,14 +72,14 @@ VDL vdl_s 0 {vlogic}
 RDL vdl_s vdl 0.5
 CDL vdl 0 20p
 IREF vdda iref 5u
-XCOL iref rst_l tx_l sel_l bst_l shr_l shs_l pd pixcol col rsth txh selh outr outs vdda vdl 0 rcb_column
+XCOL iref rst_l tx_l sel_l bst_l shr_l shs_l pd pixcol col rsth txh selh outr outs vdda vdl 0 {column}
 XWIRE pixcol col 0 rcb_colwire
 XLRST rsth 0 rcb_rowline
 XLTX txh 0 rcb_rowline
 XLSEL selh 0 rcb_rowline
 XADR outr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XADS outs 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-CPD pd 0 1f
+{photodiode}
 """
 
 
@@ -104,6 +104,19 @@ XBRST rin 0 0 vdl vdl rst_l sky130_fd_sc_hd__buf_2
 run
 meas tran fd_op find v({fd}) at={301e-9 + FD_SETTLE:.4g}
 print fd_op > fdlevel.txt
+.endc
+.end
+"""
+
+
+# .noise at HS and at OUTR, every element's line written to an ASCII rawfile
+NOISE_RUNS = """set filetype=ascii
+noise v(xcol.hs) VNIN dec 20 1 10g 1
+setplot previous
+write noise_col.raw
+noise v(outr) VNIN dec 20 1 10g 1
+setplot previous
+write noise_out.raw
 .endc
 .end
 """
@@ -142,16 +155,7 @@ print ron_sel gm_sf fd_dc > noise_op.txt
 ac lin 1 300meg 300meg
 let c_col = -1/(2*pi*300e6*imag(v(col)))
 print c_col >> noise_op.txt
-set filetype=ascii
-noise v(xcol.hs) VNIN dec 20 1 10g 1
-setplot previous
-write noise_col.raw
-noise v(outr) VNIN dec 20 1 10g 1
-setplot previous
-write noise_out.raw
-.endc
-.end
-"""
+{NOISE_RUNS}"""
 
 
 COMPONENT = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)"
