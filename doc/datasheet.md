@@ -175,8 +175,7 @@ The drawn column is 99.8 x 208.5 um; its drawn wiring adds 1374 fF (rcb_column.t
 
 ## Plots
 
-Made by `make plots` (recolboost/plots.py) from the benches' output of the CI run of commit e2130a4,
-whose figures are the same as above: `settle_corners.png` (HS after the 500 mV step at the five
+Made by recolboost/plots.py (`make plots` after `make test`) from the benches' output of the CI run: `settle_corners.png` (HS after the 500 mV step at the five
 corners), `settle_steps.png` (settling against FD step), `cds_transfer.png` (CDS transfer and INL),
 `noise_breakdown.png` (the noise estimate's parts at tt) and `layout_column.png` (the drawn column).
 

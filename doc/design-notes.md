@@ -61,6 +61,14 @@ model` runs of the extracted column ("model bench") unless marked.
   extracted, a patched copy), and the model's reset level fd_reset_v from 2.890 to 2.467 V at tt (model
   bench, extracted, a patched copy), where the model row also fails (48 %). The configurations now run
   side by side with the channel's.
+- **CI time (clean clone, empty HOME, 8 cores here).** Commit db43581: 2692 s (rows 1753 s, faults 791
+  s). Commit 788af11, with the changes above: 2217 s, exit 0, SIGNOFF PASS on all nine configurations
+  (rows 1831 s, faults 318 s, pytest 183 passed), the same figures as db43581. This is over the 30
+  minutes that CI aims at. The model bench adds about 280 s of one core per corner (half of it its own
+  two-row transistor run) and the flow about 170 s on two cores; the rows are bound by the cores (about
+  13,000 s of ngspice over eight). The project's CI ran commit e2130a4 in 1660 s against 1911 s here,
+  which puts this run near 1930 s there. Not cut further: what remains is the locked rows' benches
+  (offset 30 samples, settle, steps, power-up and ramp at five corners) and the model's own run.
 - **Tried and dropped: one row for the model bench's transistor run.** Starting HS at the dark level
   with `.ic` and simulating 1.97 us instead of 4.0 us failed the reset sample's residual check in the
   first row (HR still moving 0.2 mV per window, scratch, tt): the first row after the operating point is
