@@ -65,8 +65,10 @@ model` runs of the extracted column ("model bench") unless marked.
   s). Commit 788af11, with the changes above: 2217 s, exit 0, SIGNOFF PASS on all nine configurations
   (rows 1831 s, faults 318 s, pytest 183 passed), the same figures as db43581. This is over the 30
   minutes that CI aims at. The model bench adds about 280 s of one core per corner (half of it its own
-  two-row transistor run) and the flow about 170 s on two cores; the rows are bound by the cores (about
-  13,000 s of ngspice over eight). The project's CI ran commit e2130a4 in 1660 s against 1911 s here,
+  two-row transistor run) and the flow about 170 s on two cores; during the rows every core is busy (a
+  load average of 8.3 where it was read). The last run, on commit 792f033 (the plots and this note
+  added), took 2475 s (rows 1863 s, faults 550 s), exit 0, SIGNOFF PASS on all nine, the same row
+  figures: the fault stage varies with the load. The project's CI ran commit e2130a4 in 1660 s against 1911 s here,
   which puts this run near 1930 s there. Not cut further: what remains is the locked rows' benches
   (offset 30 samples, settle, steps, power-up and ramp at five corners) and the model's own run.
 - **Tried and dropped: one row for the model bench's transistor run.** Starting HS at the dark level
