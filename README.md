@@ -72,7 +72,7 @@ bit 4 of boost_len ignored by the sequencer (caught by seq_bench). A fifth, the 
 (caught by model_fd_step), is planted at release only, because its row runs the model bench at five
 corners.
 
-`signoff/pending` lists what is not built: the two-row shared pixel (later work in the specification).
+`signoff/pending` lists what is not met or not built: the CI time (2217-2475 s here, over the 30 minutes CI aims at) and the two-row shared pixel (later work in the specification).
 
 ## Use
 

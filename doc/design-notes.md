@@ -76,6 +76,11 @@ model` runs of the extracted column ("model bench") unless marked.
   first row (HR still moving 0.2 mV per window, scratch, tt): the first row after the operating point is
   not a settled row, which is why the channel benches discard it. The bench keeps two rows.
 
+- **The model bench's block decks hold the column with a voltage source.** To read the sink's and the
+  follower's currents and the column's admittance, iv.sp, sink.sp, ac.sp and out.sp force COL (and FD)
+  from bench sources with no source resistance; they are DC, AC and held-level characterisations, not
+  driven signals. Its transistor run (benches/model_settle.sp) drives the channel as the settle bench does.
+
 ### Sequencer bench and flow
 
 - **The sequencer hid unknown states from the reset test.** Its window comparators converted the count to
