@@ -110,10 +110,21 @@ def corner_text(folder, deck):
 RUN_LABEL = []
 
 
+def shown(path):
+    """A path as a title may carry it: relative to the working folder, else its last two parts.
+
+    A committed PNG must not name a folder of the machine that drew it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(Path(*path.parts[-2:])) if len(path.parts) > 1 else str(path)
+
+
 def source_line(spec, bench, netlist, corner="<corner>"):
     if RUN_LABEL:
         return f"{netlist} column, {RUN_LABEL[0]}"
-    return f"{netlist} column, run folders {spec}/{bench}/{corner}"
+    return f"{netlist} column, run folders {shown(spec)}/{bench}/{corner}"
 
 
 def same_netlist(runs, bench):
@@ -427,7 +438,8 @@ def draw_layout(run):
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
     ax.tick_params(labelsize=7.5)
-    ax.set_title(f"{LAYOUT_CELL} as drawn, {x1 - x0:.1f} x {y1 - y0:.1f} um\n{run['gds']}", fontsize=8.5)
+    where = RUN_LABEL[0] if RUN_LABEL else shown(run["gds"])
+    ax.set_title(f"{LAYOUT_CELL} as drawn, {x1 - x0:.1f} x {y1 - y0:.1f} um\n{where}", fontsize=8.5)
     fig.tight_layout()
     return fig
 

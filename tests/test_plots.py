@@ -126,3 +126,11 @@ def test_plots_refuse_and_write_nothing(tmp_path, sources, capsys, spoil):
     assert plots.main(args) != 0
     assert text in capsys.readouterr().err
     assert os.listdir(args[2]) == []
+
+
+def test_titles_carry_no_machine_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    inside = tmp_path / "build" / "layout" / "rcb_column.gds"
+    assert plots.shown(inside) == "build/layout/rcb_column.gds"
+    assert plots.shown("/elsewhere/deep/folder/rcb_column.gds") == "folder/rcb_column.gds"
+    assert plots.shown("rcb_column.gds") == "rcb_column.gds"
