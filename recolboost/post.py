@@ -19,6 +19,8 @@ FD_AFTER = 10e-9        # FD level taken this long before SHS falls (settled, as
 REF_BEFORE_SHR = 20e-9  # bias-line reference this long before SHR rises
 RESIDUAL_SPAN = 300e-9  # longest tail used for the HR residual
 DRIFT_SPAN = 300e-9     # FD drift window, ending FD_AFTER before SHS falls
+SLEW_SPAN = 2e-9        # the column's slope at the boost's end: over this span, ending
+SLEW_GAP = 1e-9         # this long before BST falls (BSTB, which pulls the boost gate down, leads it)
 
 
 class PostError(ValueError):
@@ -73,16 +75,32 @@ def _settle_channel(w, sfx):
                 settle=settle, residual=res, fd_step=step, fd_drift=drift)
 
 
+def boost_end(t, bst, col, t_tx, t_shs):
+    """The signal sample's boost end and the column's slope there.
+
+    The boost ends where BST falls through half its maximum, first after TX rises and before SHS
+    falls. The slope is the column's least-squares slope over the SLEW_SPAN that ends SLEW_GAP
+    before it, in V/s (negative while the column still falls). Returns (boost end after TX rising,
+    slope).
+    """
+    t_end = crossing(t, bst, _threshold(bst, "bst_b"), "fall", after=t_tx, before=t_shs)
+    t_stop = t_end - SLEW_GAP
+    return t_end - t_tx, drift_rate(t, col, t_stop - SLEW_SPAN, t_stop)
+
+
 def cmd_settle(w):
     """Settling with and without boost, from the boosted (_b) and boost-off (_n) channels.
 
-    Reads time and tx, shs, hs, hr, shr, fd of each channel, and vbn_b, vbb_b. fd_drift_mv_per_us is
-    the boosted FD's least-squares slope (negative when FD falls).
+    Reads time and tx, shs, hs, hr, shr, fd of each channel, and vbn_b, vbb_b, col_b and bst_b.
+    fd_drift_mv_per_us is the boosted FD's least-squares slope (negative when FD falls);
+    col_slew_at_boost_end_mv_per_ns is the boosted column's slope as its boost ends (negative while
+    it still falls).
     """
     t = w["time"]
     b = _settle_channel(w, "b")
     n = _settle_channel(w, "n")
-    vbn, vbb = _need(w, "vbn_b", "vbb_b")
+    vbn, vbb, col, bst = _need(w, "vbn_b", "vbb_b", "col_b", "bst_b")
+    t_end, slew = boost_end(t, bst, col, b["t_tx"], b["t_shs"])
     t_ref = b["t_shr_rise"] - REF_BEFORE_SHR
     exc_vbn = excursion(t, vbn, t_ref, b["t_shr_rise"], b["t_shs"])
     exc_vbb = excursion(t, vbb, t_ref, b["t_shr_rise"], b["t_shs"])
@@ -101,6 +119,8 @@ def cmd_settle(w):
         ("vbn_excursion_mv", exc_vbn * 1e3),
         ("vbb_excursion_mv", exc_vbb * 1e3),
         ("fd_drift_mv_per_us", b["fd_drift"] * 1e-3),
+        ("boost_end_ns", t_end * 1e9),
+        ("col_slew_at_boost_end_mv_per_ns", slew * 1e-6),
     ]
 
 

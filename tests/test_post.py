@@ -85,11 +85,20 @@ INOM_SLOPE = dict(b=1.0, n=2.0)   # uA per us
 FD_DRIFT = dict(b=-140.0, n=0.0)
 
 
-def settle_file(path, seed=1, still=True, drift=None):
+# The boosted column falls from TX rising as 1.5 V - COL_CURVE (t - t_tx)^2 / 2 (V/s^2), so its slope
+# is -COL_CURVE (t - t_tx); BST of the signal sample ends at cycle BOOST_END by default.
+COL_CURVE = 0.1e15
+BOOST_END = 90
+
+
+def settle_file(path, seed=1, still=True, drift=None, boost_end=BOOST_END, bst=True):
     drift = drift or {}
     rows = [0.0, ROW]
     spans = {s: [(r + c0 * 1e-8, r + c1 * 1e-8) for r in rows]
-             for s, (c0, c1) in dict(shr=(23, 80), tx=(84, 90), shs=(84, 190)).items()}
+             for s, (c0, c1) in dict(shr=(23, 80), tx=(84, 90), shs=(84, 190),
+                                     bst=(84, boost_end)).items()}
+    if not bst:  # a BST that never ends in the signal sample
+        spans["bst"] = [(ROW + 0.84e-6, 2 * ROW)]
     t_kick = [ROW + 0.33e-6, ROW + 0.93e-6, 0.5e-6]
     kick_breaks = [x for k in t_kick for x in (k - 10e-9, k, k + 10e-9)]
     shift = [ROW + 0.10e-6, ROW + 0.11e-6]     # a 1 mV bias shift before the reference instant
@@ -121,6 +130,8 @@ def settle_file(path, seed=1, still=True, drift=None):
             # both from the level 20 ns before SHR rises (after the 1 mV shift)
             vecs["vbn_b"] = kicks([3e-3, -5e-3, 50e-3])
             vecs["vbb_b"] = kicks([7e-3, -2e-3, 50e-3])
+            vecs["col_b"] = 1.5 - 0.5 * COL_CURVE * np.clip(t - t_tx, 0, None) ** 2
+            vecs["bst_b"] = gate(t, spans["bst"])
     return write_wrdata(path, vecs)
 
 
@@ -141,7 +152,16 @@ def settle_expected():
     exp["vbn_excursion_mv"] = 5.0
     exp["vbb_excursion_mv"] = 7.0
     exp["fd_drift_mv_per_us"] = FD_DRIFT["b"] * 1e-3
+    exp["boost_end_ns"] = (BOOST_END - 84) * 10.0
+    exp["col_slew_at_boost_end_mv_per_ns"] = col_slew(BOOST_END)
     return exp
+
+
+def col_slew(end_cycle):
+    """The synthetic column's slope in mV/ns at the middle of the 2 ns window that ends 1 ns before
+    BST falls (a parabola's least-squares slope over a window is its slope at the middle)."""
+    t_end = (end_cycle - 84) * 1e-8 + EDGE / 2   # after the column starts falling
+    return -COL_CURVE * (t_end - 2e-9) * 1e-6
 
 
 def test_settle_known_answers(tmp_path):
@@ -152,7 +172,8 @@ def test_settle_known_answers(tmp_path):
     exp = settle_expected()
     assert list(got) == ["settle_ns", "settle_noboost_ns", "boost_ratio", "hr_residual_mv",
                          "hr_residual_noboost_mv", "fd_step_mv", "fd_step_noboost_mv",
-                         "vbn_excursion_mv", "vbb_excursion_mv", "fd_drift_mv_per_us"]
+                         "vbn_excursion_mv", "vbb_excursion_mv", "fd_drift_mv_per_us",
+                         "boost_end_ns", "col_slew_at_boost_end_mv_per_ns"]
     for name, value in exp.items():
         tol = 0.02 if "residual" in name else 1e-3
         assert got[name] == pytest.approx(value, rel=tol), name
@@ -219,6 +240,30 @@ def test_settle_fails_without_fd_or_on_a_garbled_fd(tmp_path, capsys):
     Path(f).write_text("".join(lines))
     code, out, err = run_cli("settle", f)
     assert code != 0 and out == "" and "non-finite" in err
+
+
+@pytest.mark.parametrize("end_cycle", [90, 97])
+def test_settle_col_slew_at_boost_end(tmp_path, end_cycle):
+    """The slope is taken where BST falls, not where it rises (there the column is still), with
+    its sign: -5.85 mV/ns for a boost ending at cycle 90, -12.85 mV/ns at cycle 97."""
+    f = settle_file(tmp_path / "settle.txt", boost_end=end_cycle)
+    code, out, err = run_cli("settle", f)
+    assert code == 0, err
+    got = figures(out)
+    assert got["boost_end_ns"] == pytest.approx((end_cycle - 84) * 10.0, rel=1e-6)
+    assert got["col_slew_at_boost_end_mv_per_ns"] == pytest.approx(col_slew(end_cycle), rel=1e-3)
+    assert got["col_slew_at_boost_end_mv_per_ns"] < -5.0
+
+
+def test_settle_fails_without_a_boost_end(tmp_path, capsys):
+    f = settle_file(tmp_path / "settle.txt", bst=False)
+    fails_naming(capsys, "settle", f, "no fall crossing")
+    f = settle_file(tmp_path / "settle2.txt")
+    garble(f, 0, "bst_b", "bsx_b")
+    fails_naming(capsys, "settle", f, "bst_b")
+    f = settle_file(tmp_path / "settle3.txt")
+    garble(f, 0, "col_b", "cox_b")
+    fails_naming(capsys, "settle", f, "col_b")
 
 
 def test_settle_fails_when_hs_not_final(tmp_path, capsys):

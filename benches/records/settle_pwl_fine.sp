@@ -2,7 +2,7 @@ RecolBoost settle record on PWL controls, reltol 1e-6 (R6)
 * The settle bench with its controls from PWL sources through kit buffers in place of the co-simulated
 * sequencer (whose bridge edges stopped a tenfold tighter solver before), once at the bench's reltol
 * and once tenfold tighter; settle_ns must move by less than 2 %.
-.param vlogic=1.8 blen=6 qsig=14.2f
+.param vlogic=1.8 blen=6 qsig=14.2f txshift=0
 .include rcb_pwltop.spice
 * Light: the charge for a 500 mV FD step, integrated in the second row while TX is off (0.3-0.6 us of the
 * row). The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and
@@ -30,12 +30,14 @@ let hr_b = v(xb.xcol.hr)
 let fd_b = v(xb.xcol.xpix.fd)
 let vbn_b = v(xb.xcol.vbn)
 let vbb_b = v(xb.xcol.vbb)
+let col_b = v(colb)
+let bst_b = v(xb.xcol.bst)
 let tx_n = v(xn.txh)
 let shs_n = v(xn.xcol.shs)
 let shr_n = v(xn.xcol.shr)
 let hs_n = v(xn.xcol.hs)
 let hr_n = v(xn.xcol.hr)
 let fd_n = v(xn.xcol.xpix.fd)
-wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b tx_n shs_n shr_n hs_n hr_n fd_n
+wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b col_b bst_b tx_n shs_n shr_n hs_n hr_n fd_n
 .endc
 .end
