@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 
 include rtl/seq.mk
 
-.PHONY: setup sim plots layout test pytest signoff crossings records clean
+.PHONY: setup sim plots layout test pytest signoff crossings records skew-record clean
 
 # sequencer image for ngspice's d_cosim
 setup: seq
@@ -53,6 +53,11 @@ RECORDS := signoff/records/recolboost-records.toml
 records: seq layout
 	$(SIGNOFF) sim $(RECORDS) sink --schematic --corner tt --at blen=0,6,31 --out build/records/sink
 	$(SIGNOFF) sim $(RECORDS) settle_pwl settle_pwl_fine --corner tt --out build/records/solver
+
+# settle against TX edge skew (R19), outside CI: settle_ns must move by less than 2 % for +-1 ns
+skew-record: seq layout
+	$(SIGNOFF) sim $(RECORDS) settle_skew --corner tt,ss_hot --at txshift=-1n,0,1n -j 2 \
+	  --out build/records/skew
 
 clean:
 	rm -rf build

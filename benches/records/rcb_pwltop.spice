@@ -11,4 +11,4 @@ RDLS vdls_s vdls 0.5
 CDDA vdda 0 100p
 CDL vdl 0 20p
 CDLS vdls 0 20p
-XSEQ rst_l tx_l sel_l bst_l shr_l shs_l vdls 0 rcb_pwlseq
+XSEQ rst_l tx_l sel_l bst_l shr_l shs_l vdls 0 rcb_pwlseq blen={blen} txshift={txshift}

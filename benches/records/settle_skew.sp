@@ -1,0 +1,45 @@
+RecolBoost settle record against TX edge skew (R19)
+* The settle bench on PWL controls from kit buffers, with both TX pulses moved by txshift against
+* every other control (run at -1, 0 and +1 ns with --at); settle_ns must move by less than 2 %.
+.param vlogic=1.8 blen=6 qsig=14.2f txshift=0
+.include rcb_pwltop.spice
+
+* light, as in the settle bench
+.param k_tt=1.038 k_cold=1.087 k_ss=1.060 k_ff=0.991
+BL1 sb 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
+BL2 sn 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
+
+* boosted channel and boost-off copy, as in the settle bench
+XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
+XBOFF 0 0 0 vdls vdls bst_off sky130_fd_sc_hd__buf_2
+XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harness
+
+* solver, as in the settle bench
+.options reltol=1e-5 method=gear gmin=1e-15
+.tran 0.2n 4.1u 0 1n
+
+* waveforms for recolboost.post settle
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+let tx_b = v(xb.txh)
+let shs_b = v(xb.xcol.shs)
+let shr_b = v(xb.xcol.shr)
+let hs_b = v(xb.xcol.hs)
+let hr_b = v(xb.xcol.hr)
+let fd_b = v(xb.xcol.xpix_fd)
+let vbn_b = v(xb.xcol.vbn)
+let vbb_b = v(xb.xcol.vbb)
+let col_b = v(colb)
+let bst_b = v(xb.xcol.bst)
+let tx_n = v(xn.txh)
+let shs_n = v(xn.xcol.shs)
+let shr_n = v(xn.xcol.shr)
+let hs_n = v(xn.xcol.hs)
+let hr_n = v(xn.xcol.hr)
+let fd_n = v(xn.xcol.xpix_fd)
+wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b col_b bst_b tx_n shs_n shr_n hs_n hr_n fd_n
+.endc
+.end
