@@ -4,11 +4,16 @@ RecolBoost model settle bench
 * light, as in the settle bench
 .param k_tt=1.038 k_cold=1.087 k_ss=1.060 k_ff=0.991
 BL1 sb 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
-* the settle bench's boosted channel alone
+BL2 sn 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
+* the settle bench's two channels
+* Its boost-off copy loads the sequencer's kit buffers as there, so the controls' edges are the settle
+* bench's; only the boosted channel is read.
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
+XBOFF 0 0 0 vdls vdls bst_off sky130_fd_sc_hd__buf_2
+XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harness
 * gmin 1e-15, as in the settle bench (FD's junction gmin would read as a tail)
 .options reltol=1e-5 method=gear gmin=1e-15
-.tran 0.2n 4.0u 0 1n
+.tran 0.2n 4.1u 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

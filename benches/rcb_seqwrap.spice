@@ -1,6 +1,6 @@
 * Row sequencer co-simulation wrapper (not part of the IP)
 
-.subckt rcb_seqwrap CLK RSTN RST_L TX_L SEL_L BST_L SHR_L SHS_L VDL VSS params: blen=8
+.subckt rcb_seqwrap CLK RSTN RST_L TX_L SEL_L BST_L SHR_L SHS_L VDL VSS params: blen=6
 
 * boost_len[4:0] strap
 * Bit k of blen (boost cycles, 0 to 31) pulls BLk to VDL or VSS through 1 kohm, the other side 1 Tohm.
