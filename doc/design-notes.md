@@ -176,7 +176,11 @@ model` runs of the extracted column ("model bench") unless marked.
   reset level and holds FD there through the reset device, whose row line a noiseless 1 Gohm resistor
   sets; it finds the devices by their terminals, so it runs on the schematic and on the extracted netlist
   alike. Extracted, tt, CI run: 162.7 uV (column 110.6, hold caps 91.0, select 26.0, output pair 72.7), FD at
-  2.907 V; 32 device parts are left out (the on-switches and the reset line), printed as a note.
+  2.907 V; 32 device parts are left out, printed as a note: the '.id' (channel thermal) parts that this kit
+  gives as NaN for a fully-on nfet_g5v0d10v5, here the on NMOS pull-downs of the six level shifters and of
+  the RST driver and the boost leg's gate pull-down (XOFF), none of them in the signal path. An earlier
+  note called them the on-switches and the reset line, which are taken out of the sum and added by hand;
+  corrected after the review (R20).
 
 ### Settling measurement
 
