@@ -21,7 +21,9 @@ CLINB inb 0 20f
 XDUT in vdrv 0 rsth rcb_rstdrv
 
 * row line and one pixel reset transistor, its source on 5 fF for FD
-CROW rsth 0 1p
+* crow: the row line, 1 pF for 320 columns; the range rows run 0.7 and 1.3 pF.
+.param crow=1p
+CROW rsth 0 {crow}
 XMRST vdda rsth fd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 CFD fd 0 5f
 
@@ -47,6 +49,20 @@ meas tran qdrv integ i(VDRV_SRC) from=$&tp0 to=$&tp1
 let bu = vdd_v - v(xdut.b)
 meas tran rstdrv_b_under_v max bu from=$&tp0 to=$&tp1
 meas tran rstdrv_b_max_v max v(xdut.b) from=0 to=4.1u
+* stress bound
+* The largest difference between any two of the driver's nodes at one time, the highest node less
+* the lowest, so an upper bound of every terminal pair (gate, drain, source, body) of every device.
+* Its nodes: VDDA, VSS, IN, RSTH and every inner net on metal. The series nodes NS, LS1, PS1 and ES1
+* (diffusion between two gates) lie between their stacks' levels and are left out.
+let smax = v(rsth)
+let smin = v(rsth)
+foreach nd vdrv in xdut.b xdut.d xdut.g3 xdut.g4 xdut.dlb xdut.dl xdut.dli xdut.n1 xdut.ib xdut.p1 xdut.lb xdut.da xdut.dc xdut.en xdut.ei xdut.eb
+  let smax = (smax + v($nd) + abs(smax - v($nd)))/2
+  let smin = (smin + v($nd) - abs(smin - v($nd)))/2
+end
+let smin = (smin - abs(smin))/2
+let spread = smax - smin
+meas tran rstdrv_stress_v max spread from=0 to=4.1u
 let lift = rsth_high_v - vdd_v
 let vlh = vdd_v + 0.5*lift
 meas tran t_lift when v(rsth)=$&vlh rise=2
