@@ -16,7 +16,7 @@ XCD N1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Inverter on the slow ramp, L = 1 to limit its crowbar current while N1 passes mid-rail.
 XMD2N DLI N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMD2P DLI N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* Squaring inverter for DLB, driving the MPS gate (~20 fF) and MPG3/MNG3 in under 1 ns.
+* Squaring inverter for DLB, driving the MPS gate (~20 fF) and MD4 in under 1 ns.
 XMD3N DLB DLI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMD3P DLB DLI VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
 * DL, minimum size for its loads (one NAND and two NOR inputs).
@@ -37,7 +37,8 @@ XMP1D P1 DL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps
 
 * LB = NAND(IN, DL), the lift window
 * LB is low from DL rising to IN falling.
-* Series NMOS of W = 1 each pull down about as well as one 0.5 um device, enough for one inverter.
+* Series NMOS of W = 1 each pull down about as well as one 0.5 um device, enough for the DA inverter
+* and the small MPG3/MNG3 inverter.
 XML1 LB IN LS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XML2 LS1 DL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * Parallel PMOS of W = 1, so LB rises fast when IN falls and starts D's fall at once.
@@ -72,18 +73,23 @@ XMF2N EB EI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd
 XMF2P EB EI VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * boosted domain
-* B is the cell's highest node, peaking with RSTH below 5.0 V at ff_hot (the bench prints it). The
-* n-well of MPG3, MPG4, MPC, MPR and MPS is therefore tied to B, one well in its own guard ring.
-* MPG3 and MNG3 invert DLB on B, so G3 is B while DL is high (MPC off while boosted), else VSS.
-* Minimum size, as the load is the MPC gate (~5 fF), charged before D lifts B.
-XMPG3 G3 DLB B B sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMNG3 G3 DLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* B is the cell's highest node, peaking with RSTH below 5.0 V over the 0.7 to 1.3 pF row lines (the
+* bench prints both). The n-well of MPG3, MPG4, MPC, MPR and MPS is therefore tied to B, one well in
+* its own guard ring.
+* MPG3 and MNG3 invert LB on B, so G3 is B in the lift window (MPC off while boosted), else VSS.
+* MPC turns on when IN falls, while D falls, not 6 to 16 ns later with DL: the charge that the clamp
+* took from B would otherwise leave B 0.71 V under VDDA (ff, 85 C, 3.6 V, high MIM, 0.7 pF line,
+* schematic), forward-biasing the VDDA sources of MPC and MPR into B's well.
+* Minimum size: the load is the MPC gate (~25 fF), charged two gates before D starts to rise.
+XMPG3 G3 LB B B sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMNG3 G3 LB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * MPG4 and MNG4 invert P1 on B, so G4 is VSS in phase 1 only (MPR on), else B.
 * PMOS W = 1 pulls the MPR gate (~15 fF) up to B within ~1 ns when DL rises, before D is lifted.
 XMPG4 G4 P1 B B sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMNG4 G4 P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* MPC holds B at VDDA while not boosted. It only replaces B's small losses, so W = 2.
-XMPC B G3 VDDA B sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* MPC holds B at VDDA while not boosted. W = 10 refills the clamp's charge while D falls, so B
+* stays within 0.19 V of VDDA (W = 2: 0.48 V under it; same corner and line, schematic).
+XMPC B G3 VDDA B sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 * MPR charges RSTH to VDDA in phase 1, ~1 kohm at W = 8 on ~1.05 pF (tau ~1 ns) in a phase of at
 * least 15 ns. Its bulk is on B, since RSTH rises above VDDA in phase 2.
 XMPR RSTH G4 VDDA B sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
@@ -93,10 +99,20 @@ XMPS RSTH DLB B B sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 * MPD holds RSTH at VSS while IN is low and pulls 1 pF from VDDA to VSS in ~5 ns at W = 2.
 XMPD RSTH EB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
+* clamp
+* A diode-connected NMOS from B to VDDA, its body on VSS. The body effect (source at VDDA) puts its
+* threshold near 1.2 V: its knee (1 uA) is 1.00 V above VDDA at ff 85 C 3.6 V and 1.28 V at fs -20 C
+* 3.0 V, with a steep subthreshold side: 10 nA at 0.85 V over VDDA (ss 85 C), so on a 1.3 pF line at
+* ss 85 C, 3.0 V, low MIM the lift droops 1.6 mV in the pulse (extracted). W = 40 takes the excess
+* lift charge within D's edge: at ff 85 C, 3.6 V, high MIM on a 0.7 pF line the widest pair of nodes
+* peaks at 4.90 V (extracted; W = 20: 4.95 V, schematic).
+XMCLAMP B B VDDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
+
 * boost capacitor
 * Lifting D from VSS to VDDA lifts B and RSTH by k VDDA, k = C_B / (C_B + C_L + parasitics), as in the
 * course notes, section "Boosting". The top plate (c0) is B, the driven bottom plate (c1, metal3) D.
-* 15.2 x 15.2 um, ~0.47 pF, gives k ~0.30 against the 1 pF row line: a lift of at least 0.8 V at the
-* low-cap corner and VDDA 3.0 V (k ~0.27), with RSTH below 5.0 V at high cap and VDDA 3.6 V (k ~0.33).
-XCB B D sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+* 17.6 x 17.6 um, ~0.64 pF, for a lift of at least 0.8 V on a 1.3 pF line at low MIM and VDDA 3.0 V:
+* 0.860 V at ss 85 C (extracted). On a 0.7 pF line at high MIM and VDDA 3.6 V the clamp holds the
+* peak.
+XCB B D sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 .ends rcb_rstdrv

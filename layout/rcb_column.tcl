@@ -93,7 +93,9 @@ proc draw_rcb_column {} {
     set y_bls [+ $y_r3 4.5]
     set y_r4 [+ $y_r3 20.3]
     set y_r5 [+ $y_r4 30.305 2.0]
-    set y_r6 [+ $y_r5 18.5]
+    set rd_w [dict get $::rcb_rstdrv_outline width]
+    set rd_h [dict get $::rcb_rstdrv_outline height]
+    set y_r6 [+ $y_r5 $rd_h 2.445]
     set H [+ $y_r6 13.63]
     set y_pix [- $H 10.0]
 
@@ -139,12 +141,13 @@ proc draw_rcb_column {} {
     # away from PD.
     set ls_rails [list VSS 0 1.015 VDDA 11.62 12.32 VDL 12.715 13.63]
     set straps [dict create VSS $s_vss VDDA $s_vdda VDL $s_vdl]
+    set rd_rails [list VSS 0 1.015 VDDA {*}[dict get $::rcb_rstdrv_outline vdda]]
     set leaves [list $op {VSS 0 1.015 VDDA 41.4 42.1} {l r} 56.2 \
         $sh {VSS 0 1.015 VDDA 53.85 54.55} {l r} 76.6 \
         $lshr $ls_rails l 25.12  $lshs $ls_rails r 25.12 \
         $sink {VSS 0 1.015} l $w_sink  $lbst $ls_rails r 25.12 \
         $bias {VSS 0 1.015} l 37.275  $bias {VDDA 28.155 28.855} {l r} 37.275 \
-        $lrst $ls_rails l 25.12  $rd {VSS 0 1.015 VDDA 14.065 14.765} r 48.925 \
+        $lrst $ls_rails l 25.12  $rd $rd_rails r $rd_w \
         $ltx $ls_rails l 25.12  $lsel $ls_rails r 25.12]
     foreach {inst rails sides width} $leaves {
         foreach {net v1 v2} $rails {
@@ -294,10 +297,10 @@ proc draw_rcb_column {} {
 
     # RSTH
     # Out to its port on the right, and up and over to the pixel's left edge.
-    lassign [pt $rd 48.675 4.865] x_rh y_rh
-    set x_rh_a [+ $x_rd 48.925 0.955]
+    lassign [pt $rd [- $rd_w 0.25] [dict get $::rcb_rstdrv_outline rsth]] x_rh y_rh
+    set x_rh_a [+ $x_rd $rd_w 0.955]
     set x_rh_b [- $x_pix 1.8]
-    set y_rh_track [+ $y_r5 17.3]
+    set y_rh_track [+ $y_r5 $rd_h 1.245]
     set y_rst [lindex [pt $pix 0 4.95] 1]
     wire m2 0.3 [list $x_rh $y_rh [- $W 0.15] $y_rh]
     via m2 m3 $x_rh_a $y_rh

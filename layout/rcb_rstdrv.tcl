@@ -11,18 +11,21 @@ proc draw_rcb_rstdrv {} {
 
     # rows, tracks and rails
     # MD1S (L = 20) lies under the NMOS row. The PMOS row is at most 2.5 um tall, with the B
-    # bar, the B ring's top side and the VDDA rail above it.
+    # bar, the B ring's top side and the VDDA rail above it, then the clamp's row and its own
+    # B bar. Track t7 carries LB to the MPG3/MNG3 inverter.
     set y_md1s [+ $edge 1.3]
     set y_nmos [+ $edge 3.35]
     set tracks {}
-    for {set k 0} {$k < 7} {incr k} {lappend tracks [+ $y_nmos 1.3 [* 0.7 $k]]}
-    lassign $tracks t0 t1 t2 t3 t4 t5 t6
-    set y_pmos [+ $t6 1.3]
+    for {set k 0} {$k < 8} {incr k} {lappend tracks [+ $y_nmos 1.3 [* 0.7 $k]]}
+    lassign $tracks t0 t1 t2 t3 t4 t5 t6 t7
+    set y_pmos [+ $t7 1.3]
     set y_pmos_top [+ $y_pmos 2.5]
     set y_b [+ $y_pmos_top 0.605]
     set y_vdda [+ $y_pmos_top 1.55]
     set y_vss [+ $edge [/ $ring 2.0]]
-    set height [on_grid [+ $y_vdda 1.64]]
+    set y_clamp [+ $y_vdda 3.3]
+    set y_b2 [+ $y_clamp 1.0]
+    set height [on_grid [+ $y_b2 1.55]]
 
     # delay, MD1N over the left end of MD1S
     set A [pair [+ $edge 1.3] $y_nmos $y_pmos \
@@ -83,8 +86,8 @@ proc draw_rcb_rstdrv {} {
 
     # boosted domain
     # The B well starts 2 um (nwell.8) right of the VDDA well, the B ring's left side
-    # between them. MPR (W = 8) and MPS (W = 10) in four fingers for the 2.5 um PMOS row,
-    # MPD (W = 2) in two for the 1 um NMOS row, under MPS.
+    # between them. MPC (W = 10), MPR (W = 8) and MPS (W = 10) in four fingers for the 2.5 um
+    # PMOS row, MPD (W = 2) in two for the 1 um NMOS row, under MPS.
     set well_a [list [- [dict get [dict get $A p] x0] 0.4] [+ [dict get $M next] 0.4]]
     set x_bring [+ [lindex $well_a 1] 0.8]
     set well_b0 [+ [lindex $well_a 1] 2.0]
@@ -93,7 +96,7 @@ proc draw_rcb_rstdrv {} {
     set G4 [pair [+ [dict get $G3 next] $gap] $y_nmos $y_pmos \
         {MNG4 nfet_g5v0d10v5 0.42 0.5 1} {MPG4 pfet_g5v0d10v5 1 0.5 1}]
     set mpc [dict get [pair [+ [dict get $G4 next] $gap] $y_nmos $y_pmos {} \
-        {MPC pfet_g5v0d10v5 2 0.5 1}] p]
+        {MPC pfet_g5v0d10v5 2.5 0.5 4}] p]
     set R [pair [+ [dict get $mpc x1] 0.165 $gap] $y_nmos $y_pmos {} \
         {MPR pfet_g5v0d10v5 2 0.5 4}]
     set S [pair [+ [dict get $R next] $gap] $y_nmos $y_pmos \
@@ -103,6 +106,14 @@ proc draw_rcb_rstdrv {} {
     set mpd [dict get $S n]
     set well_b1 [+ [dict get $S next] 1.16]
     set width [on_grid [+ $well_b1 0.5 $ring $edge]]
+
+    # clamp
+    # MCLAMP (W = 40) in sixteen fingers of 2.5 um, above the VDDA rail on the substrate,
+    # its sources down to the rail, its drains and gate up to a second B bar. Its source
+    # columns 10, 12 and 14 meet MPR's VDDA columns at the rail.
+    set x_cl [- [lindex [dict get $mpr cols] 0] 0.145 [* 10 0.79]]
+    set mcl [transistor MCLAMP nfet_g5v0d10v5 2.5 0.5 16 $x_cl $y_clamp up]
+    set x_clg [+ [lindex [dict get $mcl cols] end] 0.5]
     puts "rcb_rstdrv: wiring, cell [format %.3f $width] x [format %.3f $height] um"
 
     # capacitors
@@ -110,7 +121,7 @@ proc draw_rcb_rstdrv {} {
     # plate (B) tapped on the right onto the B bar. XCD sits bottom left, its bottom plate on
     # the VSS rail. A top plate's metal3 island keeps 1.34 um from the capacitor (capm.11,
     # capm.2b).
-    set cb [capacitor XCB 15.2 15.2 [- $well_b1 2.0 15.2] 0.4 1]
+    set cb [capacitor XCB 17.6 17.6 [- $well_b1 2.0 17.6] 0.4 1]
     set xcd [capacitor XCD 5 5 1.2 0.45]
     set x_b_tap [+ [lindex [dict get $cb capm] 2] 1.7]
     set x_d_via [- [lindex [dict get $cb capm] 0] 0.6]
@@ -152,14 +163,33 @@ proc draw_rcb_rstdrv {} {
     tie_sources $me34 $y_vss
 
     # boosted domain to the B bar and the VDDA rail
-    foreach {dev i} [list [dict get $G3 p] 1 [dict get $G4 p] 1 $mpc 0 $mps 0 $mps 2 $mps 4] {
+    foreach {dev i} [list [dict get $G3 p] 1 [dict get $G4 p] 1 $mpc 1 $mpc 3 $mps 0 $mps 2 \
+            $mps 4] {
         column $dev $i $y_b
         via m1 m2 [lindex [dict get $dev cols] $i] $y_b
     }
-    foreach {dev i} [list $mpc 1 $mpr 0 $mpr 2 $mpr 4] {
+    foreach {dev i} [list $mpc 0 $mpc 2 $mpc 4 $mpr 0 $mpr 2 $mpr 4] {
         column $dev $i $y_vdda
         via m1 m2 [lindex [dict get $dev cols] $i] $y_vdda
     }
+
+    # clamp to the VDDA rail and the second B bar
+    # The right B tap's column runs on up across the VDDA rail to the second bar.
+    foreach i [sources $mcl] {
+        column $mcl $i $y_vdda
+        via m1 m2 [lindex [dict get $mcl cols] $i] $y_vdda
+    }
+    foreach i [drains $mcl] {
+        column $mcl $i $y_b2
+        via m1 m2 [lindex [dict get $mcl cols] $i] $y_b2
+    }
+    set y_clg [gate $mcl $x_clg]
+    segment m1 $x_clg $y_clg $x_clg $y_b2 0.23
+    via m1 m2 $x_clg $y_b2
+    set x_b_link [- $well_b1 0.555]
+    segment m1 $x_b_link $y_b $x_b_link $y_b2 0.23
+    via m1 m2 $x_b_link $y_b2
+    segment m2 [lindex [dict get $mcl cols] 1] $y_b2 $x_b_link $y_b2 0.5
 
     # MD1S gate to VDDA
     rectangle poly [- $x_md1s_gate 0.165] [+ $y_md1s 0.05] [+ $x_md1s_gate 0.165] [+ $y_md1s 0.545]
@@ -172,7 +202,7 @@ proc draw_rcb_rstdrv {} {
 
     # terminals by net
     foreach {s out in} [list $B DLI N1  $C DLB DLI  $D DL DLB  $E IB IN  $H DA LB  $I DC DA \
-                            $J D DC  $L EI EN  $M EB EI  $G3 G3 DLB  $G4 G4 P1] {
+                            $J D DC  $L EI EN  $M EB EI  $G3 G3 LB_B  $G4 G4 P1] {
         foreach dev [list [dict get $s n] [dict get $s p]] {
             dict lappend terminals $out [drain_terminal $dev]
             dict lappend terminals $in [gate_terminal $dev]
@@ -204,9 +234,14 @@ proc draw_rcb_rstdrv {} {
     # nets on tracks
     # Left-edge assignment under the vertical constraints (a gate and a drain of two nets at
     # one x) puts LB below IN below EN and EB below DLB. N1 is high enough to clear XCD.
+    # LB steps up to t7 between MA1 and MA2 for the MPG3/MNG3 inverter (LB_B).
+    set x_ma1 [lindex [dict get [dict get $H n] cols] end]
+    set x_lb_step [on_grid [/ [+ $x_ma1 [dict get $I xd]] 2.0]]
+    dict lappend terminals LB_B [list $x_lb_step $t1]
+    via m1 m2 $x_lb_step $t1
     set track [dict create DLI $t0 DL $t0 EI $t0 G3 $t0 RSTH $t0 IB $t1 LB $t1 DC $t1 \
-        EB $t1 IN $t2 G4 $t2 DLB $t3 N1 $t4 P1 $t4 DA $t5 D $t5 EN $t6]
-    set reach [dict create IN 0 RSTH $width D $x_d_via]
+        EB $t1 IN $t2 G4 $t2 DLB $t3 N1 $t4 P1 $t4 DA $t5 D $t5 EN $t6 LB_B $t7]
+    set reach [dict create IN 0 RSTH $width D $x_d_via LB $x_lb_step]
     dict for {name y} $track {
         net $y [dict get $terminals $name] [expr {[dict exists $reach $name] ? \
             [dict get $reach $name] : {}}]
@@ -225,9 +260,26 @@ proc draw_rcb_rstdrv {} {
     via_row 0.8 [- $width 0.8] $y_vss
     via_row [+ [lindex $well_a 0] 0.5] [- [lindex $well_a 1] 0.5] $y_vdda
 
+    # net names
+    # Inner nets labelled on their tracks, so that a bench can probe them on any drawing.
+    dict for {name y} $track {
+        if {$name in {IN RSTH LB_B}} continue
+        set xs [lmap t [dict get $terminals $name] {lindex $t 0}]
+        if {[dict exists $reach $name]} {lappend xs [dict get $reach $name]}
+        set x [+ [min {*}$xs] 0.4]
+        box values $x $y $x $y
+        label $name FreeSans 0.3um 0 0 0 c metal2
+    }
+    box values [+ $well_b0 0.955] $y_b [+ $well_b0 0.955] $y_b
+    label B FreeSans 0.3um 0 0 0 c metal2
+
     # pins, in the schematic's order
     pin IN input 0 [- $t2 0.25] 0.5 [+ $t2 0.25]
     pin VDDA power 0 [- $y_vdda 0.35] $width [+ $y_vdda 0.35]
     pin VSS ground 0 0 $width [+ $edge 0.8]
     pin RSTH output [- $width 0.5] [- $t0 0.25] $width [+ $t0 0.25]
+
+    # outline and rails for the column
+    set ::rcb_rstdrv_outline [dict create width $width height $height \
+        vdda [list [- $y_vdda 0.35] [+ $y_vdda 0.35]] rsth $t0]
 }
