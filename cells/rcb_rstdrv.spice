@@ -104,8 +104,8 @@ XMPD RSTH EB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * threshold near 1.2 V: its knee (1 uA) is 1.00 V above VDDA at ff 85 C 3.6 V and 1.28 V at fs -20 C
 * 3.0 V, with a steep subthreshold side: 10 nA at 0.85 V over VDDA (ss 85 C), so on a 1.3 pF line at
 * ss 85 C, 3.0 V, low MIM the lift droops 1.6 mV in the pulse (extracted). W = 40 takes the excess
-* lift charge within D's edge: at ff 85 C, 3.6 V, high MIM on a 0.7 pF line the widest pair of nodes
-* peaks at 4.90 V (extracted; W = 20: 4.95 V, schematic).
+* lift charge within D's edge: at ff, 3.6 V, high MIM on a 0.7 pF line the widest pair of nodes
+* peaks at 4.90 V at 85 C and 4.97 V at -20 C (extracted; W = 20: 4.95 V at 85 C, schematic).
 XMCLAMP B B VDDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
 
 * boost capacitor
