@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 
 include rtl/seq.mk
 
-.PHONY: setup sim plots layout test pytest signoff crossings records clean
+.PHONY: setup sim plots layout test pytest signoff crossings records ppd-record clean
 
 # sequencer image for ngspice's d_cosim
 setup: seq
@@ -53,6 +53,10 @@ RECORDS := signoff/records/recolboost-records.toml
 records: seq layout
 	$(SIGNOFF) sim $(RECORDS) sink --schematic --corner tt --at blen=0,6,31 --out build/records/sink
 	$(SIGNOFF) sim $(RECORDS) settle_pwl settle_pwl_fine --corner tt --out build/records/solver
+
+# two identical channels on the bench photodiode, outside CI
+ppd-record: seq layout
+	$(SIGNOFF) sim $(RECORDS) ppd_pair --corner tt --out build/records/ppd
 
 clean:
 	rm -rf build

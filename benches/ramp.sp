@@ -1,21 +1,18 @@
 RecolBoost ramp bench
-.param vlogic=1.8 blen=6 q100=3.0f
+.param vlogic=1.8 blen=6 i100=1.724n
 .include rcb_top.spice
 
 * light
-* Charge per row, integrated while TX is off (0.3 to 0.6 us of each row). The FD steps are ~300 mV in
-* row 0 (discarded), then ~0, 100, 200, 300, 400, 500 and 250 mV, over the 500 mV signal swing.
-* The transfer gate's own pedestal (~90 to 230 mV with the corner) comes on top in every row, so the
-* fit takes each row's measured FD step as its x.
-IL s 0 pwl(0 0
-+ 350n 0 351n {q100*3/300n} 650n {q100*3/300n} 651n 0
-+ 2350n 0 2351n {q100*0/300n} 2650n {q100*0/300n} 2651n 0
-+ 4350n 0 4351n {q100*1/300n} 4650n {q100*1/300n} 4651n 0
-+ 6350n 0 6351n {q100*2/300n} 6650n {q100*2/300n} 6651n 0
-+ 8350n 0 8351n {q100*3/300n} 8650n {q100*3/300n} 8651n 0
-+ 10350n 0 10351n {q100*4/300n} 10650n {q100*4/300n} 10651n 0
-+ 12350n 0 12351n {q100*5/300n} 12650n {q100*5/300n} 12651n 0
-+ 14350n 0 14351n {q100*2.5/300n} 14650n {q100*2.5/300n} 14651n 0)
+* A current through each whole row, changed near the end of each transfer (cycle 88, TX falls at 90),
+* once the well is empty: what arrives while TX is open goes straight to FD, so a row's charge is its
+* current times the 2 us row and none of it lands in the next row. I100 gives a 100 mV FD step. The FD
+* steps are ~280 mV in row 0 (discarded, 0.93 us of light), then 0, 100, 200, 300, 400, 500 and 250 mV.
+* The dark row's step (fd_dark_step_mv) is the transfer gate's own charge: the electrons that the closing
+* gate pushed into the well after row 0's transfer come back at row 1's, and the gate's feed-through
+* cancels between its rising and falling edges, so it is a few mV at most.
+IL s 0 pwl(0 {i100*6} 955n {i100*6} 956n 0 2955n 0 2956n {i100} 4955n {i100} 4956n {i100*2}
++ 6955n {i100*2} 6956n {i100*3} 8955n {i100*3} 8956n {i100*4} 10955n {i100*4} 10956n {i100*5}
++ 12955n {i100*5} 12956n {i100*2.5} 14955n {i100*2.5} 14956n 0)
 
 * one channel
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness

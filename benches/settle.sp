@@ -1,16 +1,17 @@
 RecolBoost settle bench
-.param vlogic=1.8 blen=6 qsig=14.2f
+.param vlogic=1.8 blen=6 isig=8.62n
 .include rcb_top.spice
 
 * light
-* The charge for a 500 mV FD step in the second row, while TX is off (0.3 to 0.6 us). The first row
-* is dark, so the hold cap and the column swing the whole step, the harder case for settling.
-* FD's capacitance and the pedestal move with the corner (450 to 505 mV for one charge), so the charge
-* is scaled per corner from this bench's fd_step_mv, the corners told apart by temperature and supply.
-.param k_tt=1.038 k_cold=1.087 k_ss=1.060 k_ff=0.991
+* A current through the second row for a 500 mV FD step, from near the end of the first row's transfer
+* (cycle 88, once the well is empty) to the same point of the second's, so its charge is the current
+* times 2 us. The first row is dark, so the hold cap and the column swing the whole step, the harder case
+* for settling. FD's capacitance moves a little with the corner, so the current is scaled per corner
+* from this bench's fd_step_mv, the corners told apart by temperature and supply.
+.param k_tt=1 k_cold=1 k_ss=1 k_ff=1
 * A pwl in a B-source extrapolates past its last point, hence the point at 1 s.
-BL1 sb 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
-BL2 sn 0 I = {qsig/300n}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 2.35e-6, 0, 2.351e-6, 1, 2.65e-6, 1, 2.651e-6, 0, 1, 0)
+BL1 sb 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)
+BL2 sn 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)
 
 * boosted channel
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness

@@ -1,14 +1,16 @@
 RecolBoost steps bench
-.param vlogic=1.8 blen=6 q500=14.5f
+.param vlogic=1.8 blen=6 i500=8.62n
 .include rcb_top.spice
 
 * light
-* Charge per row, integrated while TX is off (0.3 to 0.6 us of each row). The rows are dark
-* (discarded), dark, 500 mV, dark, 100 mV and 250 mV. A dark row still moves FD by the pedestal.
-IL s 0 pwl(0 0
-+ 4350n 0 4351n {q500/300n} 4650n {q500/300n} 4651n 0
-+ 8350n 0 8351n {q500*0.2/300n} 8650n {q500*0.2/300n} 8651n 0
-+ 10350n 0 10351n {q500*0.5/300n} 10650n {q500*0.5/300n} 10651n 0)
+* A current through each whole row, changed near the end of each transfer (cycle 88, TX falls at 90),
+* once the well is empty, so a row's charge is its current times the 2 us row. I500 gives a 500 mV FD
+* step. The rows are dark (discarded), dark, 500 mV, dark, 100 mV and 250 mV: rows 1 and 3 are true
+* dark rows after a dark and after a lit row. Their FD steps (fd_dark_after_dark_mv and
+* fd_dark_after_lit_mv) are the transfer gate's own charge: the gate's feed-through cancels between
+* its edges, and after a lit row the few electrons that the closing gate pushed into the well come back.
+IL s 0 pwl(0 0 2955n 0 2956n {i500} 4955n {i500} 4956n 0 6955n 0 6956n {i500*0.2}
++ 8955n {i500*0.2} 8956n {i500*0.5} 10955n {i500*0.5} 10956n 0)
 
 * one channel
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness

@@ -92,6 +92,11 @@ proc draw_rcb_pixel {} {
 
     # gates to row lines
     via m1 m2 $x_tx_gate $y_tx
+    # A metal1 bar on TX's gate between its PD and FD contacts, up past the diffusion: TX sits at
+    # VSS while the well fills and the column is sampled, so the PD contact, which swings ~1.4 V with
+    # a full-scale light through the row, couples into FD through it 0.025 fF, not 0.054 fF (pixel
+    # extracted alone; 0.048 against 0.077 fF in the column).
+    segment m1 [lindex [dict get $tx gates] 0] $y_tx [lindex [dict get $tx gates] 0] [+ $y_top 0.5] 0.14
     segment m1 $x_rst_gate $y_tx $x_rst_gate $y_rst 0.23
     via m1 m2 $x_rst_gate $y_rst
     set x_sel_gate [lindex $c_sel 2]

@@ -77,8 +77,7 @@ def _buffer(name, source, out):
 
 
 def common(header, probe, root, vdd, vlogic):
-    return noise_common(header, probe, root, vdd, vlogic, column="fd sfs rcb_column_probe",
-                        photodiode="VPIN vpin 0 1.2\nRPD pd vpin 1meg")
+    return noise_common(header, probe, root, vdd, vlogic, column="fd sfs rcb_column_probe")
 
 
 def pulse(name, vlogic, t_on, t_off):

@@ -59,12 +59,14 @@ def mos(d):
     return f"m.{d.path}.m{d.model}"
 
 
-def _common(header, netlist, root, vdd, vlogic, column="rcb_column", photodiode="CPD pd 0 1f"):
+def _common(header, netlist, root, vdd, vlogic, column="rcb_column", photodiode=""):
     array = os.path.join(root, "benches", "rcb_array.spice")
+    ppd = os.path.join(root, "benches", "rcb_ppd.spice")
     return f"""* supplies, column and its bench loads
 .include {header}
 .include {netlist}
 .include {array}
+.include {ppd}
 VDDA vdda_s 0 {vdd}
 RDDA vdda_s vdda 0.5
 CDDA vdda 0 100p
@@ -79,6 +81,7 @@ XLTX txh 0 rcb_rowline
 XLSEL selh 0 rcb_rowline
 XADR outr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XADS outs 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XPPD pd s txh 0 rcb_ppd
 {photodiode}
 """
 
@@ -93,7 +96,6 @@ def fdlevel_deck(common, fd):
     driver. FD's level FD_SETTLE after RST falls is its operating reset level."""
     return f"""RecolBoost noise bench, step 1: FD's operating reset level
 {common}
-RPD pd 0 1T
 VRST rin_s 0 pwl(0 0 100n 0 101n {{vlogic}} 300n {{vlogic}} 301n 0)
 RRIN rin_s rin 200
 XBRST rin 0 0 vdl vdl rst_l sky130_fd_sc_hd__buf_2
@@ -134,8 +136,6 @@ def noise_deck(common, vrh, cls, op_only=False):
     sf = " + ".join(f"@{mos(d)}[gm] + @{mos(d)}[gmbs]" for d in cls["follower"])
     return f"""RecolBoost noise bench, step 2: .noise at the signal sample's tracking point
 {common}
-VPIN vpin 0 1.2
-RPD pd vpin 1T noisy=0
 VRH rh 0 {vrh:.6g}
 RRH rh rsth 1G noisy=0
 {_buffer("sel", 1, "sel_l")}{_buffer("shs", 1, "shs_l")}{_buffer("rst", 1, "rst_l")}{_buffer("tx", 0, "tx_l")}{_buffer("shr", 0, "shr_l")}{_buffer("bst", 0, "bst_l")}

@@ -213,6 +213,21 @@ def cmd_offset(w):
     return [("cds_offset_mv", cds * 1e3)]
 
 
+def dark_rows(figs, pairs):
+    """Named copies of dark rows' FD steps: each ``NAME=K`` gives NAME the figure fd_step_mv_rK."""
+    have = dict(figs)
+    out = []
+    for pair in pairs:
+        name, eq, row = pair.partition("=")
+        if not eq or not name.isidentifier() or not row.isdigit():
+            raise PostError(f"--dark wants NAME=ROW, not {pair!r}")
+        key = f"fd_step_mv_r{int(row)}"
+        if key not in have:
+            raise PostError(f"--dark {pair}: no kept row {row}")
+        out.append((name, have[key]))
+    return out
+
+
 def read_values(path, names):
     """The 'name = number' lines of a file that ngspice's print wrote; every name must be there once."""
     try:
@@ -244,7 +259,11 @@ def main(argv=None) -> int:
                                  description="Figures of a RecolBoost bench from its wrdata file.")
     sub = ap.add_subparsers(dest="bench", required=True)
     for name in ("settle", "sink", "steps", "ramp", "offset", "powerup"):
-        sub.add_parser(name).add_argument("file")
+        sp = sub.add_parser(name)
+        sp.add_argument("file")
+        if name in ("steps", "ramp"):
+            sp.add_argument("--dark", action="append", default=[], metavar="NAME=ROW",
+                            help="print kept row ROW's FD step also as NAME (a dark row)")
     pp = sub.add_parser("power")
     pp.add_argument("file")
     pp.add_argument("--window-us", type=float, default=4.0,
@@ -258,8 +277,10 @@ def main(argv=None) -> int:
             figs = cmd_sink(w)
         elif args.bench == "steps":
             figs = cmd_steps(w)
+            figs += dark_rows(figs, args.dark)
         elif args.bench == "ramp":
             figs = cmd_ramp(w)
+            figs += dark_rows(figs, args.dark)
         elif args.bench == "powerup":
             figs = cmd_powerup(w)
         elif args.bench == "power":

@@ -460,3 +460,24 @@ def test_steps_needs_a_kept_row(tmp_path, capsys):
     f = steps_file(tmp_path / "steps.txt", [20e-9], [20e-9])
     assert main(["steps", str(f)]) != 0
     assert "TX rising edges" in capsys.readouterr().err
+
+
+# dark rows named
+
+def test_dark_rows_named_from_kept_rows(tmp_path):
+    f = steps_file(tmp_path / "steps.txt", [20e-9] * 4, [20e-9] * 4)
+    code, out, err = run_cli("steps", f, "--dark", "after_lit_mv=3", "--dark", "after_dark_mv=1")
+    assert code == 0, err
+    got = figures(out)
+    assert got["after_lit_mv"] == pytest.approx(400.0, rel=1e-3)
+    assert got["after_dark_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert list(got)[-2:] == ["after_lit_mv", "after_dark_mv"]
+
+
+def test_dark_rows_refuse_a_missing_row_or_a_bad_pair(tmp_path, capsys):
+    f = ramp_file(tmp_path / "ramp.txt")
+    for bad, text in (("dark_mv=8", "no kept row 8"), ("dark_mv=0", "no kept row 0"),
+                      ("dark_mv", "NAME=ROW"), ("dark mv=1", "NAME=ROW"), ("dark_mv=x", "NAME=ROW")):
+        assert main(["ramp", str(f), "--dark", bad]) != 0
+        cap = capsys.readouterr()
+        assert cap.out == "" and text in cap.err

@@ -2,14 +2,15 @@ RecolBoost settle record on PWL controls, reltol 1e-6 (R6)
 * The settle bench with its controls from PWL sources through kit buffers in place of the co-simulated
 * sequencer (whose bridge edges stopped a tenfold tighter solver before), once at the bench's reltol
 * and once tenfold tighter; settle_ns must move by less than 2 %.
-.param vlogic=1.8 blen=6 qsig=14.2f
+.param vlogic=1.8 blen=6 isig=8.62n
 .include rcb_pwltop.spice
-* Light: the charge for a 500 mV FD step, integrated in the second row while TX is off (0.3-0.6 us of the
-* row). The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and
-* the column both swing the whole step, the harder case for settling. One charge serves every corner: the
-* 23 fF FD capacitor holds the step within the fd_step row's 500 mV +- 5 %.
-ILB sb 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
-ILN sn 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+* Light: a current through the second row for a 500 mV FD step, from near the end of the first row's
+* transfer (once the well is empty) to the same point of the second's, its charge the current times 2 us.
+* The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and the
+* column both swing the whole step. One current serves every corner: FD's capacitance holds the step
+* within the fd_step row's 500 mV +- 5 %.
+ILB sb 0 pwl(0 0 0.955u 0 0.956u {isig} 2.955u {isig} 2.956u 0)
+ILN sn 0 pwl(0 0 0.955u 0 0.956u {isig} 2.955u {isig} 2.956u 0)
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
 * The boost-off copy: the same controls, but its BST input held low by a kit buffer whose input is tied to
 * VSS, which is what the sequencer drives with boost_len = 0.

@@ -3,9 +3,9 @@ RecolBoost sink record: the nominal sink's current at both sampling edges (R1)
 * second lit for a 500 mV step. The post script (recolboost.post sink) prints the nominal sink's
 * current, summed over its eight fingers, 20 ns before SHR rises and at the SHR and SHS edges, and the
 * VBN and VBB excursions. Device currents need the schematic (signoff sim --schematic).
-.param vlogic=1.8 blen=6 qsig=14.2f
+.param vlogic=1.8 blen=6 isig=8.62n
 .include ../rcb_top.spice
-IL s 0 pwl(0 0 2.35u 0 2.351u {qsig/300n} 2.65u {qsig/300n} 2.651u 0)
+IL s 0 pwl(0 0 0.955u 0 0.956u {isig} 2.955u {isig} 2.956u 0)
 XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
 .options reltol=1e-5 method=gear
 .tran 0.2n 4.1u 0 1n
