@@ -2,7 +2,7 @@ RecolBoost model settle bench
 .param vlogic=1.8 blen=6 isig=8.62n
 .include rcb_top.spice
 * light, as in the settle bench
-.param k_tt=1 k_cold=1 k_ss=1 k_ff=1
+.param k_tt=1 k_cold=1.02 k_ss=1 k_ff=1
 BL1 sb 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)
 * the settle bench's boosted channel alone
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness

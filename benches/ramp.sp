@@ -3,13 +3,13 @@ RecolBoost ramp bench
 .include rcb_top.spice
 
 * light
-* A current through each whole row, changed near the end of each transfer (cycle 88, TX falls at 90),
-* once the well is empty: what arrives while TX is open goes straight to FD, so a row's charge is its
-* current times the 2 us row and none of it lands in the next row. I100 gives a 100 mV FD step. The FD
-* steps are ~280 mV in row 0 (discarded, 0.93 us of light), then 0, 100, 200, 300, 400, 500 and 250 mV.
-* The dark row's step (fd_dark_step_mv) is the transfer gate's own charge: the electrons that the closing
-* gate pushed into the well after row 0's transfer come back at row 1's, and the gate's feed-through
-* cancels between its rising and falling edges, so it is a few mV at most.
+* A current through each whole row, changed 5 ns after each TX falls (cycle 90, the gate shut), so a
+* row's charge is its current times the 2 us row, all of it collected in the well between two transfers
+* and none of it reaching FD in another row. I100 gives a 100 mV FD step. The FD steps are ~280 mV in row
+* 0 (discarded, 0.955 us of light), then 0, 100, 200, 300, 400, 500 and 250 mV. The dark row's step
+* (fd_dark_step_mv) is the transfer gate's own charge: its feed-through cancels between its edges, and
+* the electrons that its closing pushed into the well after the lit row 0 come out at row 1's transfer
+* (lag), a few mV.
 IL s 0 pwl(0 {i100*6} 955n {i100*6} 956n 0 2955n 0 2956n {i100} 4955n {i100} 4956n {i100*2}
 + 6955n {i100*2} 6956n {i100*3} 8955n {i100*3} 8956n {i100*4} 10955n {i100*4} 10956n {i100*5}
 + 12955n {i100*5} 12956n {i100*2.5} 14955n {i100*2.5} 14956n 0)

@@ -3,12 +3,13 @@ RecolBoost settle bench
 .include rcb_top.spice
 
 * light
-* A current through the second row for a 500 mV FD step, from near the end of the first row's transfer
-* (cycle 88, once the well is empty) to the same point of the second's, so its charge is the current
-* times 2 us. The first row is dark, so the hold cap and the column swing the whole step, the harder case
-* for settling. FD's capacitance moves a little with the corner, so the current is scaled per corner
-* from this bench's fd_step_mv, the corners told apart by temperature and supply.
-.param k_tt=1 k_cold=1 k_ss=1 k_ff=1
+* A current through the second row for a 500 mV FD step, from 5 ns after the first row's TX falls
+* (cycle 90, the gate shut) to the same point of the second's, so its charge is the current times 2 us,
+* all of it collected in the well between the two transfers. The first row is dark, so the hold cap and
+* the column swing the whole step, the harder case for settling. FD's capacitance moves a little with
+* the corner (481 mV at fs_cold for one current), so the current is scaled per corner from this bench's
+* fd_step_mv, the corners told apart by temperature and supply.
+.param k_tt=1 k_cold=1.02 k_ss=1 k_ff=1
 * A pwl in a B-source extrapolates past its last point, hence the point at 1 s.
 BL1 sb 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)
 BL2 sn 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)

@@ -3,12 +3,14 @@ RecolBoost steps bench
 .include rcb_top.spice
 
 * light
-* A current through each whole row, changed near the end of each transfer (cycle 88, TX falls at 90),
-* once the well is empty, so a row's charge is its current times the 2 us row. I500 gives a 500 mV FD
-* step. The rows are dark (discarded), dark, 500 mV, dark, 100 mV and 250 mV: rows 1 and 3 are true
-* dark rows after a dark and after a lit row. Their FD steps (fd_dark_after_dark_mv and
-* fd_dark_after_lit_mv) are the transfer gate's own charge: the gate's feed-through cancels between
-* its edges, and after a lit row the few electrons that the closing gate pushed into the well come back.
+* A current through each whole row, changed 5 ns after each TX falls (cycle 90, the gate shut), so a
+* row's charge is its current times the 2 us row, all of it collected in the well between two transfers
+* and none of it reaching FD in another row. I500 gives a 500 mV FD step. The rows are dark (discarded), dark,
+* 500 mV, dark, 100 mV and 250 mV: rows 1 and 3 are true dark rows after a dark and after a lit row.
+* Their FD steps (fd_dark_after_dark_mv, fd_dark_after_lit_mv) are the transfer gate's own charge: its
+* feed-through cancels between its two edges, and the electrons that its closing pushed back into the
+* well come out at the next transfer. After a lit row, where FD sat ~0.5 V lower under the open gate,
+* more were pushed back than a dark row pushes, so its dark step is a few mV (lag).
 IL s 0 pwl(0 0 2955n 0 2956n {i500} 4955n {i500} 4956n 0 6955n 0 6956n {i500*0.2}
 + 8955n {i500*0.2} 8956n {i500*0.5} 10955n {i500*0.5} 10956n 0)
 

@@ -4,11 +4,10 @@ RecolBoost settle record on PWL controls, reltol 1e-5 (R6)
 * and once tenfold tighter; settle_ns must move by less than 2 %.
 .param vlogic=1.8 blen=6 isig=8.62n
 .include rcb_pwltop.spice
-* Light: a current through the second row for a 500 mV FD step, from near the end of the first row's
-* transfer (once the well is empty) to the same point of the second's, its charge the current times 2 us.
+* Light: a current through the second row for a 500 mV FD step, from 5 ns after the first row's TX falls
+* to the same point of the second's, its charge the current times 2 us.
 * The first row is dark, so HS holds the dark level when the signal sample starts: the hold cap and the
-* column both swing the whole step. One current serves every corner: FD's capacitance holds the step
-* within the fd_step row's 500 mV +- 5 %.
+* column both swing the whole step. One current: the record runs at tt only.
 ILB sb 0 pwl(0 0 0.955u 0 0.956u {isig} 2.955u {isig} 2.956u 0)
 ILN sn 0 pwl(0 0 0.955u 0 0.956u {isig} 2.955u {isig} 2.956u 0)
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
