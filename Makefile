@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 
 include rtl/seq.mk
 
-.PHONY: setup sim plots layout test pytest signoff crossings records skew-record clean
+.PHONY: setup sim plots layout test pytest signoff crossings records ppd-record skew-record clean
 
 # sequencer image for ngspice's d_cosim
 setup: seq
@@ -58,6 +58,10 @@ records: seq layout
 skew-record: seq layout
 	$(SIGNOFF) sim $(RECORDS) settle_skew --corner tt,ss_hot --at txshift=-1n,0,1n -j 2 \
 	  --out build/records/skew
+
+# two identical channels on the bench photodiode, outside CI
+ppd-record: seq layout
+	$(SIGNOFF) sim $(RECORDS) ppd_pair --corner tt --out build/records/ppd
 
 clean:
 	rm -rf build
