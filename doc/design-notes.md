@@ -227,6 +227,9 @@ model` runs of the extracted column ("model bench") unless marked.
 - `make records` (schematic, tt): I(Mnom) 8.060 uA at the SHR edge and 8.026 uA at the SHS edge for
   boost_len 0, 6 and 31 alike (R1); settle on PWL controls from kit buffers 189.68 ns at reltol 1e-5 and
   188.18 ns at 1e-6 (R6, 0.8 %).
+- `make skew-record` (extracted, PWL controls from kit buffers, boost_len 6, commit 01718c2):
+  settle_ns with both TX pulses moved by -1, 0 and +1 ns is 171.17, 176.96 and 181.76 ns at tt and
+  203.95, 210.17 and 215.75 ns at ss_hot, so it moves by up to 3.3 % against the aim of 2 % (R19, open).
 
 ## Channel
 
