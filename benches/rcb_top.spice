@@ -25,3 +25,10 @@ RCK ck_s clk 50
 VRN rn_s 0 pwl(0 0 45n 0 46n {vlogic})
 RRN rn_s rstn 50
 XSEQ clk rstn rst_l tx_l sel_l bst_l shr_l shs_l vdls 0 rcb_seqwrap blen={blen}
+* clock edge time points
+* The sequencer's input bridge reads the clock only at the solver's time points, so a rising edge was
+* taken up to one time step (1 ns) late, and differently in decks that step differently (TX 0.68 ns apart
+* in the settle and model benches at ss_hot). A breakpoint 10 ps after each rising crossing takes every
+* edge there.
+VBRK brk 0 pwl(0 0 5.01n 0 15.01n 1 25.01n 0) r=5.01n
+RBRK brk 0 1meg
