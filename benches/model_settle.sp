@@ -6,8 +6,8 @@ RecolBoost model settle bench
 BL1 sb 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)
 BL2 sn 0 I = {isig}*((temper > 50) ? (({vdd} > 3.3) ? {k_ff} : {k_ss}) : ((temper < 0) ? {k_cold} : {k_tt}))*pwl(time, 0, 0, 0.955e-6, 0, 0.956e-6, 1, 2.955e-6, 1, 2.956e-6, 0, 1, 0)
 * the settle bench's two channels
-* Its boost-off copy loads the sequencer's kit buffers as there, so the controls' edges are the settle
-* bench's; only the boosted channel is read.
+* Its boost-off copy loads the sequencer's kit buffers as there, so the controls carry the settle bench's
+* loads; only the boosted channel is read.
 XB rst_l tx_l sel_l bst_l shr_l shs_l sb colb outrb outsb vdda vdl 0 rcb_harness
 XBOFF 0 0 0 vdls vdls bst_off sky130_fd_sc_hd__buf_2
 XN rst_l tx_l sel_l bst_off shr_l shs_l sn coln outrn outsn vdda vdl 0 rcb_harness
