@@ -29,6 +29,8 @@ FD_SETTLE = 200e-9         # FD's reset level read this long after RST falls
 BOOST_CYCLES = 6           # the benches' boost length
 CLOCK = 10e-9
 SHS_WINDOW = 1.06e-6       # TX rising (cycle 84) to SHS falling (cycle 190)
+T_TX = 60e-9               # TX rising to falling (cycles 84 to 90)
+KICK_CHARGE = 17e-15       # a 500 mV step's charge on the drawn pixel's ~34 fF FD
 IV_CURRENT = (1e-6, 61e-6, 3e-6)
 AC_BOTTOM = 1e6            # below it the sink's conductance alone
 AC_TOP = 300e6             # above it the column wire's sections show, and the fit is lumped
@@ -138,6 +140,28 @@ meas tran fd_b find v(fd) at=1490n
 meas tran sfs_b find v(sfs) at=1490n
 meas tran col_b find v(col) at=1490n
 print fd_reset fd_a sfs_a col_a fd_b sfs_b col_b > couple.txt
+.endc
+.end
+"""
+
+
+def txkick_deck(com, vlogic):
+    """A transfer of a 500 mV step's charge after a reset: FD and the follower's source just before
+    TX falls and 10 ns after. The light fills the well (~17 fC) between the reset and TX."""
+    t_on = 700e-9
+    t_off = t_on + T_TX
+    return f"""RecolBoost model bench: the transfer gate's kick on FD as it closes on a lit row
+{com}{_buffer("sel", "sel_in", "sel_l")}VSELIN sel_in 0 {{vlogic}}
+{_buffer("rst", "rst_s", "rst_l")}{pulse("rst", vlogic, 100e-9, 300e-9)}{_buffer("tx", "tx_s", "tx_l")}{pulse("tx", vlogic, t_on, t_off)}{_buffer("bst", 0, "bst_l")}{_buffer("shs", 0, "shs_l")}{_buffer("shr", 0, "shr_l")}IL s 0 pwl(0 0 350n 0 351n {KICK_CHARGE / 300e-9:.6g} 650n {KICK_CHARGE / 300e-9:.6g} 651n 0)
+.options reltol=1e-6 method=gear gmin=1e-15
+.tran 0.5n {t_off + 100e-9:.6g} 0 1n
+.control
+run
+meas tran fd_1 find v(fd) at={t_off - 0.5e-9:.6g}
+meas tran sfs_1 find v(sfs) at={t_off - 0.5e-9:.6g}
+meas tran fd_2 find v(fd) at={t_off + 10e-9:.6g}
+meas tran sfs_2 find v(sfs) at={t_off + 10e-9:.6g}
+print fd_1 sfs_1 fd_2 sfs_2 > txkick.txt
 .endc
 .end
 """
@@ -424,6 +448,7 @@ def block_parameters(folder, com, cls, vlogic, temp_c):
     """Simulate the blocks, and write the model's parameters to model_parameters.json."""
     ngspice(folder, iv_deck(com, vlogic), "iv.sp")
     ngspice(folder, couple_deck(com, vlogic), "couple.sp")
+    ngspice(folder, txkick_deck(com, vlogic), "txkick.sp")
     v_hold = hold_level(folder)
     ngspice(folder, sink_deck(com, vlogic, v_hold), "sink.sp")
     ngspice(folder, ac_deck(com, v_hold), "ac.sp")
@@ -446,12 +471,15 @@ def derive_parameters(folder, temp_c):
     k = (cp["fd_a"] - cp["fd_b"]) / (cp["sfs_a"] - cp["sfs_b"])
     if not 0 < k < 1:
         raise ModelBenchError(f"FD's coupling to the follower's source is {k:.4g}")
+    tk = read_printed(os.path.join(folder, "txkick.txt"), ("fd_1", "sfs_1", "fd_2", "sfs_2"))
+    tx_kick = (tk["fd_1"] - tk["fd_2"]) - k * (tk["sfs_1"] - tk["sfs_2"])
     v_hold = hold_level(folder)
     t_b, b = boost_shape(folder, v_hold, v, i_nom, i_boosted)
     c_col, c_hold, r_switch, ac_err = admittance_fit(folder)
     params = dict(i_spec=follower.i_spec, vt0=follower.vt0, gamma=follower.gamma, temp_c=temp_c,
                   c_col=c_col, c_hold=c_hold, r_switch=r_switch, beta=k / (1 - k),
                   fd_reset=cp["fd_reset"], t_transfer=T_TRANSFER, t_window=SHS_WINDOW,
+                  tx_kick=tx_kick, t_tx=T_TX,
                   sel_v=sel_v.tolist(), sel_r=sel_r.tolist(), sink_v=v.tolist(),
                   sink_i_nom=i_nom.tolist(), sink_i_boosted=i_boosted.tolist(),
                   boost_t=t_b.tolist(), boost_b=b.tolist())
@@ -459,7 +487,7 @@ def derive_parameters(folder, temp_c):
     with open(path, "w", encoding="utf-8") as fh:
         json.dump(params, fh, indent=1)
     fits = dict(ekv_fit_rms_pct=fit_rms * 100, select_spread_pct=sel_spread * 100,
-                admittance_fit_pct=ac_err * 100,
+                admittance_fit_pct=ac_err * 100, tx_kick_mv=tx_kick * 1e3,
                 i_nom_ua=float(np.interp(v_hold, v, i_nom)) * 1e6,
                 i_boosted_ua=float(np.interp(v_hold, v, i_boosted)) * 1e6)
     return path, fits

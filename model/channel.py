@@ -109,7 +109,11 @@ class Channel:
 
     C_col dV/dt = I_SF(V_FD, V_S) - I_sink(t, V) - (V - V_h) / R_sw,   V_S = V + I_SF R_sel(V)
     C_h dV_h/dt = (V - V_h) / R_sw
-    V_FD = V_FD0 - dV_q x(t) + k (V_S - V_S0),   k = beta / (1 + beta),   beta = Cgs / (C_FD - Cgs)
+    V_FD = V_FD0 - dV_q x(t) + dV_tx g(t) + k (V_S - V_S0),   k = beta / (1 + beta),   beta = Cgs / (C_FD - Cgs)
+
+    x(t) ramps 0 to 1 over t_transfer from TX rising; g(t) is 1 while TX is open and ramps to 0 over
+    t_transfer from TX falling (t_tx): the transfer gate's own kick on FD, which its falling edge takes
+    back after the boost has ended.
     """
 
     follower: Follower
@@ -123,6 +127,8 @@ class Channel:
     fd_reset: float
     t_transfer: float
     t_window: float
+    tx_kick: float = 0.0
+    t_tx: float = 60e-9
 
     @property
     def coupling(self):
@@ -187,7 +193,8 @@ class Channel:
         def rates(t, y):
             v, vh = y
             x = min(max(t / self.t_transfer, 0.0), 1.0)
-            fd = self.fd_reset - charge_step * x
+            g = 1.0 - min(max((t - self.t_tx) / self.t_transfer, 0.0), 1.0)
+            fd = self.fd_reset - charge_step * x + self.tx_kick * g
             vs = v
             for _ in range(3):
                 vs = self.source_level(fd + k * (vs - s0), v)
@@ -237,7 +244,7 @@ def load_parameters(path):
     if not isinstance(data, dict):
         raise ModelError(f"{path}: parameters must be a JSON object")
     scalars = ("i_spec", "vt0", "gamma", "temp_c", "c_col", "c_hold", "r_switch", "beta", "fd_reset",
-               "t_transfer", "t_window")
+               "t_transfer", "t_window", "tx_kick", "t_tx")
     tables = ("sink_v", "sink_i_nom", "sink_i_boosted", "boost_t", "boost_b", "sel_v", "sel_r")
     missing = [k for k in scalars + tables if k not in data]
     if missing:
@@ -258,7 +265,7 @@ def load_parameters(path):
             raise ModelError(f"{path}: {a} and {b} differ in length")
     if np.any(arrays["sel_r"] <= 0):
         raise ModelError(f"{path}: sel_r must be positive")
-    positive = ("i_spec", "gamma", "c_col", "c_hold", "r_switch", "t_transfer", "t_window")
+    positive = ("i_spec", "gamma", "c_col", "c_hold", "r_switch", "t_transfer", "t_window", "t_tx")
     if any(not values[k] > 0 for k in positive) or values["beta"] < 0:
         raise ModelError(f"{path}: {', '.join(positive)} must be positive and beta non-negative")
     return values, arrays
@@ -269,4 +276,5 @@ def channel_from(values, arrays):
     sink = Sink(arrays["sink_v"], arrays["sink_i_nom"], arrays["sink_i_boosted"], arrays["boost_t"],
                 arrays["boost_b"])
     return Channel(follower, sink, arrays["sel_v"], arrays["sel_r"], values["c_col"], values["c_hold"], values["r_switch"], values["beta"],
-                   values["fd_reset"], values["t_transfer"], values["t_window"])
+                   values["fd_reset"], values["t_transfer"], values["t_window"], values["tx_kick"],
+                   values["t_tx"])

@@ -1,10 +1,12 @@
 """Channel model tests."""
 
+import dataclasses
 import json
 import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from model import bench, channel, predict
 
@@ -73,6 +75,24 @@ def test_feedback_factor_slows_the_tail():
     assert make_channel(beta=0.4).tau(3.0) > 1.15 * make_channel(beta=0.0).tau(3.0)
 
 
+@pytest.mark.parametrize("kick", [0.04, -0.04])
+def test_transfer_gate_kick_while_tx_is_open(kick):
+    """A dark row: the column follows FD lifted by the kick (and the follower's coupling) while TX is
+    open, and comes back to the dark level once it falls."""
+    ch = dataclasses.replace(make_channel(sink=flat_sink(boost_end=-0.5e-9)), tx_kick=kick, t_tx=300e-9)
+    s0 = ch.source_level(ch.fd_reset, ch.column_level(ch.fd_reset))
+    k = ch.coupling
+
+    def lifted(fd):
+        return fd - (ch.fd_reset + kick + k * (ch.source_level(fd, ch.column_level(fd)) - s0))
+    fd_on = brentq(lifted, ch.fd_reset - 1.0, ch.fd_reset + 1.0)
+    t, col, _ = ch.sample(0.0)
+    v0 = ch.column_level(ch.fd_reset)
+    assert np.interp(290e-9, t, col) == pytest.approx(ch.column_level(fd_on), abs=5e-4)
+    assert (np.interp(290e-9, t, col) - v0) * np.sign(kick) > 0.5 * abs(kick) * ch.sf_gain(ch.fd_reset)
+    assert col[-1] == pytest.approx(v0, abs=5e-5)
+
+
 def test_step_sign_and_final_level():
     ch = make_channel()
     t, _, hs = ch.sample(0.3)
@@ -116,7 +136,8 @@ def test_pelgrom_and_column_fpn():
 
 def good_parameters():
     return dict(i_spec=3e-6, vt0=1.2, gamma=0.8, temp_c=27, c_col=3e-12, c_hold=1e-12, r_switch=2e3,
-                beta=0.4, fd_reset=3.0, t_transfer=1e-9, t_window=1.06e-6, sel_v=[0, 3.5],
+                beta=0.4, fd_reset=3.0, t_transfer=1e-9, t_window=1.06e-6, tx_kick=0.03, t_tx=6e-8,
+                sel_v=[0, 3.5],
                 sel_r=[1e3, 1e3], sink_v=[0, 3.5], sink_i_nom=[8e-6, 8e-6],
                 sink_i_boosted=[4e-5, 4e-5], boost_t=[0, 6e-8], boost_b=[1, 0])
 
@@ -133,7 +154,7 @@ def test_parameters_load(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    {"beta": None}, {"c_col": "three"}, {"c_col": -1e-12}, {"sel_r": [1e3]}, {"sink_i_nom": [1.0, "x"]},
+    {"beta": None}, {"tx_kick": None}, {"t_tx": 0}, {"c_col": "three"}, {"c_col": -1e-12}, {"sel_r": [1e3]}, {"sink_i_nom": [1.0, "x"]},
     {"boost_b": []},
 ])
 def test_garbled_parameters_fail(tmp_path, change):

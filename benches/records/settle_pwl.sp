@@ -27,7 +27,7 @@ let shs_b = v(xb.xcol.shs)
 let shr_b = v(xb.xcol.shr)
 let hs_b = v(xb.xcol.hs)
 let hr_b = v(xb.xcol.hr)
-let fd_b = v(xb.xcol.xpix.fd)
+let fd_b = v(xb.xcol.xpix_fd)
 let vbn_b = v(xb.xcol.vbn)
 let vbb_b = v(xb.xcol.vbb)
 let col_b = v(colb)
@@ -37,7 +37,7 @@ let shs_n = v(xn.xcol.shs)
 let shr_n = v(xn.xcol.shr)
 let hs_n = v(xn.xcol.hs)
 let hr_n = v(xn.xcol.hr)
-let fd_n = v(xn.xcol.xpix.fd)
+let fd_n = v(xn.xcol.xpix_fd)
 wrdata settle.txt tx_b shs_b shr_b hs_b hr_b fd_b vbn_b vbb_b col_b bst_b tx_n shs_n shr_n hs_n hr_n fd_n
 .endc
 .end
