@@ -19,7 +19,7 @@ COLUMN_PORTS = ["iref", "rst_l", "tx_l", "sel_l", "bst_l", "shr_l", "shs_l", "pd
                 "rsth", "txh", "selh", "outr", "outs", "vdda", "vdl", "0"]
 CDS_DT = 1.1e-6          # the reset-sample edge (0.80 us) to the signal-sample edge (1.90 us)
 FD_SETTLE = 200e-9       # FD read this long after the RST pulse falls
-RST_TRIES = 4            # operating points to set the RST row line for FD's level
+RST_TRIES = 8            # operating points to set the RST row line for FD's level
 
 
 class BenchError(ValueError):
@@ -264,6 +264,27 @@ def _ngspice(folder, deck, name):
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}); see {name}.log")
 
 
+def rst_line_for(fd_at, target, vrh, tries=RST_TRIES, tol=1e-3):
+    """The RST row line level at which FD's operating point ``fd_at(vrh)`` is ``target`` within
+    ``tol``: a first step as if FD followed the line one to one (the soft reset), then secant steps, the
+    slope kept between 0.02 and 2 (FD follows the line ever less as it nears VDDA). BenchError if ``tries``
+    operating points do not get there."""
+    points = []
+    for _ in range(tries):
+        fd = fd_at(vrh)
+        if abs(fd - target) < tol:
+            return vrh
+        points.append((vrh, fd))
+        if len(points) == 1:
+            vrh += target - fd
+            continue
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 1.0
+        slope = min(max(slope, 0.02), 2.0)
+        vrh = v1 + (target - f1) / slope
+    raise BenchError(f"FD reached {points[-1][1]:.4g} V, not {target:.4g} V, in {tries} operating points")
+
+
 def main(argv=None) -> int:
     """Any failed simulation or missing device exits 1 with nothing on stdout."""
     env = os.environ
@@ -289,13 +310,10 @@ def main(argv=None) -> int:
         fd_op = read_values(os.path.join(folder, "fdlevel.txt"), ("fd_op",))["fd_op"]
 
         # Set the RST row line for FD's level, each operating point correcting by FD's error.
-        vrh = fd_op + 1.2
-        for _ in range(RST_TRIES):
+        def fd_at(vrh):
             _ngspice(folder, noise_deck(common, vrh, cls, op_only=True), "noise_op.sp")
-            fd_dc = read_values(os.path.join(folder, "noise_op.txt"), ("fd_dc",))["fd_dc"]
-            if abs(fd_dc - fd_op) < 1e-3:
-                break
-            vrh += fd_op - fd_dc
+            return read_values(os.path.join(folder, "noise_op.txt"), ("fd_dc",))["fd_dc"]
+        vrh = rst_line_for(fd_at, fd_op, fd_op + 1.2)
 
         # run the noise deck at the tracking point
         _ngspice(folder, noise_deck(common, vrh, cls), "noise.sp")

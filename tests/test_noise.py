@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from recolboost import noise
-from recolboost.noisebench import BenchError, psd_without
+from recolboost.noisebench import BenchError, psd_without, rst_line_for
 from recolboost.wave import WaveError, read_raw_ascii
 
 F = np.logspace(0, 10, 201)      # 1 Hz to 10 GHz, 20 points a decade, as the bench
@@ -124,3 +124,31 @@ def test_psd_without_errors():
     t["onoise.m.orphan.part.1overf"] = np.ones(4)
     with pytest.raises(BenchError, match="no total line"):
         psd_without(t, {SW}, "t")
+
+
+def test_rst_line_found_where_fd_follows_it_weakly():
+    """FD near VDDA follows the line with a slope of ~0.15: the secant steps get within 1 mV."""
+    calls = []
+
+    def fd_at(v):
+        calls.append(v)
+        return 3.3 - 0.6 * math.exp(-(v - 3.5) / 0.6)
+    vrh = rst_line_for(fd_at, 3.05, 4.25)
+    assert abs(fd_at(vrh) - 3.05) < 1e-3
+    assert vrh == pytest.approx(3.5 + 0.6 * math.log(0.6 / 0.25), abs=0.01)
+    assert len(calls) <= 9
+
+
+def test_rst_line_one_to_one_takes_two_points():
+    calls = []
+
+    def fd_at(v):
+        calls.append(v)
+        return v - 1.3
+    assert rst_line_for(fd_at, 2.9, 4.0) == pytest.approx(4.2, abs=1e-9)
+    assert len(calls) == 2
+
+
+def test_rst_line_out_of_reach_fails():
+    with pytest.raises(BenchError, match="not 3.4"):
+        rst_line_for(lambda v: 3.3 - 0.6 * math.exp(-(v - 3.5) / 0.6), 3.4, 4.25)

@@ -23,10 +23,13 @@ HR, transfers the photodiode's charge with TX and samples the signal level on HS
 OUTR - OUTS 90 ns after SHS falls; this difference is the CDS output, about 0.80 times the FD step.
 
 The column sink carries 8 uA. At the start of each sample the boost leg adds about 32 uA for
-`boost_len` clock cycles, so the column slews a 500 mV step within the 60 ns transfer pulse; the boost
-then turns off and the column settles, and is sampled, at the low nominal current. You set the boost
+`boost_len` clock cycles, so the column slews most of a 500 mV step within the 60 ns transfer pulse; the
+boost then turns off and the column settles, and is sampled, at the low nominal current. You set the boost
 length on the sequencer's `boost_len[4:0]` pins; 0 turns the boost off, and every figure here is for 6
-(the boost ends with TX).
+(the boost ends with TX). At that length the column is still falling 5-6 mV/ns when the boost ends, and
+the nominal sink finishes the slew; a longer boost would take the column toward its boosted level, ~0.3 V
+below the final one, and settle slower (design notes, R19). So the settling figure moves with the skew
+between TX at the pixel and BST at the sink: by up to 3.3 % for +-1 ns (record, below).
 
 The bias mirror takes a 5 uA reference current (IREF) from your reference; its branches count in the
 column's power.
@@ -41,7 +44,7 @@ column's power.
 | PD | analog | | photodiode node (the transfer gate's source) |
 | PIXCOL | analog | | the pixel's column pin (far end of the column wire) |
 | COL | analog | 0.68-2.4 V | column at the readout end |
-| RSTH | out | VDDA + ~1 V | bootstrapped RST row line (1 pF load) |
+| RSTH | out | VDDA + ~1 V | bootstrapped RST row line, 0.7 to 1.3 pF (224 to 416 columns) |
 | TXH SELH | out | VDDA | TX and SEL row lines (1 pF load each) |
 | OUTR OUTS | out | up to VDDA - 0.48 V | CDS outputs into the ADC (1 pF sampling cap each) |
 | VDDA VDL VSS | supply | | analog 3.3 V, logic 1.8 V, ground |
@@ -163,13 +166,13 @@ W/L in um; n x W/L is n fingers, written and drawn finger by finger.
 
 | cell | devices |
 |---|---|
-| rcb_pixel | RST 0.5/1, TX 0.5/0.5, SF 4 x 2/0.8, SEL 2 x 2/0.5, FD capacitor (NMOS gate) 2.8/2.8; 10 x 10 um |
+| rcb_pixel | RST 0.5/1, TX 0.5/0.5, SF 4 x 2/0.8, SEL 2 x 2/0.5, FD capacitor (NMOS gate) 2.8/2.8, a metal1 bar on TX's gate between the PD and FD contacts; 10 x 10 um |
 | rcb_colsink | nominal sink 8 x 4/4 on VBN (8 uA), boost leg 16 x 1/0.8 on VBB, gate switch and pull-down 0.5/0.5 |
 | rcb_bias | VBN master 5 x 4/4, PMOS 16/8 units (VBP), VBB diode 1/0.8 at 2 uA, 20 x 20 um MIM on VBB |
 | rcb_sh | two transmission gates 1/0.5 + 1/0.5, two 1 pF MIM of four units each, common centroid with dummies |
 | rcb_outpair | PMOS followers 24 x 5/1 each, current sources 4 x 8/8 each at 2 uA |
 | rcb_ls | 01v8 input inverter, 3/0.5 NMOS pull-downs, 0.42/1 cross-coupled PMOS, 3.3 V output buffers |
-| rcb_rstdrv | boost capacitor 15.2 x 15.2 um MIM (~0.47 pF), boosted-domain PMOS in an n-well on its top plate |
+| rcb_rstdrv | boost capacitor 17.6 x 17.6 um MIM (~0.64 pF), diode NMOS clamp of the boosted node to VDDA (16 x 2.5/0.5), MPC 4 x 2.5/0.5, boosted-domain PMOS in an n-well on its top plate; 51.3 x 21.0 um |
 
 The drawn column is 99.8 x 208.5 um; its drawn wiring adds 1374 fF (rcb_column.toml, CI run).
 

@@ -4,9 +4,144 @@ Each entry: what failed, its cause, its fix. Figures are ngspice 45 simulations 
 through `signoff sim`, named by bench and corner, and marked schematic (the cells' SPICE) or extracted (the
 drawn column, Magic extraction with coupling capacitance); "ideal-drive" and "scratch" mark hand decks
 outside the project that drove the gates from ideal sources (design exploration only). The first section
-is the third pass (the model, the sequencer's bench and flow), the second is the second pass (the
-review's R9-R15 and the drawn column); the sections after it are the first cut, whose figures are all
-schematic. "CI run" is the whole `.ci/run` in a fresh clone of commit e2130a4.
+is the fourth pass (the review of the drawn column, R16-R20), the second the third pass (the model, the
+sequencer's bench and flow), the third the second pass (the review's R9-R15 and the drawn column); the
+sections after it are the first cut, whose figures are all schematic. "CI run" is the whole `.ci/run`
+in a fresh clone of commit e2130a4, except in the fourth pass, where it is that of commit b56c87b.
+
+## Fourth pass: the review of the drawn column (R16-R20)
+
+Figures here are `signoff sim` runs of the extracted column made while each change was built (2026-12-23
+and 24), named by bench and corner, unless marked; "CI run" is the whole `.ci/run` of commit b56c87b
+in a fresh clone (the CI section).
+
+### Bench photodiode (R18)
+
+- **A dark row stepped FD by 27-78 mV (ramp row 1: 54.6 mV at tt).** Cause: the old model's 1 fF node at
+  the pinning level took ~1.7 fC from FD at each transfer, charge that an empty pinned photodiode cannot
+  give. Fix: benches/rcb_ppd.spice rewritten. The well is a 12.5 fF node S; one smooth element moves
+  electrons from the well to the transfer gate's source PD only while the gate is open and the well holds
+  charge (x^2/(x+w) in both the drive and the well's charge, so it is exactly zero for an empty well), and
+  pushes back into the well the electrons that the closing gate drives below it; PD has 0.01 fF of its own.
+  The light is a current out of the well through the whole row, changed 5 ns after each TX falls.
+  Figures (rcb_pixel.toml, ppd_pixel bench on the drawn pixel, extracted, tt/fs_cold/ff_hot): the well's
+  charge across a dark transfer -0.00013/-0.00012/-0.00016 fC, a dark transfer's FD step 0.0006/0.0001/
+  0.13 mV, spill past the full well raises FD at 0.991/0.982/0.995 times I/C_FD, full well 21.0/23.1/
+  20.5 fC (1.23-1.35 times the 17.1 fC of a 500 mV step).
+- **A first cut with PD always following the well (PD tied to S by the same element with the gate shut)
+  failed the steps bench at tt: "not settled", HS moved 0.128 mV in the last 100 ns of a dark row's
+  signal sample.** Cause: the next row's light, collected in the well while the row is sampled, swung PD
+  by ~0.7 V, and the drawn pixel's PD contact couples 0.077 fF into FD (extracted column; the drift
+  vanished with that one capacitor taken out of a scratch copy of the run: 0.014 mV). Two fixes: a metal1
+  bar on TX's gate between the PD and FD contacts (0.054 to 0.025 fF in the pixel, 0.077 to 0.048 fF in
+  the column, layout/rcb_pixel.tcl), and the model now senses TX, so that PD holds where the transfer left
+  it while the well fills. In an array the photodiode has no contact and no wire, and a bench row is a
+  frame's light compressed into 2 us (a 320-row frame collects the same charge in 640 us), so the
+  contact's coupling of the well's swing is a bench artefact 320 times too large; PD follows the well
+  again once the well passes the full-well level (-0.35 V), where the spill needs it.
+- **With the full-well gate at 0 V, HR was not still before the SHR edge of a full-scale row (settle at
+  ff_hot and fs_cold: the tail test failed; steps at tt: HR moved 0.63 mV).** Cause: a 500 mV row takes S
+  to -0.18 V, below the gate, so PD jumped from ~1.4 V to the well's level during the reset sample. Fix:
+  the gate at -0.35 V, past full scale.
+- **An explicit spill element made the solver crawl** (prototype, scratch, schematic pixel: 12,000 points in
+  0.5 us). The spill is the transfer gate's own barrier: as the full well takes S and PD below ~-0.35 V,
+  TX, held at 0 V, conducts from FD below threshold.
+- Two identical channels in one deck, different histories, the same light from row 1 on (`make
+  ppd-record`, extracted, tt, commit cf1fea0): their CDS values (204.8 mV) differ by 0.022 mV in row 2
+  and -0.0001 mV in row 3, against +-0.5 mV with the old model; the first cut gave 0.013 mV.
+- The dark rows now (extracted, tt): after a dark row 0.31 mV, after a 500 mV row 4.60 mV (steps), after a
+  280 mV row 4.53 mV (ramp). The transfer gate's feed-through cancels between its two edges; what remains
+  is the gate's channel charge, of which the share that the closing gate pushes into the well comes back
+  at the next transfer. After a lit row FD sat ~0.5 V lower under the open gate, the channel held more
+  charge and more went into the well, so the next dark transfer returns a few mV (lag). The old
+  datasheet's 39 mV pedestal was the model's 1 fF node.
+- Every bench runs on it: the harness (settle, steps, ramp, offset, power, power-up, model's transistor
+  run), the column's one-row bench, the records, and the noise bench's and the model's block decks
+  (PD was held there by 1 fF or 1 Mohm to 1.2 V).
+
+### RST driver over a range of row lines (R17)
+
+- **RSTH reached 5.07 V on a 0.7 pF row line at ff 85 C, 3.6 V, high MIM, and the lift was 0.783 V on
+  1.1 pF at 3.0 V, low MIM (review, extracted rstdrv bench).** Cause: the lift k VDDA moves with the row
+  line (k = C_B / (C_B + C_L + parasitics)); the five corners passed only because each pairs high MIM with
+  3.0 V and low MIM with 3.6 V, and no one boost capacitor holds both ends. Fix: the boost capacitor
+  17.6 um square (~0.64 pF, was 15.2 um, ~0.47 pF) for the low end, and a diode-connected NMOS clamp from
+  B to VDDA (W = 40, body on VSS, 16 fingers) for the high end; its 1 uA knee is 1.00-1.28 V above VDDA
+  over the corners (bare device, schematic), and with B held at VDDA between pulses it carries nothing.
+  MPC, which holds B at VDDA, is W = 10 (was 2) and is now driven from LB, so it turns on while D falls
+  and refills the charge that the clamp took: with the old drive B fell 0.71 V under VDDA (schematic, ff
+  85 C, 0.7 pF), forward-biasing MPC's and MPR's VDDA sources into B's well; now 0.19 V.
+- Attempts (schematic, ff 85 C, 3.6 V, high MIM, 0.7 pF): clamp W = 20, peak 4.947 V (W = 40: 4.893 V);
+  MPC W = 2, B 0.48 V under VDDA.
+- Figures (rcb_rstdrv.toml, extracted, stress = the largest difference between any two of the driver's
+  nodes over the run, B included; 0.7 / 1.3 pF): ff 85 C, 3.6 V, high MIM 4.902 / 4.764 V, lift 0.969 /
+  0.985 V; ff -20 C, 3.6 V, high MIM 4.971 / 4.861 V, lift 1.113 / 1.122 V; ss 85 C, 3.0 V, low MIM 4.206
+  / 4.000 V, lift 1.055 / 0.860 V (ss -20 C: 0.863 V at 1.3 pF, so 85 C is kept). The tightest margins
+  are 29 mV on the stress (ff -20 C, 0.7 pF) and 60 mV on the lift (ss 85 C, 1.3 pF).
+- What the clamp costs: where the lift passes its knee, RSTH sags 59-93 mV during the 200 ns pulse
+  (rsth_droop_mv; ~1 mV before), so the soft-reset level now depends a little on the pulse width; at the
+  low-lift end (1.3 pF, ss) the sag is 0.8-1.6 mV. The driver grew from 48.9 x 16.1 to 51.3 x 21.0 um and
+  the column from 208.5 to 213.4 um in height.
+
+### Boost end and edge skew (R19)
+
+- **The settling figure hung on sub-ns edge skew: at ss_hot the settle deck gave 190.9 ns and the model
+  bench's own transistor run 203.3 ns for the same step, TX 0.7 ns apart.** Two causes. The skew
+  between the decks was numerical: ngspice's input bridge to the sequencer read the clock only at the
+  solver's time points, so a rising edge was taken up to one time step (1 ns) late, by a different
+  amount in each deck. Fix: benches/rcb_top.spice puts a time point 10 ps after each rising clock
+  crossing (TX edges now identical at tt and 0.12 ns apart at ss_hot between the two decks; settle at tt
+  173.8 -> 180.1 ns), and the model bench's transistor run carries the settle bench's boost-off copy, so
+  the sequencer's kit buffers drive the same loads. The sensitivity itself is the design's: the boost
+  ends at TX's falling edge while the column still falls 5.3-6.3 mV/ns at all five corners (settle,
+  extracted, new figure col_slew_at_boost_end_mv_per_ns), so a TX shift moves how far the column is
+  above its final level when the nominal sink takes over. Record (`make skew-record`, PWL controls from
+  kit buffers, extracted, TX moved by -1, 0, +1 ns): 171.17, 176.96, 181.76 ns at tt and 203.95,
+  210.17, 215.75 ns at ss_hot, up to 3.3 % against the 2 % aim.
+- Attempts to end the boost after the slew (scratch and `signoff sim` runs, extracted): 7, 8 and 11
+  cycles at ss_hot: -5.0, -4.0 and -1.7 mV/ns at the boost's end, settle 265, 306 and 355 ns (against
+  210); 8 cycles at tt: the HR tail test failed; a 12-finger leg at 8 cycles at tt: 234 ns and boost
+  ratio 0.65 (limit 0.6); a current-limited gate pull-down (1/4 device in XOFF's source), a taper: 224
+  ns at tt with 5 cycles and 250 ns with 6; the same limiter at 1/0.8 (hand-edited extracted netlist,
+  not drawn) cut VBB's dip at BST's falling edge from 84 to 31 mV and gave 169 ns (tt) and 171 ns
+  (ss_hot) at 5 cycles, with the same skew spread (-3.2/+2.4 % at tt). Analysis: the 32 uA leg would hold
+  the column ~0.3 V below its final level, so any fixed-length boost either ends inside the slew or
+  leaves the column that far below, from where the follower's small-signal tail is slow; ending above
+  the final level lets the nominal sink finish the slew in large signal, which is why the 6-cycle boost
+  settles fastest. The boost's length stays 6 cycles; boost_end_slew (at least -1.0 mV/ns) stays open in
+  signoff/pending with these figures, and the skew record's 3.3 % with it. What is left to try: end the
+  boost on TX's own falling edge where the column sees it, so a TX shift moves both ends of the boost.
+- **The model's settling error rose to 21 % at tt and 71 % at ss_hot (model bench, extracted).** Cause:
+  the model stepped FD by the whole 500 mV within 2 ns of TX rising, but the transistors lift FD by the
+  transfer gate's own kick while TX is open and take it back at TX's falling edge, the same instant the
+  boost ends; the model's column then reached its final level at the boost's end and settled at once
+  (60 ns at ss_hot), the transistors' column still had the kick to follow on the nominal sink. It showed
+  once the new RST driver raised FD's reset level (2.89 -> 3.02 V at tt). Fix: the model carries the
+  kick (V_FD + dV_tx while TX is open), measured in a block deck of the model bench on a lit transfer
+  across TX's falling edge, the follower's coupling taken out.
+- Attempts on the model's error at ss_hot, after the kick (model bench, extracted, `signoff sim`): the
+  kick taken from a dark transfer (23.4 mV at tt): tt 1.5 %, ss_hot 23.4 %; from a lit transfer (23.8 mV
+  at tt, 21.3 mV at ss_hot, kept): tt 1.2 %, ss_hot 22.7 %; the column wire as a node of its own (pixel
+  end, wire resistance, readout end, hold branch, fitted from two admittance runs with the signal sample
+  off and on: C 0.89 + 1.96 pF, R_w 390 ohm, hold 1.23 pF behind 4.1 kohm at tt, fit within 1.6 %): tt
+  18.6 %, ss_hot 23.7 %. That model followed the transistors' slew within 2 mV to the boost's end, but
+  its tail was slower (47 ns against the transistors' 38 ns at tt, its own small-signal formula giving
+  36.5 ns without the select device and ~45 ns with it), so it was not kept. With the bench wire at its
+  old 0.8 mm (scratch copy) the kept model is 8.5 % off at ss_hot: the 3.2 mm wire's 800 ohm is what the
+  lumped column does not carry. The row stays open in signoff/pending at ss_hot; it is met at the other
+  four corners.
+
+### Slips (R20)
+
+- **The bench column wire was 800 um of metal1 (four 200 um sections) under a comment of 3.2 mm.** Fix:
+  four 0.8 mm sections (res_generic_m1 w=0.5 l=800, ~200 ohm each), the row lines one 3.2 mm pi section.
+  Its share of the settle figure's change was not run apart from the other changes.
+- **The noise notes called the 32 parts left out the on-switches and the reset line;** they are the
+  fully-on NMOS pull-downs (see "Noise bench (R14)", corrected). The count is unchanged with the new
+  photodiode and RST driver (noise bench, extracted, tt: 32).
+- **doc/layout_column.png's title carried a build folder.** Fix: the plot names its layout by the run's
+  label or by the file's path inside the project only (recolboost/plots.py, tests/test_plots.py).
+- **signoff/pending held a CI-time row that a clean clone disproved (915 s on an idle machine).** Removed.
 
 ## Third pass: the model, the sequencer's bench and flow
 
