@@ -2,11 +2,12 @@ RecolBoost design review
 ========================
 
 The plan was reviewed before design work (R1-R8), then read again for faults it did not show (the
-second review, two cases), and the first cut was reviewed with its CI waveforms (R9-R15). Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
-it. Figures name their run; "extracted" is the drawn column's netlist, "schematic" the cells' SPICE.
-Where a figure says "CI run" it is the whole ``.ci/run`` in a fresh clone of commit e2130a4, 2026-12-23
-(the same figures as that of commit 06fe2a7).
+second review, two cases), the first cut was reviewed with its CI waveforms (R9-R15), and the drawn
+column with the CI waveforms and GDS of commit b8205e5 (R16-R20). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Figures name their run;
+"extracted" is the drawn column's netlist, "schematic" the cells' SPICE. Where a figure in R1-R15 says
+"CI run" it is the whole ``.ci/run`` in a fresh clone of commit e2130a4, 2026-12-23 (the same figures as
+that of commit 06fe2a7); in R16-R20 it is that of commit 6159c26, 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +131,55 @@ Where a figure says "CI run" it is the whole ``.ci/run`` in a fresh clone of com
      - Low
      - Documents corrected; one review table (this file); .ci/run prints signoff/pending.
      - This file; doc/datasheet.md.
+   * - R16
+     - The drawn column is 99.8 um wide (rcb_sh alone 76.6 um) under a 10 um pixel, and the row drivers
+       and the bias, one per row and one per array, are drawn inside it: the layout cannot be arrayed.
+     - High
+     - Not fixed here; the next step: a column slice at the column pitch, tiling by abutment, the row
+       drivers at the row pitch and the array controls placed once, with the array's rows (streak,
+       boost steady state, far-end slice, power per column with the shared blocks' share).
+     - Open: ``array_organisation`` in signoff/pending. Its tests come with it: the slice's width from
+       its GDS, a tile's DRC and LVS, rows on the extracted slice.
+   * - R17
+     - The RST lift held only for a 0.75-1.05 pF row line: 5.07 V on 0.7 pF at ff 85 C, 3.6 V, high MIM,
+       and a 0.783 V lift on 1.1 pF at 3.0 V, low MIM (extracted driver).
+     - High
+     - Boost capacitor 17.6 um square (~0.64 pF), a diode-connected NMOS clamp of the boosted node to
+       VDDA (W = 40, knee 1.00-1.28 V above VDDA), MPC W = 10 driven from LB so it refills B while D
+       falls. The supported row line is 0.7-1.3 pF (224-416 columns). Cost: RSTH sags 59-93 mV in the
+       200 ns pulse where the lift passes the knee.
+     - Rows rsth_max_range (the largest difference between any two of the driver's nodes, B included)
+       and rsth_lift_range in signoff/rcb_rstdrv.toml at 0.7 and 1.3 pF, ff 85 C and ff -20 C at 3.6 V,
+       high MIM, and ss 85 C at 3.0 V, low MIM (CI run): stress at most 4.971 V (ff -20 C, 0.7 pF), lift at least 0.860 V (ss 85 C, 1.3 pF). Rows rsth_max and rsth_lift at 1 pF,
+       five corners. Fault rst_boost_cap_small refreshed.
+   * - R18
+     - The bench photodiode made a dark signal: a dark row's FD step was 27-78 mV (its 1 fF node was
+       charged from FD at each transfer), no truly dark row had been simulated, two identical channels
+       differed by +-0.5 mV, and it had no full well.
+     - Medium
+     - A new bench photodiode (benches/rcb_ppd.spice): only the well's charge moves to FD, the electrons
+       that the closing gate pushes back go into the well, a full well with spill over the transfer
+       gate's own barrier, the light a current through the whole row. A metal1 bar on TX's gate between
+       the PD and FD contacts of the drawn pixel (PD-FD coupling 0.077 to 0.048 fF in the column).
+     - Rows ppd_dark_well, ppd_spill and ppd_full_well on the drawn pixel (signoff/rcb_pixel.toml, three
+       corners, CI run): a dark transfer moves the well by at most 0.00016 fC, spill reaches FD at 0.982-0.995 times I/C_FD, full well 1.00-1.12 times 1.2 times a 500 mV step. Steps prints a dark row after a dark and after a lit row
+       (0.23-1.68 mV after a dark row, 3.99-5.00 mV after a 500 mV row); ramp prints its dark row (3.97-4.96 mV on FD, 3.28-4.10 mV of CDS, after a 280 mV row). Record ``make ppd-record`` (two channels,
+       tt): 0.022 mV. Every row reruns on it.
+   * - R19
+     - The settle figure hung on sub-ns TX skew: 190.9 ns on the settle deck against 203.3 ns on the model
+       bench's own run at ss_hot, TX 0.7 ns apart; the column still slews when the boost ends.
+     - Medium
+     - The skew between decks was the sequencer bridge's clock sampling: a time point 10 ps after each
+       rising clock edge (benches/rcb_top.spice), and the model's transistor run carries the settle
+       bench's second channel as load. Ending the boost after the slew was not reached in three
+       attempts (length, leg, taper; doc/design-notes.md): open. The model now carries the transfer
+       gate's kick on FD, which TX's falling edge takes back as the boost ends.
+     - Row boost_end_slew (open, -5.32 to -6.33 mV/ns at the five corners, CI run); record ``make skew-record``: up to 3.3 % for +-1 ns of TX (aim
+       2 %, open); row model (1.2, 6.5, 1.2, 22.7 and 1.8 % at tt, fs_cold, sf_cold, ss_hot and ff_hot, CI run; open at ss_hot).
+   * - R20
+     - Slips: the column wire 800 um under a 3.2 mm comment; the noise notes' 32 parts called switches;
+       a build folder in the layout PNG's title; a false CI-time row in signoff/pending.
+     - Low
+     - Wire of four 0.8 mm metal1 sections and 3.2 mm row lines; notes corrected; titles name the
+       project's path only; the row removed, and each bench's CPU time recorded from an idle run.
+     - tests/test_plots.py (no machine folder in a title); the CI section of doc/design-notes.md.

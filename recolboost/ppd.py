@@ -9,6 +9,7 @@ import numpy as np
 
 from .figures import emit, finite
 from .measure import MeasureError, cds_rows, crossing, crossings, drift_rate, value_at, window
+from .post import PostError, _need, _threshold
 from .wave import WaveError, read_wrdata
 
 FD_BEFORE = 5e-9        # FD and the well read this long before TX rises
@@ -19,23 +20,8 @@ FULL_SCALE = 0.5        # the specification's 500 mV FD step
 FULL_WELL = 1.2         # full well as a multiple of the full-scale step's charge
 
 
-class PpdError(ValueError):
+class PpdError(PostError):
     """The bench file does not hold what its sub-command needs."""
-
-
-def _need(w, *names):
-    missing = [n for n in names if n not in w]
-    if missing:
-        raise PpdError(f"missing vector(s): {', '.join(missing)}; file has: "
-                       f"{', '.join(sorted(w))}")
-    return [w[n] for n in names]
-
-
-def _half_max(sig, name):
-    top = float(np.max(sig))
-    if not top > 0.0:
-        raise PpdError(f"'{name}' never goes positive (max {top:.6g})")
-    return 0.5 * top
 
 
 def integral(t, y, t0, t1):
@@ -59,7 +45,7 @@ def cmd_pixel(w):
       level at the light's rise; full_well_ratio: that over 1.2 times a 500 mV step's charge.
     """
     t, tx, fd, qw, il = _need(w, "time", "tx", "fd", "qw", "il")
-    thr = _half_max(tx, "tx")
+    thr = _threshold(tx, "tx")
     rises = crossings(t, tx, thr, "rise")
     if len(rises) < 3:
         raise PpdError(f"{len(rises)} TX rising edges: need the discarded row, a dark and a lit row")
@@ -120,10 +106,10 @@ def cmd_pair(w, skip=1):
     """
     t, tx, shs, outr_a, outs_a, outr_b, outs_b = _need(w, "time", "tx", "shs", "outr_a", "outs_a",
                                                         "outr_b", "outs_b")
-    rises = crossings(t, tx, _half_max(tx, "tx"), "rise")
+    rises = crossings(t, tx, _threshold(tx, "tx"), "rise")
     if len(rises) < skip + 2:
         raise PpdError(f"{len(rises)} TX rising edges: need {skip} discarded and two kept rows")
-    thr = _half_max(shs, "shs")
+    thr = _threshold(shs, "shs")
     reads = [crossing(t, shs, thr, "fall", after=r) + READ_DELAY for r in rises[skip:]]
     diff = cds_rows(t, outr_a, outs_a, reads) - cds_rows(t, outr_b, outs_b, reads)
     figs = [(f"cds_diff_mv_r{k}", d * 1e3) for k, d in enumerate(diff, start=skip)]
@@ -152,7 +138,7 @@ def main(argv=None) -> int:
                 raise PpdError("--skip must leave out at least the first row")
             figs = cmd_pair(w, args.skip)
         figs = finite(figs, PpdError)
-    except (WaveError, MeasureError, PpdError) as exc:
+    except (WaveError, MeasureError, PostError) as exc:
         print(f"ppd {args.bench}: error: {exc}", file=sys.stderr)
         return 1
     emit(figs)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from recolboost.post import main
-from helpers import write_wrdata
+from helpers import figures, uneven_grid, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW = 2e-6
@@ -20,11 +20,7 @@ HIGH = 3.3
 
 
 def grid(t1, seed, breaks):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.1e-9, 1.0e-9, size=int(t1 / 0.1e-9) + 2)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < t1]
-    return np.unique(np.concatenate((t, [t1], breaks)))
+    return uneven_grid(t1, seed, breaks, 0.1e-9, 1.0e-9)
 
 
 def gate(t, spans):
@@ -44,15 +40,6 @@ def run_cli(*args):
     p = subprocess.run([sys.executable, "-m", "recolboost.post", *map(str, args)],
                        cwd=ROOT, capture_output=True, text=True, timeout=120)
     return p.returncode, p.stdout, p.stderr
-
-
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        name, eq, value = line.partition(" = ")
-        assert eq, f"stdout line is not 'name = value': {line!r}"
-        out[name] = float(value)
-    return out
 
 
 def garble(path, line_no, old, new):

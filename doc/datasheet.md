@@ -12,8 +12,9 @@ Every figure names its source. **Extracted** is the drawn column (Magic extracti
 capacitance) simulated in ngspice 45 with the SKY130 models; **model** is the Python channel model
 (`model/`), whose parameters come from block simulations of the same extracted column at the same
 corner; **schematic** is the cells' SPICE. Unless a line says otherwise, the run is the whole `.ci/run`
-in a fresh clone of commit 788af11, 2026-12-23 (the "CI run"); the model bench, the sequencer bench and
-the flow are parts of it.
+in a fresh clone of commit 6159c26, 2026-12-24 (the "CI run"); the model bench, the sequencer bench and
+the flow are parts of it. The channel is **not signed off**: that run ends SIGNOFF OPEN, with the model's
+settling error at ss_hot and the column's slope at the boost's end on the pending list.
 
 ## Normal operation
 
@@ -93,58 +94,85 @@ Min and max are over the five corners; typ is tt. The specification's limit is i
 
 | figure | limit | min | typ | max | source |
 |---|---|---|---|---|---|
-| signal-sample settling, 500 mV FD step to 1 mV | <= 400 ns (stretch 300) | 166 | 166 | 219 ns | extracted |
-| settling with the boost held off | | 334 | 355 | 414 ns | extracted |
-| boost ratio (with / without boost) | <= 0.6 at tt | | 0.469 | | extracted |
-| worst step 0-500 mV after a dark or lit row, signal sample | <= 400 ns | 211 | 236 | 302 ns | extracted |
-| same, reset sample | <= 400 ns | 219 | 245 | 312 ns | extracted |
-| CDS gain | | 0.785 | 0.804 | 0.811 | extracted |
-| endpoint INL over 500 mV, six steps | <= 1.5 % | 0.062 | 0.119 | 0.223 % | extracted |
-| CDS output noise, 27 C (an estimate from .noise) | <= 300 uV (stretch 200) | | 162.7 uV | | extracted |
-| column-to-column offset sigma, 30 seeds | <= 4 mV | | 2.12 mV | | extracted |
-| power per column, 2 us row | <= 230 uW | | 100.5 uW | | extracted |
-| model settling against the transistors | <= 15 % | 1.2 | 9.7 | 9.7 % | model and extracted |
-| top headroom VDDA - OUTR | >= 0.2 V | 0.477 | 0.822 | 0.954 V | extracted |
-| lowest column level | | 0.678 | 1.090 | 1.435 V | extracted |
-| RST row line peak | <= 5.0 V | 3.998 | 4.310 | 4.601 V | extracted |
-| RST lift above VDDA | >= 0.8 V | 0.997 | 1.009 | 1.009 V | extracted |
+| signal-sample settling, 500 mV FD step to 1 mV | <= 400 ns (stretch 300) | 180 | 180 | 227 ns | extracted |
+| settling with the boost held off | | 344 | 367 | 429 ns | extracted |
+| boost ratio (with / without boost) | <= 0.6 at tt | | 0.491 | | extracted |
+| column slope when the boost ends (signal sample) | >= -1 mV/ns (project row, open) | -6.33 | -6.19 | -5.32 mV/ns | extracted |
+| worst step 0-500 mV after a dark or lit row, signal sample | <= 400 ns | 228 | 254 | 331 ns | extracted |
+| same, reset sample | <= 400 ns | 234 | 261 | 337 ns | extracted |
+| CDS gain | | 0.783 | 0.804 | 0.810 | extracted |
+| endpoint INL over 500 mV, six steps | <= 1.5 % | 0.070 | 0.118 | 0.305 % | extracted |
+| CDS output noise, 27 C (an estimate from .noise) | <= 300 uV (stretch 200) | | 165.9 uV | | extracted |
+| column-to-column offset sigma, 30 seeds | <= 4 mV | | 1.87 mV | | extracted |
+| power per column, 2 us row | <= 230 uW | | 100.7 uW | | extracted |
+| model settling against the transistors | <= 15 % | 1.2 | 1.2 | 22.7 % (ss_hot, open) | model and extracted |
+| top headroom VDDA - OUTR | >= 0.2 V | 0.412 | 0.722 | 0.868 V | extracted |
+| lowest column level | | 0.770 | 1.178 | 1.485 V | extracted |
+| RST row line peak, 1 pF | <= 5.0 V | 4.151 | 4.496 | 4.761 V | extracted |
+| RST lift above VDDA, 1 pF | >= 0.8 V | 0.970 | 1.099 | 1.178 V | extracted |
+| RST lift's sag during the 200 ns pulse, 1 pF | | 4.9 | 58.6 | 84.6 mV | extracted |
 | shifter delay, VDDA 3.6 V, VDL 1.62 V, fs_cold | <= 5 ns | | 2.29 ns | | extracted |
 | rows after reset until every shifter follows | <= 1 | 0 | 0 | 0 | extracted |
+| dark row's FD step after a dark row / after a 500 mV row | | 0.23 / 3.99 | 0.32 / 4.49 | 1.68 / 5.00 mV | extracted |
+| dark row's CDS output after a 280 mV row (ramp row 1) | | 3.28 | 3.73 | 4.10 mV | extracted |
 
-The noise at tt splits into the column through the CDS difference (110.5 uV), the hold capacitors' kT/C
-(91.0 uV), the select device (26.0 uV) and the output pair (72.7 uV). ngspice has no periodic noise
+The noise at tt splits into the column through the CDS difference (113.4 uV), the hold capacitors' kT/C
+(91.0 uV), the select device (33.3 uV) and the output pair (72.7 uV). ngspice has no periodic noise
 analysis, so this is an estimate from .noise at the signal sample's tracking point, with FD held at its
-operating reset level (2.907 V at tt).
+operating reset level (3.050 V at tt).
+
+## RST driver over a range of row lines
+
+The lift is k VDDA with k = C_B / (C_B + C_L + parasitics), so it moves with the row line's capacitance,
+which the array's width sets. A clamp (a diode-connected NMOS from the boosted node to VDDA, its knee
+1.00-1.28 V above VDDA) holds the high end. Supported row line: **0.7 to 1.3 pF** (224 to 416 columns at
+the 1 pF of 320). Drawn driver alone, extracted (`signoff/rcb_rstdrv.toml`, CI run); the stress is the
+largest voltage between any two of the driver's nodes, B included, a bound of every terminal pair:
+
+| corner | row line | stress | lift above VDDA |
+|---|---|---|---|
+| ff, 85 C, 3.6 V, high MIM | 0.7 / 1.3 pF | 4.902 / 4.764 V | 0.969 / 0.985 V |
+| ff, -20 C, 3.6 V, high MIM | 0.7 / 1.3 pF | 4.971 / 4.861 V | |
+| ss, 85 C, 3.0 V, low MIM | 0.7 / 1.3 pF | 4.206 / 4.000 V | 1.055 / 0.860 V |
+| limit | | <= 5.0 V | >= 0.8 V |
+
+Where the lift passes the clamp's knee, RSTH sags during the pulse (59-85 mV at tt, sf_cold, ss_hot and
+ff_hot on 1 pF), so the soft-reset level depends a little on the pulse's width.
 
 ## Model predictions
 
 The model integrates the column and the hold node, C dV/dt = I_SF(V_FD, V_S) - I_sink(t, V), with an EKV
 follower, the select device as a resistance in its source, FD coupled to the follower's source by
 beta = Cgs / (C_FD - Cgs) (P. Centen, "The source-to-gate capacitance of the in-pixel source follower",
-the feedback factor), and the small-signal tail tau = (1 + beta) C / (gm + (1 + beta) gmb). Its figures
-below come from the model bench of the CI run, one run per corner, and are **model** figures.
+the feedback factor), and the small-signal tail tau = (1 + beta) C / (gm + (1 + beta) gmb). FD steps by
+the transferred charge within 2 ns of TX rising and is lifted by the transfer gate's kick while TX is
+open, which TX's falling edge takes back as the boost ends; the kick comes from a block deck of a lit
+transfer. Its figures below come from the model bench of the CI run, one run per corner, and are
+**model** figures.
 
 | model figure | tt | fs_cold | sf_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling, 500 mV step (ns) | 183.5 | 238.5 | 195.5 | 215.7 | 218.3 |
-| the bench's own transistor run (ns, extracted) | 167.3 | 219.0 | 182.7 | 203.3 | 215.7 |
-| worst step 0-500 mV, dark or lit row before (ns) | 265 | 239 | 236 | 332 | 294 |
-| reset-sample settling (ns) | 262 | 235 | 233 | 325 | 292 |
-| shortest row time (ns) | 910 | 850 | 850 | 1040 | 970 |
-| full linearity, endpoint INL over 51 steps (%) | 0.087 | 0.088 | 0.107 | 0.431 | 0.210 |
-| CDS gain | 0.800 | 0.792 | 0.801 | 0.778 | 0.809 |
-| beta | 0.409 | 0.407 | 0.410 | 0.404 | 0.408 |
-| tail tau after a 500 mV step (ns) | 36.3 | 33.5 | 31.7 | 45.0 | 39.8 |
-| temporal noise (uV rms) | 154.4 | 135.4 | 137.7 | 161.0 | 175.4 |
+| settling, 500 mV step (ns) | 178.0 | 240.8 | 196.1 | 163.6 | 217.5 |
+| the bench's own transistor run (ns, extracted) | 180.1 | 226.1 | 193.7 | 211.8 | 213.7 |
+| worst step 0-500 mV, dark or lit row before (ns) | 278 | 253 | 247 | 354 | 302 |
+| reset-sample settling (ns) | 272 | 245 | 240 | 344 | 296 |
+| shortest row time (ns) | 930 | 880 | 860 | 1080 | 980 |
+| full linearity, endpoint INL over 51 steps (%) | 0.148 | 0.186 | 0.334 | 0.563 | 0.354 |
+| CDS gain | 0.798 | 0.791 | 0.797 | 0.771 | 0.811 |
+| beta | 0.409 | 0.408 | 0.410 | 0.404 | 0.408 |
+| tail tau after a 500 mV step (ns) | 35.3 | 32.7 | 31.0 | 43.1 | 38.9 |
+| the transfer gate's kick on FD while TX is open (mV) | 23.8 | 21.3 | 21.6 | 21.3 | 26.4 |
+| temporal noise (uV rms) | 151.9 | 134.7 | 137.1 | 159.3 | 170.9 |
 | column FPN from the output pair (uV rms) | 1659 | 1648 | 1645 | 1673 | 1676 |
-| frame noise, temporal and column FPN (uV rms) | 1666 | 1654 | 1651 | 1681 | 1685 |
+| frame noise, temporal and column FPN (uV rms) | 1666 | 1653 | 1651 | 1681 | 1684 |
 
 The shortest row time is the sequencer's fixed cycles (23 before the reset sample, 4 between the samples
 and 10 after the signal sample) with each sample's worst settling rounded up to whole clock cycles. The
-2 us row leaves you at least 960 ns of margin. The column FPN holds the output pair's threshold mismatch
+2 us row leaves you at least 920 ns of margin. The column FPN holds the output pair's threshold mismatch
 alone (the kit's A_VT for the g5v0d10v5 PMOS, 12 mV um); the offset bench, which also sees the transfer
-gate and the sample-and-hold's injection, gives 2.12 mV. The model settles 1-10 % slower than the
-transistors at every corner (doc/design-notes.md, "Channel model").
+gate and the sample-and-hold's injection, gives 1.87 mV. The model is within 1.2-6.5 % of the
+transistors at four corners and 22.7 % fast at ss_hot, where it misses its 15 % limit: its lumped column
+does not carry the 3.2 mm wire's resistance (doc/design-notes.md, fourth pass, R19).
 
 ## Sequencer
 
@@ -174,7 +202,7 @@ W/L in um; n x W/L is n fingers, written and drawn finger by finger.
 | rcb_ls | 01v8 input inverter, 3/0.5 NMOS pull-downs, 0.42/1 cross-coupled PMOS, 3.3 V output buffers |
 | rcb_rstdrv | boost capacitor 17.6 x 17.6 um MIM (~0.64 pF), diode NMOS clamp of the boosted node to VDDA (16 x 2.5/0.5), MPC 4 x 2.5/0.5, boosted-domain PMOS in an n-well on its top plate; 51.3 x 21.0 um |
 
-The drawn column is 99.8 x 208.5 um; its drawn wiring adds 1374 fF (rcb_column.toml, CI run).
+The drawn column is 99.8 x 213.4 um; its drawn wiring adds 1408 fF (rcb_column.toml, CI run).
 
 ## Plots
 
@@ -184,8 +212,18 @@ corners), `settle_steps.png` (settling against FD step), `cds_transfer.png` (CDS
 
 ## Special cases
 
-- The CDS output of a dark row carries a pedestal of about 39 mV (tt): the transfer gate's channel
-  charge, common to every column.
+- A dark row's FD step is the transfer gate's own charge. Its feed-through cancels between its two
+  edges, and the part of its channel charge that the closing gate pushes into the photodiode comes back
+  at the next transfer, so after a dark row the step is 0.2-0.3 mV (1.7 mV at ff_hot). After a lit row
+  more was pushed back (FD sat lower under the open gate), and the next dark row steps 4.0-5.0 mV after a
+  500 mV row: lag, about 1 % of the row before. The dark row's CDS output after a 280 mV row is 3.3-4.1 mV.
+  The 39 mV pedestal of earlier datasheets was the old bench photodiode's own node (review R18).
 - With VDDA up and VDL absent the shifters hold no state; at sf_cold both outputs of every shifter sit
   low. Within the first row after both supplies are up every control follows.
 - The settle bench scales its light per corner so that the FD step is 500 mV +- 5 %.
+- TX skew record (`make skew-record`, extracted, controls from PWL sources through kit buffers, before
+  the bench's clock-edge time points): settle_ns with TX moved by -1, 0 and +1 ns against the other
+  controls is 171.17, 176.96 and 181.76 ns at tt and 203.95, 210.17 and 215.75 ns at ss_hot, up to 3.3 %
+  (the aim is 2 %; open).
+- Two identical channels on one deck with different histories read the same CDS value within 0.022 mV
+  (`make ppd-record`, extracted, tt, on the bench photodiode).

@@ -7,12 +7,12 @@ outside the project that drove the gates from ideal sources (design exploration 
 is the fourth pass (the review of the drawn column, R16-R20), the second the third pass (the model, the
 sequencer's bench and flow), the third the second pass (the review's R9-R15 and the drawn column); the
 sections after it are the first cut, whose figures are all schematic. "CI run" is the whole `.ci/run`
-in a fresh clone of commit e2130a4, except in the fourth pass, where it is that of commit b56c87b.
+in a fresh clone of commit e2130a4, except in the fourth pass, where it is that of commit 6159c26.
 
 ## Fourth pass: the review of the drawn column (R16-R20)
 
 Figures here are `signoff sim` runs of the extracted column made while each change was built (2026-12-23
-and 24), named by bench and corner, unless marked; "CI run" is the whole `.ci/run` of commit b56c87b
+and 24), named by bench and corner, unless marked; "CI run" is the whole `.ci/run` of commit 6159c26
 in a fresh clone (the CI section).
 
 ### Bench photodiode (R18)
@@ -142,6 +142,36 @@ in a fresh clone (the CI section).
 - **doc/layout_column.png's title carried a build folder.** Fix: the plot names its layout by the run's
   label or by the file's path inside the project only (recolboost/plots.py, tests/test_plots.py).
 - **signoff/pending held a CI-time row that a clean clone disproved (915 s on an idle machine).** Removed.
+
+### Noise bench on the new RST driver
+
+- **The first clean-clone run of this pass (commit b56c87b, 962 s) failed: the noise bench stopped with
+  "FD sits at 3.018 V in the noise deck, not at 3.05 V".** Cause: the bench sets the RST row line's DC
+  level so that FD sits at its operating reset level, correcting by FD's error one to one; with the new
+  driver FD resets to 3.05 V at tt, near VDDA, where it follows the line with a slope of ~0.15 (scratch
+  operating points: 2.987, 3.025, 3.058, 3.087 V for 4.25, 4.5, 5 and 6 V), and four steps ended 32 mV
+  short. Fix: secant steps after the first one, up to eight operating points (recolboost/noisebench.py,
+  tests in tests/test_noise.py): 3.0503 V against 3.0504 V, noise 165.9 uV (`signoff sim`, tt).
+
+### CI run and CPU time (R20)
+
+- The whole `.ci/run` in a fresh clone of commit 6159c26 with an empty HOME, on this 8-core machine with
+  nothing else running (2026-12-24): 873 s, exit 0; pytest 209 passed; SIGNOFF PASS on the eight leaf and
+  column configurations and SIGNOFF OPEN on `signoff/recolboost.toml` (24 of 26 rows met, the model at
+  ss_hot and boost_end_slew open on the pending list; 3 of 3 faults caught); `time` gave 5696 s user and
+  95 s system CPU. The run before it (commit b56c87b, 962 s) failed on the noise bench (above). The
+  commits after 6159c26 change documents, the plots (from this run), test helpers, and recolboost/ppd.py,
+  which now takes its vector and threshold helpers from recolboost/post.py; after that change pytest
+  passed (209) and `signoff run signoff/rcb_pixel.toml`, the configuration that runs it, ended SIGNOFF
+  PASS. The whole CI was not run again.
+- CPU seconds of each bench over its corners and samples, read from /proc every second during that run
+  (ngspice and the command benches' own Python; the check tools, DRC, LVS, extraction and the flow, are not
+  in it, ~270 s): model bench 980 (five corners, each with its block decks and a two-channel transistor
+  run), power-up 960, settle 811, steps 805, ramp 673, offset 533 (30 samples), RST driver 196 in its own
+  configuration (six corners, eight runs) and 85 in the channel's, column one-row bench 57, power 49,
+  noise 8, photodiode bench 7, level shifter 7, the two planted faults' rows 134 (settle) and 84 (RST
+  driver), pytest and signoff's own Python ~124. The records run outside CI: `make skew-record` (six
+  settle runs) and `make ppd-record` (one two-channel run, ~250 s).
 
 ## Third pass: the model, the sequencer's bench and flow
 
