@@ -5,7 +5,8 @@ crossing corners added), 2026-12-23, on the sources of commit ac8fb38 (whose cir
 steps, ls and rstdrv benches are those of the CI run of commit e2130a4), on the **extracted** column
 (Magic extraction with coupling capacitance), outside CI. The figures are copied from that run's printout. The shifter bench (ls) runs
 with VDDA at 3.6 V at every corner, its own worst case (R7). Every row held at every crossing; no block
-stopped working.
+stopped working. Not rerun after the bench photodiode, RST driver and boost-timing changes of the
+fourth pass (design review R17-R19) unless a section below says so.
 
 Crossings: ss_cold (ss, 3.0 V, -20 C, high R/C, VDL 1.62 V); ff_cold_36 (ff, 3.6 V, -20 C, low R/C,
 VDL 1.98 V); ff_hot_30 (ff, 3.0 V, 85 C, low R/C, VDL 1.62 V); fs_hot_30 (fs, 3.0 V, 85 C, high R/C,

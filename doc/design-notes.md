@@ -27,7 +27,7 @@ in a fresh clone (the CI section).
   Figures (rcb_pixel.toml, ppd_pixel bench on the drawn pixel, extracted, tt/fs_cold/ff_hot): the well's
   charge across a dark transfer -0.00013/-0.00012/-0.00016 fC, a dark transfer's FD step 0.0006/0.0001/
   0.13 mV, spill past the full well raises FD at 0.991/0.982/0.995 times I/C_FD, full well 21.0/23.1/
-  20.5 fC (1.23-1.35 times the 17.1 fC of a 500 mV step).
+  20.5 fC (1.20-1.34 times the 17.0-17.2 fC of a 500 mV step).
 - **A first cut with PD always following the well (PD tied to S by the same element with the gate shut)
   failed the steps bench at tt: "not settled", HS moved 0.128 mV in the last 100 ns of a dark row's
   signal sample.** Cause: the next row's light, collected in the well while the row is sampled, swung PD
