@@ -120,16 +120,16 @@ in a fresh clone (the CI section).
   kick (V_FD + dV_tx while TX is open), measured in a block deck of the model bench on a lit transfer
   across TX's falling edge, the follower's coupling taken out.
 - Attempts on the model's error at ss_hot, after the kick (model bench, extracted, `signoff sim`): the
-  kick taken from a dark transfer (23.2 mV at tt, 20.9 mV at ss_hot): tt 1.5 %, ss_hot 23.4 %; from a
-  lit transfer (23.8 mV at tt, 21.3 mV at ss_hot, kept): tt 1.2 %, ss_hot 22.7 %; the column wire as a node of its own (pixel
-  end, wire resistance, readout end, hold branch, fitted from two admittance runs with the signal sample
-  off and on: C 0.89 + 1.96 pF, R_w 390 ohm, hold 1.23 pF behind 4.1 kohm at tt, fit within 1.6 %): tt
-  18.6 %, ss_hot 23.7 %. That model followed the transistors' slew within 2 mV to the boost's end, but
-  its tail was slower (47 ns against the transistors' 38 ns at tt, its own small-signal formula giving
-  36.5 ns without the select device and ~45 ns with it), so it was not kept. With the bench wire at its
-  old 0.8 mm (scratch copy) the kept model is 8.5 % off at ss_hot: the 3.2 mm wire's 800 ohm is what the
-  lumped column does not carry. The row stays open in signoff/pending at ss_hot; it is met at the other
-  four corners.
+  kick taken from a dark transfer (23.2 mV at tt, 20.9 mV at ss_hot): tt 1.5 %, ss_hot 23.4 %; from a lit
+  transfer (23.8 mV at tt, 21.3 mV at ss_hot, kept): tt 1.2 %, ss_hot 22.7 %; the column wire as a node
+  of its own (pixel end, wire resistance, readout end, hold branch, fitted from two admittance runs with
+  the signal sample off and on: C 0.89 + 1.96 pF, R_w 390 ohm, hold 1.23 pF behind 4.1 kohm at tt, fit
+  within 1.6 %): tt 18.6 %, ss_hot 23.7 %. That model followed the transistors' slew within 2 mV to the
+  boost's end, but its tail was slower (47 ns against the transistors' 38 ns at tt, its own small-signal
+  formula giving 36.5 ns without the select device and ~45 ns with it), so it was not kept. With the
+  bench wire at its old 0.8 mm (scratch copy) the kept model is 8.5 % off at ss_hot: the 3.2 mm wire's
+  800 ohm is what the lumped column does not carry. The row stays open in signoff/pending at ss_hot; it
+  is met at the other four corners.
 
 ### Slips (R20)
 
