@@ -73,8 +73,9 @@ a 500 mV step's charge. A truly dark row's FD step is 0.23-1.68 mV after a dark 
 
 Model predictions, from the same run: shortest row time 860-1080 ns (1080 ns at ss_hot), full-scale
 INL over 51 steps 0.15-0.56 %, frame noise 1.65-1.68 mV rms (temporal 135-171 uV, column FPN from the
-output pair ~1.66 mV). The datasheet has them per corner. The crossings of the ranges (`make crossings`,
-`doc/crossings.md`) were last run before the changes of R17-R19 and were not rerun.
+output pair ~1.66 mV). The datasheet has them per corner. At the seven crossings of the ranges and with
+30 seeds at fs_cold and sf_cold every row holds (`make crossings` on commit 9276fb2, extracted, outside
+CI: worst step 324 ns and RSTH peak 4.838 V; `doc/crossings.md`).
 
 Planted faults, each a patch applied to a copy: the VBB diode drawn four times too wide (caught by
 boost_ratio), the RST driver's boost capacitor drawn too small (caught by rsth_lift), a missing via on

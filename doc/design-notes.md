@@ -171,7 +171,8 @@ in a fresh clone (the CI section).
   configuration (six corners, eight runs) and 85 in the channel's, column one-row bench 57, power 49,
   noise 8, photodiode bench 7, level shifter 7, the two planted faults' rows 134 (settle) and 84 (RST
   driver), pytest and signoff's own Python ~124. The records run outside CI: `make skew-record` (six
-  settle runs) and `make ppd-record` (one two-channel run, ~250 s).
+  settle runs), `make ppd-record` (one two-channel run, ~250 s) and `make crossings` (1305 s on 8 cores,
+  ~9,900 CPU s, commit 9276fb2: every row held, doc/crossings.md).
 
 ## Third pass: the model, the sequencer's bench and flow
 
