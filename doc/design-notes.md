@@ -142,6 +142,15 @@ in a fresh clone (the CI section).
 - **doc/layout_column.png's title carried a build folder.** Fix: the plot names its layout by the run's
   label or by the file's path inside the project only (recolboost/plots.py, tests/test_plots.py).
 - **signoff/pending held a CI-time row that a clean clone disproved (915 s on an idle machine).** Removed.
+- **The settle records (benches/records/settle_pwl.sp and settle_pwl_fine.sp) probed FD as xpix.fd,**
+  the schematic's name; the extracted column, which `make records` simulates, names it xpix_fd, so those
+  decks would have stopped. Cause: the name was not changed when the records moved to the drawn column.
+  Fix: xpix_fd, as in the settle bench. The two records were not rerun (120 minutes each).
+- **.ci/run fell back to a HOME under /tmp when none was set,** a machine path in a committed file. Fix:
+  build/ci-home inside the clone.
+- Note, not a failure: in the CI run signoff notes that one settle run's operating point converged only
+  by ngspice's transient fallback. The settle rows at all five corners were measured from that run's
+  waveforms as usual (the post's stillness and tail tests passed); the note was not traced further.
 
 ### Noise bench on the new RST driver
 
