@@ -32,7 +32,9 @@ Every transistor figure below is from the **extracted** column (Magic extraction
 with coupling capacitance; the kit's buffers extracted too), ngspice 45 with the SKY130 models; model
 figures are from the Python channel model (`model/`), whose parameters come from block simulations of
 the same extracted column at each corner. Run: the whole `.ci/run` in a fresh clone of commit 6159c26,
-2026-12-24, with an empty HOME, on an idle 8-core machine: 873 s. Its last lines: SIGNOFF PASS for each
+2026-12-24, with an empty HOME, on an idle 8-core machine: 873 s (a second such run, of commit 6fb695d,
+which changes only documents, test helpers and .ci/run's HOME, took 1024 s and gave the same figures). Its
+last lines: SIGNOFF PASS for each
 of the eight leaf and column configurations (`signoff/rcb_*.toml`) and SIGNOFF OPEN for
 `signoff/recolboost.toml`: every row met except the two on the pending list (model at ss_hot,
 boost_end_slew), so the channel is **not signed off**. The noise is an estimate from `.noise` (ngspice

@@ -172,7 +172,11 @@ in a fresh clone (the CI section).
   commits after 6159c26 change documents, the plots (from this run), test helpers, and recolboost/ppd.py,
   which now takes its vector and threshold helpers from recolboost/post.py; after that change pytest
   passed (209) and `signoff run signoff/rcb_pixel.toml`, the configuration that runs it, ended SIGNOFF
-  PASS. The whole CI was not run again.
+  PASS. The whole CI was then run again in a fresh clone of commit 6fb695d, with an empty HOME (which
+  .ci/run now points inside the clone), on the same machine just after a restart, nothing else running
+  (2026-12-24): 1024 s, exit 0, `time` 6570 s user and 108 s system; pytest 209 passed, the same
+  verdicts, and every figure of signoff/recolboost.toml's table equal to the 6159c26 run's (no circuit,
+  bench or layout changed between them).
 - CPU seconds of each bench over its corners and samples, read from /proc every second during that run
   (ngspice and the command benches' own Python; the check tools, DRC, LVS, extraction and the flow, are not
   in it, ~270 s): model bench 980 (five corners, each with its block decks and a two-channel transistor
