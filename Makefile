@@ -19,9 +19,9 @@ sim: seq layout
 plots:
 	$(PYTHON) -m recolboost.plots build/signoff/recolboost/spec build/layout doc
 
-# drawn leaves and column, GDS in build/layout/
+# drawn blocks, GDS in build/layout/
 layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rcb_column.tcl </dev/null
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl </dev/null
 
 pytest:
 	$(PYTHON) -m pytest -q tests

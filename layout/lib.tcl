@@ -316,3 +316,64 @@ proc swap_tracks {x ya ym yb d} {
     via m1 m2 [+ $x $d] $ym
     segment m1 [- $x $d] $ym [+ $x $d] $ym 0.23
 }
+
+# instance
+# A drawn leaf with its lower-left corner at (x, y), mirrored left to right if flip is set,
+# named as in the schematic. Returns its place for pt.
+proc place {cell name x y {flip 0}} {
+    box values $x $y $x $y
+    if {$flip} {getcell $cell h} else {getcell $cell}
+    identify $name
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    return [dict create x $x y $y w [- $x1 $x0] flip $flip]
+}
+
+# a leaf's own point in the parent's coordinates
+proc pt {inst u v} {
+    if {[dict get $inst flip]} {set u [- [dict get $inst w] $u]}
+    return [list [on_grid [+ [dict get $inst x] $u]] [on_grid [+ [dict get $inst y] $v]]]
+}
+
+# wire through points
+# Segments of one layer and width between successive points {x y x y ...}.
+proc wire {layer w points} {
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        if {$xb eq {}} break
+        segment $layer $xa $ya $xb $yb $w
+    }
+}
+
+# rail to strap
+# A leaf's metal2 rail (y1 to y2) carried from x to the far side of a metal3 strap (sx1 to
+# sx2), with a via2 array where the two overlap.
+proc strap_tie {y1 y2 x sx1 sx2} {
+    set far [expr {abs($sx1 - $x) > abs($sx2 - $x) ? $sx1 : $sx2}]
+    rectangle m2 $x $y1 $far $y2
+    rectangle via2 [+ [min $sx1 $sx2] 0.2] [+ $y1 0.15] [- [max $sx1 $sx2] 0.2] [- $y2 0.15]
+}
+
+# strap mirrored about the axis
+proc mirror {W pair} {
+    return [lmap v [lreverse $pair] {expr {$W - $v}}]
+}
+
+# net name on a wire
+proc tag {name layer x y} {
+    box values $x $y $x $y
+    label $name FreeSans 0.3um 0 0 0 c [dict get {m2 metal2 m3 metal3} $layer]
+}
+
+# edge pins
+# On metal2 at the left or right edge (by x), or on metal3 at the top edge.
+proc side_pin {name kind x y W} {
+    if {$x < $W / 2.0} {
+        pin $name $kind 0 [- $y 0.15] 0.5 [+ $y 0.15]
+    } else {
+        pin $name $kind [- $W 0.5] [- $y 0.15] $W [+ $y 0.15]
+    }
+}
+
+proc top_pin {name kind x1 x2 H} {
+    pin $name $kind $x1 [- $H 0.5] $x2 $H m3
+}
