@@ -4,10 +4,12 @@ proc draw_rcb_colsink {} {
     puts "rcb_colsink: devices"
     load rcb_colsink
 
-    # outline, ring edge as in rcb_ls
+    # outline at the slice's pitch, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
-    set x0 1.05
+    set width 20.0
+    set axis [/ $width 2.0]
+    set x0 1.135
 
     # rows, tracks and rails
     # Mnom in two rows of four fingers about one shared gate bar. Above them come a substrate
@@ -19,6 +21,7 @@ proc draw_rcb_colsink {} {
     set y_bst_row [+ $y_tie 1.595]
     set y_strip [+ $y_bst_row 1.46]
     set y_bst [- $y_strip 0.38]
+    set y_bstb [- $y_bst 0.7]
     set y_vbb [+ $y_strip 0.99]
     set y_vss [+ $edge [/ $ring 2.0]]
     set height [on_grid [+ $y_vbb 1.115]]
@@ -34,7 +37,6 @@ proc draw_rcb_colsink {} {
     # kit bins models by finger width, and one 12 um finger gave 27 to 34 uA where twelve 1 um
     # ones gave 24 uA.
     set bst [transistor XBST nfet_g5v0d10v5 1 0.8 16 $x0 $y_bst_row up]
-    set width [on_grid [+ [max [dict get $nom_a x1] [dict get $bst x1]] 0.425 $ring $edge]]
 
     # gate switches
     # One diffusion, VBB | XON | GB | XOFF | VSS, with GB its middle contact right above the
@@ -55,16 +57,18 @@ proc draw_rcb_colsink {} {
     via_row 0.8 [- $width 0.8] $y_vss
 
     # COL
-    # A track on each row's drains, joined at the right edge.
-    set x_col [- $width 0.5]
+    # A track on each row's drains, joined by a metal3 spine on the axis from edge to edge: the
+    # column comes in at the top and goes on to the sample-and-hold below.
+    set x_col $axis
     foreach dev [list $nom_a $nom_b $bst] {
         set y [/ [+ [dict get $dev yc] [dict get $dev yf]] 2.0]
         set cols [dict get $dev cols]
         foreach i [drains $dev] {via m1 m2 [lindex $cols $i] $y}
-        segment m2 [lindex $cols [lindex [drains $dev] 0]] $y $x_col $y 0.3
-        lappend y_cols $y
+        segment m2 [lindex $cols [lindex [drains $dev] 0]] $y \
+            [lindex $cols [lindex [drains $dev] end]] $y 0.3
+        via m2 m3 $x_col $y
     }
-    segment m2 $x_col [lindex $y_cols 0] $x_col [lindex $y_cols end] 0.3
+    rectangle m3 [- $x_col 0.25] 0 [+ $x_col 0.25] $height
 
     # VBN, one contact on the shared bar
     set x_vbn [lindex [dict get $nom_a cols] 0]
@@ -84,16 +88,17 @@ proc draw_rcb_colsink {} {
     gate $sw $x_on 0
     gate $sw $x_off 1
     via m1 m2 $x_on $y_bst
-    via m1 m2 $x_off $y_bst
+    segment m1 $x_off $y_bst $x_off $y_bstb 0.23
+    via m1 m2 $x_off $y_bstb
     column $sw 0 $y_vbb
     via m1 m2 [lindex $c_sw 0] $y_vbb
 
     # pins, in the schematic's order
-    set y_col [lindex $y_cols 0]
-    pin COL output $x_col [- $y_col 0.15] $width [+ $y_col 0.15]
-    pin VBN input 0 [- $y_vbn 0.15] $x_vbn [+ $y_vbn 0.15]
-    pin VBB input 0 [- $y_vbb 0.15] [lindex $c_sw 0] [+ $y_vbb 0.15]
-    pin BST input 0 [- $y_bst 0.15] $x_on [+ $y_bst 0.15]
-    pin BSTB input $x_off [- $y_bst 0.15] $width [+ $y_bst 0.15]
+    # The lines across run from edge to edge, so that abutted slices join.
+    pin COL output [- $x_col 0.25] [- $height 0.5] [+ $x_col 0.25] $height m3
+    pin VBN input 0 [- $y_vbn 0.15] $width [+ $y_vbn 0.15]
+    pin VBB input 0 [- $y_vbb 0.15] $width [+ $y_vbb 0.15]
+    pin BST input 0 [- $y_bst 0.15] $width [+ $y_bst 0.15]
+    pin BSTB input 0 [- $y_bstb 0.15] $width [+ $y_bstb 0.15]
     pin VSS ground 0 0 $width [+ $edge 0.8]
 }
