@@ -9,7 +9,8 @@
 XNR COL SHR HR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XPR COL SHRB HR VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * Hold cap: four 11.1 x 11.1 um units (the area of 22.2 x 22.2), 1.02 pF (kT/C 64 uV), drawn
-* common-centroid with HS's inside a ring of dummies; top plate on the hold node.
+* common-centroid with HS's in one column at the slice pitch, a dummy at each end; top plate on the
+* hold node.
 XCR1 HR VSS sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 XCR2 HR VSS sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 XCR3 HR VSS sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
