@@ -377,3 +377,30 @@ proc side_pin {name kind x y W} {
 proc top_pin {name kind x1 x2 H} {
     pin $name $kind $x1 [- $H 0.5] $x2 $H m3
 }
+
+# a leaf's pin
+# The box of the label name in the drawn cell, in its own coordinates. Loads the cell: call it
+# before loading the parent.
+proc pin_box {cell name} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    return [box values]
+}
+
+# net name on a rectangle
+# Metal, not a port: names an inner net of the top cell.
+proc mark {name layer x1 y1 x2 y2} {
+    rectangle $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c [dict get {m1 metal1 m2 metal2 m3 metal3 m4 metal4} $layer]
+}
+
+# a drawn cell's bounding box
+# Loads the cell: call it before loading the parent.
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set b [select bbox]
+    select clear
+    return $b
+}

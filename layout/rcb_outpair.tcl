@@ -160,8 +160,8 @@ proc draw_rcb_outpair {} {
     }
 
     # hold and output lines
-    segment m4 $x_hr [min {*}$hr_ys] $x_hr $height 0.4
-    segment m4 $x_hs [min {*}$hs_ys] $x_hs $height 0.4
+    rectangle m4 [- $x_hr 0.2] [min {*}$hr_ys] [+ $x_hr 0.2] $height
+    rectangle m4 [- $x_hs 0.2] [min {*}$hs_ys] [+ $x_hs 0.2] $height
     set y_out_top [- [dict get [lindex $f_rows end] yc] 5.65]
     foreach x [list $x_outr $x_outs] {
         rectangle m3 [- $x 0.25] 0 [+ $x 0.25] $y_out_top
@@ -181,9 +181,9 @@ proc draw_rcb_outpair {} {
         foreach y [list [+ $y_rail_lo 0.8] [- $y_rail_hi 0.8]] {via m2 m4 $x $y}
     }
     foreach x [list $x_vdda [- $width $x_vdda]] {
-        segment m1 $x $y_rail_lo $x $height 0.23
+        rectangle m1 [- $x 0.115] $y_rail_lo [+ $x 0.115] $height
         via m1 m2 $x [- $height 0.4]
-        segment m2 $x [- $height 0.4] $x $height 0.26
+        rectangle m2 [- $x 0.13] [- $height 0.4] [+ $x 0.13] $height
     }
 
     # substrate ring, its top strip under the VDDA and hold lines without metal

@@ -52,8 +52,8 @@ proc draw_rcb_sh {} {
     # bottom plate
     # One metal3 sheet under every unit and the hold lines, edge to edge so that abutted slices
     # join, tied to the VSS rail.
-    rectangle m3 0 0.5 $width [+ $array_top 0.7]
-    for {set x 1.0} {$x < $width} {set x [+ $x 2.0]} {via m2 m3 $x 0.84}
+    rectangle m3 0 0 $width [+ $array_top 0.7]
+    for {set x 3.0} {$x < [- $width 2.9]} {set x [+ $x 2.0]} {via m2 m3 $x 0.84}
 
     # units
     for {set k 0} {$k < 10} {incr k} {
@@ -106,7 +106,7 @@ proc draw_rcb_sh {} {
 
     # hold nodes up the sides
     foreach x [list $x_hr $x_hs] {
-        segment m4 $x 0 $x $y_track 0.4
+        rectangle m4 [- $x 0.2] 0 [+ $x 0.2] $y_track
         via m2 m4 $x $y_track
     }
 
@@ -157,8 +157,17 @@ proc draw_rcb_sh {} {
     ring ptap $edge $edge [- $width $edge] $ring_top $ring
 
     # rails
-    via_row 0.8 [- $width 0.8] $y_vss
+    # VSS on metal1 up each side past the gate lines to the top edge. VDDA on metal2 down each
+    # side to the bottom edge, where it meets the output pair's.
+    rectangle m2 1.6 0 [- $width 1.6] [+ $edge 0.8]
+    via_row 1.8 [- $width 1.8] $y_vss
     via_row [+ $well_left 0.5] [- $well_right 0.5] $y_vdda
+    foreach x [list $edge [- $width $edge $ring]] {
+        rectangle m1 $x $y_ring [+ $x $ring] $height
+    }
+    foreach x [list 1.05 [- $width 1.05]] {
+        rectangle m2 [- $x 0.13] 0 [+ $x 0.13] $y_vdda
+    }
 
     # pins, in the schematic's order
     # The gate lines and VDDA run from edge to edge, so that abutted slices join.
@@ -170,5 +179,5 @@ proc draw_rcb_sh {} {
     pin HR output [- $x_hr 0.2] 0 [+ $x_hr 0.2] 0.5 m4
     pin HS output [- $x_hs 0.2] 0 [+ $x_hs 0.2] 0.5 m4
     pin VDDA power 0 [- $y_vdda 0.35] $width [+ $y_vdda 0.35]
-    pin VSS ground 0 0 $width [+ $edge 0.8]
+    pin VSS ground 0 0 $width 0.5 m3
 }
