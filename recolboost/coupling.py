@@ -1,4 +1,4 @@
-"""Hold-node couplings of the extracted column"""
+"""Hold-node couplings of the extracted slice"""
 
 from __future__ import annotations
 
@@ -75,7 +75,9 @@ def couplings(caps: dict) -> list:
     """The figures in fF. Net names compare without case.
 
     sample_coupling_diff_ff is SHR-HR less SHS-HS, sample_coupling_diff_b_ff SHRB-HR less SHSB-HS,
-    and col_wiring_ff, hr_wiring_ff and hs_wiring_ff sum every C on their net.
+    and col_wiring_ff, hr_wiring_ff and hs_wiring_ff sum every C on their net. The slice's netlist
+    has the hold nodes as its inner nets hr and hs (labelled in its top cell), the gate lines and
+    COL as ports.
     """
     need = ("shr", "shs", "shrb", "shsb", "hr", "hs", "col")
     missing = [n for n in need if n not in nets(caps)]
@@ -102,7 +104,7 @@ def couplings(caps: dict) -> list:
 def main(argv=None) -> int:
     """A missing net, a value that is not a number or no C element exits 1, nothing on stdout."""
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.coupling",
-                                 description="Hold-node couplings of the extracted column.")
+                                 description="Hold-node couplings of the extracted slice.")
     ap.add_argument("netlist")
     args = ap.parse_args(argv)
     print(f"coupling: reading {args.netlist}", file=sys.stderr)

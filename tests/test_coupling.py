@@ -102,3 +102,32 @@ def test_missing_and_empty_file(tmp_path):
     assert code != 0 and out == "" and "cannot read" in err
     code, out, err = run_cli(write(tmp_path, "* nothing\n.subckt x a b\n.ends\n"))
     assert code != 0 and out == "" and "no C element" in err
+
+
+SLICE = """* rcb_slice, extracted by Magic: the hold nodes are inner nets, named in lower case
+.subckt rcb_slice COL OUTR OUTS VBN VBB VBP BST BSTB SHR SHRB SHS SHSB VDDA VSS
+X4 COL SHRB hr VDDA sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+C0 COL hr 3.1464e-16
+C1 COL hs 3.1464e-16
+C2 hr SHR 6.753e-17
+C3 hr SHRB 5.932e-17
+C4 hs SHS 5.054e-17
+C5 hs SHSB 5.867e-17
+C6 hr hs 4.6464e-16
+C7 xsink_gb COL 1e-16
+.ends
+"""
+
+
+def test_slice_names(tmp_path):
+    caps = dict(couplings(read_caps(write(tmp_path, SLICE))))
+    assert caps["shr_hr_ff"] == pytest.approx(0.06753)
+    assert caps["sample_coupling_diff_ff"] == pytest.approx(0.01699)
+    assert caps["sample_coupling_diff_b_ff"] == pytest.approx(0.00065)
+    assert caps["hr_hs_ff"] == pytest.approx(0.46464)
+
+
+def test_slice_without_hold_label_fails(tmp_path):
+    # A top cell with no HR label leaves the net under its leaf's name: the figures must not read 0.
+    code, out, err = run_cli(write(tmp_path, SLICE.replace(" hr ", " xsh_hr ")))
+    assert code != 0 and out == "" and "net(s) hr" in err
