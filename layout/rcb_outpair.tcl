@@ -168,11 +168,12 @@ proc draw_rcb_outpair {} {
     }
 
     # VDDA
-    # The rail: metal1 inside the ring, metal2 and metal4 edge to edge, a via stack between
-    # them clear of the output lines. Metal1 up each side to the top edge, where it meets the
+    # The rail: metal1 inside the ring, metal2 and metal4 edge to edge, metal3 between the output
+    # lines, via stacks between them. Metal1 up each side to the top edge, where it meets the
     # sample-and-hold's VDDA.
     rectangle m1 0.935 $y_rail_lo [- $width 0.935] $y_rail_hi
     rectangle m2 0 $y_rail_lo $width $y_rail_hi
+    rectangle m3 [+ $x_outr 0.75] $y_rail_lo [- $x_outs 0.75] $y_rail_hi
     rectangle m4 0 $y_rail_lo $width $y_rail_hi
     for {set y [+ $y_rail_lo 0.5]} {$y < [- $y_rail_hi 0.3]} {set y [+ $y 0.6]} {
         via_row 1.2 [- $width 1.2] $y

@@ -99,6 +99,16 @@ proc draw_rcb_sh {} {
     foreach x [list 0.15 [- $width 0.15]] {
         rectangle m4 [- $x 0.15] 0.5 [+ $x 0.15] [+ $array_top 0.7]
     }
+
+    # VSS up from the sheet
+    # Metal4 at both edges from the sheet to the top edge, where it meets the slice's VSS rail:
+    # the sheet is the widest VSS conductor across the slice.
+    rectangle m4 0 [- $array_top 3.0] 1.0 $height
+    rectangle m4 [- $width 1.0] [- $array_top 3.0] $width $height
+    foreach y [list [- $array_top 2.0] [- $array_top 1.0]] {
+        via m3 m4 0.5 $y
+        via m3 m4 [- $width 0.5] $y
+    }
     for {set y 3.0} {$y < $array_top} {set y [+ $y 6.0]} {
         via m3 m4 0.25 $y
         via m3 m4 [- $width 0.25] $y
