@@ -28,7 +28,7 @@ proc draw_rcb_outpair {} {
     set cs_order {D OUTR OUTS OUTS OUTR D}
     set f_order {OUTR OUTS OUTS OUTR OUTR OUTS OUTS OUTR}
     set y_rail_lo 1.6
-    set y_rail_hi 5.6
+    set y_rail_hi 7.6
     set cs_pitch 10.4
     set f_pitch 8.0
     set y_cs0 [+ $y_rail_hi 8.9]

@@ -25,7 +25,7 @@ proc draw_rcb_slice {} {
     # stack, bottom to top
     # The output pair at the bottom edge (OUTR and OUTS to the ADC), the sample-and-hold, the
     # VSS rail and the sink at the top edge (COL from the pixel array).
-    set rail 4.0
+    set rail 6.0
     set y_op 0
     set y_sh [lindex [dict get $box rcb_outpair] 3]
     set y_rail [+ $y_sh [lindex [dict get $box rcb_sh] 3]]
