@@ -159,6 +159,25 @@ proc draw_rcb_outpair {} {
         via m1 m2 [- $width $y_vss] $y_drain
     }
 
+    # shields on VSS
+    # Metal4 at both edges above the rail, tied to each follower row's VSS track, which meets
+    # the next slice's at the edge: HR takes the next slice's HS step through their hold lines
+    # (1.05 fF unshielded).
+    foreach x0 [list 0 [- $width 1.0]] {
+        rectangle m4 $x0 [+ $y_rail_hi 0.5] [+ $x0 1.0] $height
+    }
+    # Metal3 outside the output lines, against the next slice's (4 fF unshielded).
+    foreach x0 [list 0 [- $width 0.5]] {
+        rectangle m3 $x0 [+ $y_rail_hi 0.5] [+ $x0 0.5] $height
+    }
+    foreach dev $f_rows {
+        set y_drain [- [dict get $dev yc] 6.35]
+        via m2 m4 0.25 $y_drain
+        via m2 m4 [- $width 0.25] $y_drain
+        rectangle m2 0 [- $y_drain 0.185] 0.4 [+ $y_drain 0.185]
+        rectangle m2 [- $width 0.4] [- $y_drain 0.185] $width [+ $y_drain 0.185]
+    }
+
     # hold and output lines
     rectangle m4 [- $x_hr 0.2] [min {*}$hr_ys] [+ $x_hr 0.2] $height
     rectangle m4 [- $x_hs 0.2] [min {*}$hs_ys] [+ $x_hs 0.2] $height
