@@ -6,7 +6,7 @@ RecolBoost offset bench
 * signoff draws each run's mismatch, so the column offset is the spread of the output over the runs.
 * One row is enough: in a two-row run over 30 samples (extracted, tt) the rows' sigmas were 2.117 and
 * 2.078 mV, correlation 0.997.
-XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
+XA rst_l tx_l sel_l bst_l shr_l shs_l s so col outr outs vdda vdda vdda vdl vdda vdl 0 rcb_harness
 .options reltol=1e-4 method=gear
 .tran 0.5n 2.1u 0 2n
 
@@ -17,7 +17,7 @@ set wr_vecnames
 option numdgt=12
 run
 let tx = v(xa.txh)
-let shs = v(xa.xcol.shs)
+let shs = v(xa.xcol.shsf)
 wrdata offset.txt tx shs outr outs
 .endc
 .end

@@ -43,39 +43,44 @@ XSEQ clk rstn rst_l tx_l sel_l bst_l shr_l shs_l vdls 0 rcb_seqwrap blen={blen}
 * channels
 * Four channels on the same six 1.8 V controls, each with its own VDDA and VDL. There is no light, so
 * S floats at the photodiode model's own dark level.
-XAH rst_l tx_l sel_l bst_l shr_l shs_l s_ah col_ah outr_ah outs_ah vdda_ah vdl_ah 0 rcb_harness
-XAL rst_l tx_l sel_l bst_l shr_l shs_l s_al col_al outr_al outs_al vdda_al vdl_al 0 rcb_harness
-XLH rst_l tx_l sel_l bst_l shr_l shs_l s_lh col_lh outr_lh outs_lh vdda_lh vdl_lh 0 rcb_harness
-XLL rst_l tx_l sel_l bst_l shr_l shs_l s_ll col_ll outr_ll outs_ll vdda_ll vdl_ll 0 rcb_harness
+XAH rst_l tx_l sel_l bst_l shr_l shs_l s_ah so_ah col_ah outr_ah outs_ah vdda_ah vdda_ah vdda_ah vdl_ah vdda_ah vdl_ah 0
++ rcb_harness
+XAL rst_l tx_l sel_l bst_l shr_l shs_l s_al so_al col_al outr_al outs_al vdda_al vdda_al vdda_al vdl_al vdda_al vdl_al 0
++ rcb_harness
+XLH rst_l tx_l sel_l bst_l shr_l shs_l s_lh so_lh col_lh outr_lh outs_lh vdda_lh vdda_lh vdda_lh vdl_lh vdda_lh vdl_lh 0
++ rcb_harness
+XLL rst_l tx_l sel_l bst_l shr_l shs_l s_ll so_ll col_ll outr_ll outs_ll vdda_ll vdda_ll vdda_ll vdl_ll vdda_ll vdl_ll 0
++ rcb_harness
 
 * latch starts
 * One latch node of every shifter starts at {qic} and the other at 0, below any junction's turn-on, for
 * the random start of a real latch (a symmetric latch would sit at its metastable point). Q is high in
-* XAH and XLH and low in XAL and XLL. The node names (xlrst_q and so on) are the extracted column's.
-.ic v(xah.xcol.xlrst_q)={qic} v(xah.xcol.xlrst_qb)=0
-+ v(xah.xcol.xltx_q)={qic} v(xah.xcol.xltx_qb)=0
-+ v(xah.xcol.xlsel_q)={qic} v(xah.xcol.xlsel_qb)=0
-+ v(xah.xcol.xlbst_q)={qic} v(xah.xcol.xlbst_qb)=0
-+ v(xah.xcol.xlshr_q)={qic} v(xah.xcol.xlshr_qb)=0
-+ v(xah.xcol.xlshs_q)={qic} v(xah.xcol.xlshs_qb)=0
-.ic v(xal.xcol.xlrst_q)=0 v(xal.xcol.xlrst_qb)={qic}
-+ v(xal.xcol.xltx_q)=0 v(xal.xcol.xltx_qb)={qic}
-+ v(xal.xcol.xlsel_q)=0 v(xal.xcol.xlsel_qb)={qic}
-+ v(xal.xcol.xlbst_q)=0 v(xal.xcol.xlbst_qb)={qic}
-+ v(xal.xcol.xlshr_q)=0 v(xal.xcol.xlshr_qb)={qic}
-+ v(xal.xcol.xlshs_q)=0 v(xal.xcol.xlshs_qb)={qic}
-.ic v(xlh.xcol.xlrst_q)={qic} v(xlh.xcol.xlrst_qb)=0
-+ v(xlh.xcol.xltx_q)={qic} v(xlh.xcol.xltx_qb)=0
-+ v(xlh.xcol.xlsel_q)={qic} v(xlh.xcol.xlsel_qb)=0
-+ v(xlh.xcol.xlbst_q)={qic} v(xlh.xcol.xlbst_qb)=0
-+ v(xlh.xcol.xlshr_q)={qic} v(xlh.xcol.xlshr_qb)=0
-+ v(xlh.xcol.xlshs_q)={qic} v(xlh.xcol.xlshs_qb)=0
-.ic v(xll.xcol.xlrst_q)=0 v(xll.xcol.xlrst_qb)={qic}
-+ v(xll.xcol.xltx_q)=0 v(xll.xcol.xltx_qb)={qic}
-+ v(xll.xcol.xlsel_q)=0 v(xll.xcol.xlsel_qb)={qic}
-+ v(xll.xcol.xlbst_q)=0 v(xll.xcol.xlbst_qb)={qic}
-+ v(xll.xcol.xlshr_q)=0 v(xll.xcol.xlshr_qb)={qic}
-+ v(xll.xcol.xlshs_q)=0 v(xll.xcol.xlshs_qb)={qic}
+* XAH and XLH and low in XAL and XLL. The node names (xlrst_q and so on) are those of the extracted row
+* driver and controls.
+.ic v(xah.xcol.xrd.xlrst_q)={qic} v(xah.xcol.xrd.xlrst_qb)=0
++ v(xah.xcol.xrd.xltx_q)={qic} v(xah.xcol.xrd.xltx_qb)=0
++ v(xah.xcol.xrd.xlsel_q)={qic} v(xah.xcol.xrd.xlsel_qb)=0
++ v(xah.xcol.xctl.xlbst_q)={qic} v(xah.xcol.xctl.xlbst_qb)=0
++ v(xah.xcol.xctl.xlshr_q)={qic} v(xah.xcol.xctl.xlshr_qb)=0
++ v(xah.xcol.xctl.xlshs_q)={qic} v(xah.xcol.xctl.xlshs_qb)=0
+.ic v(xal.xcol.xrd.xlrst_q)=0 v(xal.xcol.xrd.xlrst_qb)={qic}
++ v(xal.xcol.xrd.xltx_q)=0 v(xal.xcol.xrd.xltx_qb)={qic}
++ v(xal.xcol.xrd.xlsel_q)=0 v(xal.xcol.xrd.xlsel_qb)={qic}
++ v(xal.xcol.xctl.xlbst_q)=0 v(xal.xcol.xctl.xlbst_qb)={qic}
++ v(xal.xcol.xctl.xlshr_q)=0 v(xal.xcol.xctl.xlshr_qb)={qic}
++ v(xal.xcol.xctl.xlshs_q)=0 v(xal.xcol.xctl.xlshs_qb)={qic}
+.ic v(xlh.xcol.xrd.xlrst_q)={qic} v(xlh.xcol.xrd.xlrst_qb)=0
++ v(xlh.xcol.xrd.xltx_q)={qic} v(xlh.xcol.xrd.xltx_qb)=0
++ v(xlh.xcol.xrd.xlsel_q)={qic} v(xlh.xcol.xrd.xlsel_qb)=0
++ v(xlh.xcol.xctl.xlbst_q)={qic} v(xlh.xcol.xctl.xlbst_qb)=0
++ v(xlh.xcol.xctl.xlshr_q)={qic} v(xlh.xcol.xctl.xlshr_qb)=0
++ v(xlh.xcol.xctl.xlshs_q)={qic} v(xlh.xcol.xctl.xlshs_qb)=0
+.ic v(xll.xcol.xrd.xlrst_q)=0 v(xll.xcol.xrd.xlrst_qb)={qic}
++ v(xll.xcol.xrd.xltx_q)=0 v(xll.xcol.xrd.xltx_qb)={qic}
++ v(xll.xcol.xrd.xlsel_q)=0 v(xll.xcol.xrd.xlsel_qb)={qic}
++ v(xll.xcol.xctl.xlbst_q)=0 v(xll.xcol.xctl.xlbst_qb)={qic}
++ v(xll.xcol.xctl.xlshr_q)=0 v(xll.xcol.xctl.xlshr_qb)={qic}
++ v(xll.xcol.xctl.xlshs_q)=0 v(xll.xcol.xctl.xlshs_qb)={qic}
 
 * The figures judge 20 % and 80 % levels, so the default reltol (1e-3) serves, with ~30 % fewer
 * iterations than 1e-4. The 2 ns maximum step keeps two points in each half clock period.
@@ -88,52 +93,52 @@ set wr_vecnames
 option numdgt=9
 run
 * shifter outputs of each control and channel, and the boosted RST row line
-let rst_ah = v(xah.xcol.rsts)
-let rstb_ah = v(xah.xcol.rstsb)
+let rst_ah = v(xah.xcol.xrd.rsts)
+let rstb_ah = v(xah.xcol.xrd.rstsb)
 let rsth_ah = v(xah.rsth)
 let tx_ah = v(xah.txh)
-let txb_ah = v(xah.xcol.txb)
+let txb_ah = v(xah.xcol.xrd.txb)
 let sel_ah = v(xah.selh)
-let selb_ah = v(xah.xcol.selb)
+let selb_ah = v(xah.xcol.xrd.selb)
 let bst_ah = v(xah.xcol.bst)
 let bstb_ah = v(xah.xcol.bstb)
 let shr_ah = v(xah.xcol.shr)
 let shrb_ah = v(xah.xcol.shrb)
 let shs_ah = v(xah.xcol.shs)
 let shsb_ah = v(xah.xcol.shsb)
-let rst_al = v(xal.xcol.rsts)
-let rstb_al = v(xal.xcol.rstsb)
+let rst_al = v(xal.xcol.xrd.rsts)
+let rstb_al = v(xal.xcol.xrd.rstsb)
 let rsth_al = v(xal.rsth)
 let tx_al = v(xal.txh)
-let txb_al = v(xal.xcol.txb)
+let txb_al = v(xal.xcol.xrd.txb)
 let sel_al = v(xal.selh)
-let selb_al = v(xal.xcol.selb)
+let selb_al = v(xal.xcol.xrd.selb)
 let bst_al = v(xal.xcol.bst)
 let bstb_al = v(xal.xcol.bstb)
 let shr_al = v(xal.xcol.shr)
 let shrb_al = v(xal.xcol.shrb)
 let shs_al = v(xal.xcol.shs)
 let shsb_al = v(xal.xcol.shsb)
-let rst_lh = v(xlh.xcol.rsts)
-let rstb_lh = v(xlh.xcol.rstsb)
+let rst_lh = v(xlh.xcol.xrd.rsts)
+let rstb_lh = v(xlh.xcol.xrd.rstsb)
 let rsth_lh = v(xlh.rsth)
 let tx_lh = v(xlh.txh)
-let txb_lh = v(xlh.xcol.txb)
+let txb_lh = v(xlh.xcol.xrd.txb)
 let sel_lh = v(xlh.selh)
-let selb_lh = v(xlh.xcol.selb)
+let selb_lh = v(xlh.xcol.xrd.selb)
 let bst_lh = v(xlh.xcol.bst)
 let bstb_lh = v(xlh.xcol.bstb)
 let shr_lh = v(xlh.xcol.shr)
 let shrb_lh = v(xlh.xcol.shrb)
 let shs_lh = v(xlh.xcol.shs)
 let shsb_lh = v(xlh.xcol.shsb)
-let rst_ll = v(xll.xcol.rsts)
-let rstb_ll = v(xll.xcol.rstsb)
+let rst_ll = v(xll.xcol.xrd.rsts)
+let rstb_ll = v(xll.xcol.xrd.rstsb)
 let rsth_ll = v(xll.rsth)
 let tx_ll = v(xll.txh)
-let txb_ll = v(xll.xcol.txb)
+let txb_ll = v(xll.xcol.xrd.txb)
 let sel_ll = v(xll.selh)
-let selb_ll = v(xll.xcol.selb)
+let selb_ll = v(xll.xcol.xrd.selb)
 let bst_ll = v(xll.xcol.bst)
 let bstb_ll = v(xll.xcol.bstb)
 let shr_ll = v(xll.xcol.shr)

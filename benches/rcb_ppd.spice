@@ -4,9 +4,11 @@
 * well and photodiode node
 * S is the well, holding Q = CS (VPIN - V(S)); the light is a current drawn out of S. PD is the transfer
 * gate's source with only 0.01 fF of its own, so a transfer takes from FD no more than the gate's charge.
-* TX is only sensed, and no current is drawn from it.
-CS S VSS {cs}
-CPD PD VSS 0.01f
+* TX is only sensed, and no current is drawn from it. N stands for N identical pixels (the other
+* columns of the array benches): every element is scaled by N, so S and PD move as one pixel's would and
+* the deck draws N times a pixel's light.
+CS S VSS {n*cs}
+CPD PD VSS {n*0.01f}
 
 * transfer
 * One smooth element. With PD above the well and the gate open, electrons leave the well for PD, gated
@@ -17,7 +19,7 @@ CPD PD VSS 0.01f
 * photodiode has no contact and no wire, and the drawn pixel's PD contact couples ~0.05 fF into FD,
 * which the well's ~1.4 V swing in a row of full-scale light would turn into ~2 mV of FD drift while
 * the row is sampled (a bench row is a whole frame's light in 2 us).
-BTR PD S I = {g}*((V(PD)-V(S)) > 0 ? (V(PD)-V(S))**2/(V(PD)-V(S)+{w})*(({vpin}-V(S)) > 0 ? ({vpin}-V(S))**2/(({vpin}-V(S)+{w})*({vpin}-V(S)+{v0})) : 0)*(1-(1-((V(TX)-1) > 0 ? (V(TX)-1)**2/((V(TX)-1)**2+0.04) : 0))*(1-(({vf}-V(S)) > 0 ? ({vf}-V(S))**2/(({vf}-V(S))**2+{wf}*{wf}) : 0))) : -(V(S)-V(PD))**2/(V(S)-V(PD)+{w}))
+BTR PD S I = {n*g}*((V(PD)-V(S)) > 0 ? (V(PD)-V(S))**2/(V(PD)-V(S)+{w})*(({vpin}-V(S)) > 0 ? ({vpin}-V(S))**2/(({vpin}-V(S)+{w})*({vpin}-V(S)+{v0})) : 0)*(1-(1-((V(TX)-1) > 0 ? (V(TX)-1)**2/((V(TX)-1)**2+0.04) : 0))*(1-(({vf}-V(S)) > 0 ? ({vf}-V(S))**2/(({vf}-V(S))**2+{wf}*{wf}) : 0))) : -(V(S)-V(PD))**2/(V(S)-V(PD)+{w}))
 
 * full well and spill
 * Once the well falls below VF (~1.2 times a 500 mV FD step's charge over CS at tt), PD follows it
@@ -33,6 +35,6 @@ BQW QW VSS V = 1e15*{cs}*({vpin}-V(S))
 * in a B-source extrapolates past its last point, hence the point at 1 s). Without it the operating point
 * left S wherever ngspice's gmin put it.
 VPIN VP VSS {vpin}
-BST0 S VP I = 1m*(V(S)-V(VP))*pwl(time, 0, 1, 10n, 1, 11n, 0, 1, 0)
-RLP PD S 1T
+BST0 S VP I = {n*1m}*(V(S)-V(VP))*pwl(time, 0, 1, 10n, 1, 11n, 0, 1, 0)
+RLP PD S {1T/n}
 .ends rcb_ppd

@@ -11,11 +11,13 @@ RecolBoost steps bench
 * feed-through cancels between its two edges, and the electrons that its closing pushed back into the
 * well come out at the next transfer. After a lit row, where FD sat ~0.5 V lower under the open gate,
 * more were pushed back than a dark row pushes, so its dark step is a few mV (lag).
-IL s 0 pwl(0 0 2955n 0 2956n {i500} 4955n {i500} 4956n 0 6955n 0 6956n {i500*0.2}
-+ 8955n {i500*0.2} 8956n {i500*0.5} 10955n {i500*0.5} 10956n 0)
+IL s 0 pwl(0 0 2955n 0 2956n {i500} 4955n {i500} 4956n 0 6955n 0 6956n {i500*0.2} 8955n {i500*0.2} 8956n
++ {i500*0.5} 10955n {i500*0.5} 10956n 0)
+ILO so 0 pwl(0 0 2955n 0 2956n {321*i500} 4955n {321*i500} 4956n 0 6955n 0 6956n {321*i500*0.2} 8955n
++ {321*i500*0.2} 8956n {321*i500*0.5} 10955n {321*i500*0.5} 10956n 0)
 
 * one channel
-XA rst_l tx_l sel_l bst_l shr_l shs_l s col outr outs vdda vdl 0 rcb_harness
+XA rst_l tx_l sel_l bst_l shr_l shs_l s so col outr outs vdda vdda vdda vdl vdda vdl 0 rcb_harness
 
 * solver
 * reltol 1e-5 and a 1 ns maximum step keep the 1 mV band clear of numerical noise.
@@ -29,11 +31,11 @@ set wr_vecnames
 option numdgt=12
 run
 let tx = v(xa.txh)
-let shs = v(xa.xcol.shs)
-let shr = v(xa.xcol.shr)
-let hs = v(xa.xcol.hs)
-let hr = v(xa.xcol.hr)
-let fd = v(xa.xcol.xpix_fd)
+let shs = v(xa.xcol.shsf)
+let shr = v(xa.xcol.shrf)
+let hs = v(xa.xcol.xsl.hs)
+let hr = v(xa.xcol.xsl.hr)
+let fd = v(xa.xcol.xpix.fd)
 wrdata steps.txt tx shs shr hs hr fd
 .endc
 .end

@@ -42,31 +42,58 @@ class ModelBenchError(ValueError):
     """The bench can't give a figure."""
 
 
-def probe_netlist(netlist, fd, sfs, out):
-    """The extracted column with FD and the follower's source brought out as two more ports."""
-    nets = [n.split(".", 1)[1] for n in (fd, sfs)]
-    text, found = [], False
-    with open(netlist, encoding="utf-8") as fh:
+def _logical(path):
+    """The file's lines with continuation lines joined."""
+    lines = []
+    with open(path, encoding="utf-8") as fh:
         for line in fh:
-            if line.lower().startswith(".subckt rcb_column "):
-                line = line.rstrip("\n").replace(line.split()[1], "rcb_column_probe", 1)
-                line += f" {nets[0]} {nets[1]}\n"
-                found = True
-            text.append(line)
-    if not found:
-        raise ModelBenchError(f"{netlist}: no .subckt rcb_column")
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.rstrip("\n"))
+    return lines
+
+
+def probe_netlist(netlist, column, fd, sfs, out):
+    """The pixel and the column level above it with FD and the follower's source brought out as
+    two more ports: rcb_pixel_probe from the netlist's rcb_pixel, rcb_column_probe from ``column``."""
+    inner = []
+    for n in (fd, sfs):
+        if not n.startswith("xcol.xpix."):
+            raise ModelBenchError(f"{n} is not a net of the column's pixel")
+        inner.append(n[len("xcol.xpix."):])
+    text, found = [], set()
+    for path, cell, extra in ((netlist, "rcb_pixel", " ".join(inner)), (column, "rcb_column", "FD SFS")):
+        inside = False
+        for line in _logical(path):
+            words = line.split()
+            head = words[0].lower() if words else ""
+            if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+                inside = True
+                found.add(cell)
+                line = " ".join([words[0], f"{cell}_probe"] + words[2:] + [extra])
+            elif inside and cell == "rcb_column" and head == "xpix":
+                line = " ".join(words[:-1] + ["FD", "SFS", "rcb_pixel_probe"])
+            if inside:
+                text.append(line + "\n")
+                if head == ".ends":
+                    inside = False
+    missing = {"rcb_pixel", "rcb_column"} - found
+    if missing:
+        raise ModelBenchError(f"no .subckt {', '.join(sorted(missing))} to probe")
     with open(out, "w", encoding="utf-8") as fh:
         fh.writelines(text)
 
 
 def inline(path, root, skip_cells=True):
-    """A bench file with its .include lines expanded and $ROOT set; the IP's cells come from signoff."""
+    """A bench file with its .include lines expanded and $ROOT set; the IP's drawn cells come from
+    signoff, the column level above them (cells/rcb_column.spice) from the file."""
     out = []
     for line in open(path, encoding="utf-8"):
         words = line.split()
         if words and words[0].lower() == ".include":
             name = words[1].strip("'\"")
-            if skip_cells and "cells/" in name:
+            if skip_cells and "cells/" in name and not name.endswith("rcb_column.spice"):
                 continue
             out.append(inline(os.path.join(os.path.dirname(path), name), root, skip_cells))
         else:
@@ -78,8 +105,9 @@ def _buffer(name, source, out):
     return f"XB{name} {source} 0 0 vdl vdl {out} sky130_fd_sc_hd__buf_2\n"
 
 
-def common(header, probe, root, vdd, vlogic):
-    return noise_common(header, probe, root, vdd, vlogic, column="fd sfs rcb_column_probe")
+def common(header, netlist, probe, root, vdd, vlogic):
+    return noise_common(header, netlist, root, vdd, vlogic, column="fd sfs rcb_column_probe",
+                        probe=probe)
 
 
 def pulse(name, vlogic, t_on, t_off):
@@ -253,25 +281,6 @@ wrdata noise_z.txt z_re z_im
 {NOISE_RUNS}"""
 
 
-def device_sizes(netlist):
-    """{instance name: (W, L) in um} of the rcb_column subcircuit's kit devices."""
-    sizes, inside = {}, False
-    for line in open(netlist, encoding="utf-8"):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "rcb_column"
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            p = dict(w.lower().split("=", 1) for w in words if "=" in w)
-            if "w" in p and "l" in p:
-                sizes[head] = (float(p["w"]), float(p["l"]))
-    return sizes
-
-
 def kit_avt(header, device="pfet_g5v0d10v5"):
     """A_VT (V um) of a kit device, from the mismatch line of the models the header includes."""
     for line in open(header, encoding="utf-8"):
@@ -431,14 +440,12 @@ def noise_parts(folder, model, cls, temp_c):
     return parts, op
 
 
-def output_pair_fpn(header, netlist, cls, op):
-    sizes = device_sizes(netlist)
-
+def output_pair_fpn(header, cls, op):
     def area(devices):
         try:
-            return sum(w * l for w, l in (sizes[d.path.split(".")[-1]] for d in devices))
-        except KeyError as exc:
-            raise ModelBenchError(f"no size for device {exc}") from None
+            return sum(float(d.params["w"]) * float(d.params["l"]) for d in devices)
+        except (KeyError, ValueError) as exc:
+            raise ModelBenchError(f"no size for an output-pair device: {exc}") from None
 
     return predict.column_fpn(kit_avt(header), area(cls["out_follower"]), area(cls["out_source"]),
                               op["gm_out_source"] / op["gm_out_follower"])
@@ -504,14 +511,15 @@ def main(argv=None) -> int:
     root = os.getcwd()
     try:
         # find the column's nets and devices
-        subckts = read_netlist([netlist, os.path.join(root, "benches", "rcb_array.spice")])
+        column = os.path.join(root, "cells", "rcb_column.spice")
+        subckts = read_netlist([netlist, os.path.join(root, "benches", "rcb_array.spice"), column])
         cls = classify(flatten(subckts, "rcb_column", "xcol", COLUMN_PORTS))
         source = {n for d in cls["follower"] for n in (d.nets[0], d.nets[2])} - {"vdda"}
         if len(source) != 1:
             raise ModelBenchError(f"the follower's source is {len(source)} nets, not one")
         probe = os.path.join(folder, "probe.spice")
-        probe_netlist(netlist, cls["fd"], source.pop(), probe)
-        com = common(header, probe, root, vdd, vlogic)
+        probe_netlist(netlist, column, cls["fd"], source.pop(), probe)
+        com = common(header, netlist, probe, root, vdd, vlogic)
 
         # simulate the blocks and load the model
         path, fits = block_parameters(folder, com, cls, vlogic, temp_c)
@@ -528,7 +536,7 @@ def main(argv=None) -> int:
         ngspice(folder, noise_deck(com, model.fd_reset, cls), "noise.sp")
         parts, op = noise_parts(folder, model, cls, temp_c)
         temporal = math.sqrt(sum(parts.values()))
-        fpn = output_pair_fpn(header, netlist, cls, op)
+        fpn = output_pair_fpn(header, cls, op)
 
         # compare with the transistors
         deck = inline(os.path.join(root, "benches", "model_settle.sp"), root)

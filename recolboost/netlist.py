@@ -24,6 +24,7 @@ class Device:
     path: str
     model: str
     nets: list
+    params: dict = field(default_factory=dict)
 
     def terminal(self, k):
         return self.nets[k]
@@ -130,7 +131,8 @@ def flatten(subckts: dict, top: str, path: str, nets: list, _depth=0) -> list:
             if model in subckts:
                 devices += flatten(subckts, model, full, [net(n) for n in inst_nets], _depth + 1)
             else:
-                devices.append(Device(full, model, [net(n) for n in inst_nets]))
+                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                devices.append(Device(full, model, [net(n) for n in inst_nets], params))
         elif kind in "rcm":
             count = 4 if kind == "m" else 2
             if len(words) < count + 2:

@@ -15,8 +15,9 @@ from .netlist import NetlistError, flatten, read_netlist
 from .post import read_values, PostError
 from .wave import WaveError, read_raw_ascii
 
-COLUMN_PORTS = ["iref", "rst_l", "tx_l", "sel_l", "bst_l", "shr_l", "shs_l", "pd", "pixcol", "col",
-                "rsth", "txh", "selh", "outr", "outs", "vdda", "vdl", "0"]
+COLUMN_PORTS = ["iref", "rst_l", "tx_l", "sel_l", "bst_l", "shr_l", "shs_l", "pd", "pdo", "pixcol", "col",
+                "rsth", "txh", "selh", "outr", "outs", "vdda", "vdda", "vdda", "vdl", "vdda", "vdl", "0"]
+HS, HR, VBP = "xcol.xsl.hs", "xcol.xsl.hr", "xcol.vbpf"     # the slice under test's nets
 CDS_DT = 1.1e-6          # the reset-sample edge (0.80 us) to the signal-sample edge (1.90 us)
 FD_SETTLE = 200e-9       # FD read this long after the RST pulse falls
 RST_TRIES = 8            # operating points to set the RST row line for FD's level
@@ -37,7 +38,7 @@ def classify(devices):
     def ds(d):
         return {d.nets[0], d.nets[2]}
 
-    tg_signal = pick(lambda d: ds(d) == {"col", "xcol.hs"}, "signal-sample switch (COL to HS)", 2)
+    tg_signal = pick(lambda d: ds(d) == {"col", HS}, "signal-sample switch (COL to HS)", 2)
     select = pick(lambda d: d.nets[1] == "selh" and "pixcol" in ds(d), "select device")
     transfer = pick(lambda d: d.nets[1] == "txh" and "pd" in ds(d), "transfer gate")
     fd_nets = {n for d in transfer for n in ds(d)} - {"pd"}
@@ -46,9 +47,9 @@ def classify(devices):
     fd = fd_nets.pop()
     reset = pick(lambda d: d.nets[1] == "rsth" and fd in ds(d), "reset device")
     follower = pick(lambda d: d.nets[1] == fd and "vdda" in ds(d), "pixel source follower")
-    out_follower = pick(lambda d: d.nets[1] == "xcol.hr" and "outr" in ds(d),
+    out_follower = pick(lambda d: d.nets[1] == HR and "outr" in ds(d),
                         "output follower of OUTR")
-    out_source = pick(lambda d: d.nets[1] == "xcol.vbp" and "outr" in ds(d),
+    out_source = pick(lambda d: d.nets[1] == VBP and "outr" in ds(d),
                       "current source of OUTR")
     return dict(fd=fd, tg_signal=tg_signal, select=select, transfer=transfer, reset=reset,
                 follower=follower, out_follower=out_follower, out_source=out_source)
@@ -59,29 +60,30 @@ def mos(d):
     return f"m.{d.path}.m{d.model}"
 
 
-def _common(header, netlist, root, vdd, vlogic, column="rcb_column", photodiode=""):
+def _common(header, netlist, root, vdd, vlogic, column="rcb_column", photodiode="", probe=""):
     array = os.path.join(root, "benches", "rcb_array.spice")
     ppd = os.path.join(root, "benches", "rcb_ppd.spice")
-    return f"""* supplies, column and its bench loads
+    level = os.path.join(root, "cells", "rcb_column.spice")
+    extra = f".include {probe}\n" if probe else ""
+    return f"""* supplies, the column in its array and its bench loads
 .include {header}
 .include {netlist}
+.include {level}
 .include {array}
 .include {ppd}
-VDDA vdda_s 0 {vdd}
+{extra}VDDA vdda_s 0 {vdd}
 RDDA vdda_s vdda 0.5
 CDDA vdda 0 100p
 VDL vdl_s 0 {vlogic}
 RDL vdl_s vdl 0.5
 CDL vdl 0 20p
 IREF vdda iref 5u
-XCOL iref rst_l tx_l sel_l bst_l shr_l shs_l pd pixcol col rsth txh selh outr outs vdda vdl 0 {column}
-XWIRE pixcol col 0 rcb_colwire
-XLRST rsth 0 rcb_rowline
-XLTX txh 0 rcb_rowline
-XLSEL selh 0 rcb_rowline
+XCOL iref rst_l tx_l sel_l bst_l shr_l shs_l pd pdo pixcol col rsth txh selh outr outs vdda vdda vdda vdl
++ vdda vdl 0 {column}
 XADR outr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XADS outs 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XPPD pd s txh 0 rcb_ppd
+XPPDO pdo so txh 0 rcb_ppd n=321
 {photodiode}
 """
 
@@ -113,7 +115,7 @@ print fd_op > fdlevel.txt
 
 # .noise at HS and at OUTR, every element's line written to an ASCII rawfile
 NOISE_RUNS = """set filetype=ascii
-noise v(xcol.hs) VNIN dec 20 1 10g 1
+noise v(xcol.xsl.hs) VNIN dec 20 1 10g 1
 setplot previous
 write noise_col.raw
 noise v(outr) VNIN dec 20 1 10g 1
@@ -299,7 +301,8 @@ def main(argv=None) -> int:
     root = os.getcwd()
     try:
         # find the column's devices by what they connect
-        subckts = read_netlist([netlist, os.path.join(root, "benches", "rcb_array.spice")])
+        subckts = read_netlist([netlist, os.path.join(root, "benches", "rcb_array.spice"),
+                                os.path.join(root, "cells", "rcb_column.spice")])
         cls = classify(flatten(subckts, "rcb_column", "xcol", COLUMN_PORTS))
         print(f"noisebench: FD is {cls['fd']}; "
               f"{sum(len(v) for k, v in cls.items() if k != 'fd')} devices named", file=sys.stderr)

@@ -210,18 +210,27 @@ def cmd_ramp(w):
     return figs
 
 
+COLUMNS = 320              # the array's width: each column's share of the row driver and the controls
+
+
 def cmd_power(w, window_s=4e-6):
-    """Average power over the last ``window_s`` seconds, currents into the circuit positive."""
+    """Average power per column over the last ``window_s`` seconds, currents into the circuit
+    positive: the column's own branch, and 1/COLUMNS of the row driver's and of the array
+    controls' (each its VDDA and VDL branch), the specification's bias share."""
     t = w["time"]
-    i_vdda, v_vdda, i_vdl, v_vdl = _need(w, "i_vdda", "v_vdda", "i_vdl", "v_vdl")
+    vecs = _need(w, "i_col", "v_col", "i_row", "v_row", "i_rowl", "v_rowl", "i_ctl", "v_ctl",
+                 "i_ctll", "v_ctll")
     t1 = float(t[-1])
     t0 = t1 - window_s
     if t0 < t[0]:
         raise PostError(f"record is {t1 - t[0]:.6g} s long, the power window needs {window_s:.6g} s")
-    p_a = average_power(t, [(v_vdda, i_vdda)], t0, t1)
-    p_l = average_power(t, [(v_vdl, i_vdl)], t0, t1)
-    return [("power_uw", (p_a + p_l) * 1e6), ("power_vdda_uw", p_a * 1e6),
-            ("power_vdl_uw", p_l * 1e6)]
+    p_col, p_row, p_rowl, p_ctl, p_ctll = (average_power(t, [(vecs[k + 1], vecs[k])], t0, t1)
+                                           for k in range(0, 10, 2))
+    row_share = (p_row + p_rowl) / COLUMNS
+    ctl_share = (p_ctl + p_ctll) / COLUMNS
+    return [("power_uw", (p_col + row_share + ctl_share) * 1e6), ("power_column_uw", p_col * 1e6),
+            ("power_rowdrv_share_uw", row_share * 1e6), ("power_ctrl_share_uw", ctl_share * 1e6),
+            ("power_rowdrv_uw", (p_row + p_rowl) * 1e6), ("power_ctrl_uw", (p_ctl + p_ctll) * 1e6)]
 
 
 def cmd_offset(w):

@@ -16,12 +16,14 @@ def test_flatten_hierarchy_names_and_nets():
     # kit devices are the leaves, named by their instance path, and a continuation line is joined
     assert devs["xcol.xpix.xsf2"].model == "sky130_fd_pr__nfet_g5v0d10v5"
     assert devs["xcol.xpix.xsf2"].nets == ["vdda", "xcol.xpix.fd", "xcol.xpix.sfs", "0"]
-    # ports map to the caller's nets, inner nets get the instance path, params are skipped
+    # ports map to the caller's nets, inner nets get the instance path, params are kept apart
     assert devs["xcol.xpix.xsel1"].nets == ["xcol.xpix.sfs", "selh", "pixcol", "0"]
-    assert devs["xcol.xout.xcr1"].nets == ["outr", "xcol.vbp", "vdda", "vdda"]
-    assert devs["xcol.rw"].model == "sky130_fd_pr__res_generic_m1"
-    assert devs["xcol.rw"].nets == ["iref", "xcol.vbp"]
-    assert len(devs) == 15
+    assert devs["xcol.xsl.xout.xcr1"].nets == ["outr", "xcol.vbpf", "xcol.vddaf", "xcol.vddaf"]
+    assert devs["xcol.xsl.xout.xcr1"].params == {"w": "8", "l": "8"}
+    assert devs["xcol.xoth.xselo"].params["m"] == "638"
+    assert devs["xcol.rw"].model == "sky130_fd_pr__res_generic_m2"
+    assert devs["xcol.rw"].nets == ["xcol.vbp", "xcol.vbpf"]
+    assert len(devs) == 16
 
 
 def test_flatten_errors(tmp_path):
@@ -51,19 +53,19 @@ def test_include_is_followed(tmp_path):
     assert [(d.path, d.nets) for d in devs] == [("xt.x1.r1", ["n", "0"])]
 
 
-@pytest.mark.parametrize("case,fd", [("column_schematic.spice", "xcol.xpix.fd"),
-                                     ("column_flat.spice", "xcol.xpix_fd")])
-def test_classify_both_forms(case, fd):
+@pytest.mark.parametrize("case", ["column_schematic.spice", "column_flat.spice"])
+def test_classify_both_forms(case):
     devs = flatten(read_netlist([CASES / case]), "rcb_column", "xcol", COLUMN_PORTS)
     cls = classify(devs)
-    assert cls["fd"] == fd
+    assert cls["fd"] == "xcol.xpix.fd"
     assert len(cls["tg_signal"]) == 2
-    assert all(d.nets[1] in ("xcol.shs", "xcol.shsb") for d in cls["tg_signal"])
+    assert all(d.nets[1] in ("xcol.shsf", "xcol.shsbf") for d in cls["tg_signal"])
+    # the other columns' select device (gate on their own row line's node) is not the pixel's
     assert [d.nets[1] for d in cls["select"]] == ["selh"]
     assert len(cls["follower"]) == (2 if "schematic" in case else 1)
     # the flat form's dummy finger (gate on OUTR) is neither the follower nor the source
-    assert all(d.nets[1] == "xcol.hr" for d in cls["out_follower"])
-    assert all(d.nets[1] == "xcol.vbp" for d in cls["out_source"])
+    assert all(d.nets[1] == "xcol.xsl.hr" for d in cls["out_follower"])
+    assert all(d.nets[1] == "xcol.vbpf" for d in cls["out_source"])
 
 
 def test_classify_missing_device():
@@ -71,4 +73,4 @@ def test_classify_missing_device():
     with pytest.raises(BenchError, match="select device"):
         classify([d for d in devs if d.nets[1] != "selh"])
     with pytest.raises(BenchError, match="signal-sample switch"):
-        classify([d for d in devs if d.path != "xcol.x5"])
+        classify([d for d in devs if d.path != "xcol.xsl.x5"])

@@ -363,8 +363,10 @@ def power_file(path, seed=3):
     i_a = 30e-6 + sum(np.interp(t, [p, p + 1e-9, p + 80e-9, p + 81e-9],
                                 [0, a, a, 0], left=0, right=0)
                       for p, a in zip(pulses, [3e-3, 300e-6, 300e-6]))
-    vecs = {"time": t, "i_vdda": i_a, "v_vdda": np.full_like(t, 3.3),
-            "i_vdl": np.full_like(t, 2e-6), "v_vdl": np.full_like(t, 1.8)}
+    flat = np.full_like
+    vecs = {"time": t, "i_col": i_a, "v_col": flat(t, 3.3),
+            "i_row": flat(t, 320e-6), "v_row": flat(t, 3.3), "i_rowl": flat(t, 32e-6), "v_rowl": flat(t, 1.8),
+            "i_ctl": flat(t, 640e-6), "v_ctl": flat(t, 3.3), "i_ctll": flat(t, 64e-6), "v_ctll": flat(t, 1.8)}
     return write_wrdata(path, vecs)
 
 
@@ -372,10 +374,22 @@ def test_power_known_answers(tmp_path):
     code, out, err = run_cli("power", power_file(tmp_path / "power.txt"))
     assert code == 0, err
     got = figures(out)
-    assert list(got) == ["power_uw", "power_vdda_uw", "power_vdl_uw"]
-    assert got["power_vdda_uw"] == pytest.approx(3.3 * 42.0, rel=1e-6)
-    assert got["power_vdl_uw"] == pytest.approx(1.8 * 2.0, rel=1e-6)
-    assert got["power_uw"] == pytest.approx(3.3 * 42.0 + 3.6, rel=1e-6)
+    assert list(got) == ["power_uw", "power_column_uw", "power_rowdrv_share_uw", "power_ctrl_share_uw",
+                         "power_rowdrv_uw", "power_ctrl_uw"]
+    assert got["power_column_uw"] == pytest.approx(3.3 * 42.0, rel=1e-6)
+    # the shared blocks count 1/320 each, their VDDA and VDL branches both
+    assert got["power_rowdrv_uw"] == pytest.approx(3.3 * 320 + 1.8 * 32, rel=1e-6)
+    assert got["power_rowdrv_share_uw"] == pytest.approx((3.3 * 320 + 1.8 * 32) / 320, rel=1e-6)
+    assert got["power_ctrl_share_uw"] == pytest.approx((3.3 * 640 + 1.8 * 64) / 320, rel=1e-6)
+    assert got["power_uw"] == pytest.approx(3.3 * 42.0 + 3.48 + 6.96, rel=1e-6)
+
+
+def test_power_missing_branch(tmp_path):
+    f = power_file(tmp_path / "power.txt")
+    text = f.read_text().replace("i_ctll", "i_other", 1)
+    f.write_text(text)
+    code, out, err = run_cli("power", f)
+    assert code != 0 and out == ""
 
 
 def test_power_short_record_and_garbled(tmp_path, capsys):
