@@ -44,7 +44,7 @@ XBL16 boost vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.29 as=0.29 pd=2.
 * output pair source copy
 VSOURCE source_s 0 1.5
 RSOURCE source_s source 1k
-XSP source vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=16 as=16 pd=65 ps=65
+XSP source vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6 m=4
 
 .op
 
