@@ -4,24 +4,27 @@
 * each master of the same unit as its copies in the slices, so every ratio is a count.
 
 * reference
-* Five 4/4 units, diode, at the 5 uA reference (1 uA a unit, as in the slices' sinks).
+* Four 4/4 units, diode, at the 5 uA reference.
 XMR1 NR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR2 NR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR3 NR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR4 NR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XMR5 NR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 * Reference wire, ~100 um of 0.5 um metal1 (the kit's metal resistor, ~25 ohm).
 RWIR IREF NR sky130_fd_pr__res_generic_m1 w=0.5 l=100
 
 * PMOS reference
-* Five 4/4 units copy the reference into one PMOS 4/4 diode at 5 uA. The PMOS legs below are its
-* units, so the reference is multiplied by counts.
+* Eight 4/4 units copy twice the reference into two PMOS 4/4 units, diode, at 5 uA each. The PMOS
+* legs below are the same unit, so the reference is multiplied by counts.
 XML1 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XML2 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XML3 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XML4 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XML5 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XPR PR PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+XML6 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+XML7 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+XML8 PR NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+XPR1 PR PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+XPR2 PR PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 
 * VBN master
 * 32 PMOS units (~160 uA) into 160 4/4 units, diode, at 1 uA each: every slice's eight units copy
@@ -221,7 +224,7 @@ XMN159 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6
 XMN160 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 
 * VBP master
-* 64 4/4 units off the reference (~64 uA) into 128 PMOS 8/8 fingers, diode, at 0.5 uA each, the
+* 52 4/4 units off the reference (~65 uA) into 128 PMOS 8/8 fingers, diode, at ~0.5 uA each, the
 * density of the output pair's source fingers. Charges the ~335 pF of 320 slices' source gates within
 * a few rows at power-up.
 XNP1 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
@@ -276,18 +279,6 @@ XNP49 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 p
 XNP50 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XNP51 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XNP52 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP53 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP54 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP55 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP56 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP57 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP58 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP59 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP60 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP61 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP62 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP63 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XNP64 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMP1 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
 XMP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
 XMP3 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6
@@ -419,8 +410,8 @@ XMP128 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8
 
 * VBB branch
 * 20 PMOS units (~100 uA) into 50 1/0.8 units, diode, at 2 uA each: each slice's boost leg of
-* sixteen copies ~32 uA. The branch restores the ~10 pC that 320 boost gates take at every BST
-* edge within ~0.1 us, so VBB holds its level row after row.
+* sixteen copies ~32 uA. Its gm restores VBB within ~0.2 us of each boost edge, and its current
+* is ten times the average that 320 slices' boost gates take, so VBB holds its level row after row.
 XPB1 VBB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPB2 VBB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPB3 VBB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6

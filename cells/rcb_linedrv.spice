@@ -13,6 +13,8 @@ XM1P MID IN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11
 * fs_cold, and the wire's own delay sets the near-to-far skew. The PMOS ~2.5x the NMOS for equal edges.
 XM2N1 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XM2N2 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XM2P1 OUT MID VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
-XM2P2 OUT MID VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+XM2P1 OUT MID VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XM2P2 OUT MID VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XM2P3 OUT MID VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XM2P4 OUT MID VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
 .ends rcb_linedrv

@@ -28,6 +28,36 @@ proc bias_meander {points} {
     }
 }
 
+# mirror row
+# One diffusion of nf unit fingers at x, its channel-side edge at y. Drain columns go to the
+# tracks in the order of groups ({net count} each), the gate to its net's track, sources to the
+# rail. Each track runs on to its net's metal3 strap. Returns the device.
+proc bias_row {name type w l nf x y face rail tracks groups gate_net straps} {
+    set dev [transistor $name $type $w $l $nf $x $y $face]
+    tie_sources $dev $rail
+    set s [dict get $dev sign]
+    set terms [dict create]
+    set ds [drains $dev]
+    set k 0
+    foreach {g} $groups {
+        lassign $g n count
+        for {set i 0} {$i < $count} {incr i} {
+            dict lappend terms $n [column_terminal $dev [lindex $ds $k]]
+            incr k
+        }
+    }
+    dict lappend terms $gate_net [gate_terminal $dev]
+    set j 0
+    foreach n $tracks {
+        set yt [+ $y [* $s [+ 1.3 [* 0.7 $j]]]]
+        set xs [dict get $straps $n]
+        net $yt [dict get $terms $n] $xs
+        via m2 m3 $xs $yt
+        incr j
+    }
+    return $dev
+}
+
 proc draw_rcb_bias {} {
     puts "rcb_bias: devices"
     load rcb_bias
@@ -35,119 +65,107 @@ proc draw_rcb_bias {} {
     # outline, ring edge as in rcb_ls
     set edge 0.215
     set ring 0.41
-    set x0 1.05
-    set x_p 1.8
 
-    # rows, tracks and rails
-    # From the bottom: the reference wire's meander, a substrate strip (VSS), the NMOS row facing
-    # up, the VBP and VBB track, the PMOS pair facing down in its well, VDDA. The MIM lies over
-    # the PMOS pair on metal3 and metal4.
-    set y_runs {3.6 2.6 1.6}
-    set y_tie 4.205
-    set y_nmos 8.8
-    set y_track 10.3
-    set y_pmos 11.9
-    set y_ntap [- $y_pmos 0.93]
-    set y_vdda [+ $y_pmos 16.605]
-    set well_top [+ $y_vdda 0.605]
-    set y_vss [+ $edge [/ $ring 2.0]]
-    set height [on_grid [+ $well_top 0.6 $ring $edge]]
-
-    # VBN master and VBP leg
-    # One diffusion of seven 4/4 fingers, drains VBN VBN VBN VBP VBP VBN VBN in finger order
-    # (columns 0, 2, 6 VBN, 4 VBP, odd columns VSS): the 8/4 leg sits inside the 20/4 master.
-    set nmos [transistor XMN nfet_g5v0d10v5 4 4 7 $x0 $y_nmos up]
-
-    # VBB diode
-    set mb [transistor XMB nfet_g5v0d10v5 1 0.8 1 [+ [dict get $nmos x1] 0.5] $y_nmos up]
-
-    # PMOS pair
-    # One diffusion of four 16/8 fingers: columns 0, 2, 4 VDDA, 1 VBP (the diode), 3 VBB.
-    set pmos [transistor XMP pfet_g5v0d10v5 16 8 4 $x_p $y_pmos down]
-    set well_left [- $x_p 0.8]
-    set well_right [+ [dict get $pmos x1] 0.8]
-    set width [on_grid [+ $well_right 0.6 $ring $edge]]
-    puts "rcb_bias: wiring, cell [format %.3f $width] x [format %.3f $height] um"
-
-    # VBB capacitor
-    # Mirrored, its bottom plate's contact strip on the left. The top plate is tapped on the
-    # right onto the VBB track, 1.7 um out (capm.11, capm.2b).
-    set x_cap 15.0
-    set cap [capacitor XCB 20 20 $x_cap [- $y_track 2.0] 1]
-    lassign [dict get $cap capm] cx0 cy0 cx1 cy1
-    set x_top_tap [+ $cx1 1.7]
-
-    # wells, taps and rails
-    # The well is tapped above and below the 16 um fingers, as LU.3 wants p-diffusion within
-    # 15 um of an n-tap. The lower strip, crossed by the drain columns, has metal1 only under
-    # the source columns.
-    rectangle nwell $well_left [- $y_ntap 0.6] $well_right $well_top
-    tap ntap [+ $well_left 0.4] [- $y_vdda 0.205] [- $well_right 0.4] [+ $y_vdda 0.205]
-    tap ntap [+ $well_left 0.4] [- $y_ntap 0.205] [- $well_right 0.4] [+ $y_ntap 0.205] 0
-    ring ptap $edge $edge [- $width $edge] [- $height $edge] $ring
-    tap ptap $edge [- $y_tie 0.205] [- $width $edge] [+ $y_tie 0.205]
-    via_row 0.8 [- $width 0.8] $y_vss
-    via_row [+ $well_left 0.6] [- $well_right 0.6] $y_vdda
-
-    # sources
-    set c_n [dict get $nmos cols]
-    set c_p [dict get $pmos cols]
-    set c_mb [dict get $mb cols]
-    foreach i {1 3 5 7} {column $nmos $i $y_tie}
-    column $mb 1 $y_tie
-    foreach i {0 2 4} {
-        column $pmos $i $y_vdda
-        column $pmos $i $y_ntap
-        via li m1 [lindex [dict get $pmos cols] $i] $y_ntap
+    # straps
+    # Metal3, left of the rows, from the bottom to the pins at the top edge.
+    set names {VSS VDDA NR PR VBN VBP VBB}
+    set straps [dict create]
+    set k 0
+    foreach n $names {
+        dict set straps $n [+ $edge 1.0 [* 1.4 $k]]
+        incr k
     }
+    set x0 [+ $edge 1.0 [* 1.4 $k] 0.6]
 
-    # VBN diode
-    foreach i {0 2 6} {
-        gate $nmos [lindex $c_n $i]
-        column $nmos $i [+ $y_nmos 0.38]
+    # rows
+    # NMOS rows face up over a substrate strip (VSS), tracks above; PMOS rows face down under an
+    # n-well strip (VDDA), tracks below. Finger order sets each drain column's net.
+    set nrows {
+        {MN1 4 4 32 {VBN} {{VBN 16}} VBN}
+        {MN2 4 4 32 {VBN} {{VBN 16}} VBN}
+        {MN3 4 4 32 {VBN} {{VBN 16}} VBN}
+        {MN4 4 4 32 {VBN} {{VBN 16}} VBN}
+        {MN5 4 4 32 {VBN} {{VBN 16}} VBN}
+        {MR 4 4 32 {NR PR VBP} {{NR 2} {PR 4} {VBP 10}} NR}
+        {NP 4 4 32 {NR VBP} {{VBP 16}} NR}
+        {MB 1 0.8 50 {VBB} {{VBB 25}} VBB}
     }
-
-    # VBP: leg drain, PMOS diode
-    column $nmos 4 $y_track
-    gate $pmos [lindex $c_p 1]
-    column $pmos 1 $y_track
-    foreach x [list [lindex $c_n 4] [lindex $c_p 1]] {via m1 m2 $x $y_track}
-    rectangle m2 0 [- $y_track 0.15] [lindex $c_n 4] [+ $y_track 0.15]
-
-    # VBB: PMOS copy, NMOS diode, capacitor
-    column $pmos 3 $y_track
-    gate $mb [lindex $c_mb 0]
-    column $mb 0 $y_track
-    foreach x [list [lindex $c_p 3] [lindex $c_mb 0]] {via m1 m2 $x $y_track}
-    rectangle m2 [lindex $c_p 3] [- $y_track 0.15] $width [+ $y_track 0.15]
-    top_plate_tap $cap $x_top_tap $y_track 0 0
-
-    # capacitor bottom plate to VSS
-    # A via2 inside the VSS pin would cut its label short, so it sits on a stub above the pin.
-    set x_strap [+ $cx0 2.0]
-    rectangle m2 [- $x_strap 0.3] 0.5 [+ $x_strap 0.3] 1.55
-    via m2 m3 $x_strap 1.3
-    rectangle m3 [- $x_strap 0.5] 1.0 [+ $x_strap 0.5] [+ [lindex [dict get $cap plate] 1] 0.1]
+    set prows {
+        {PR 4 4 28 {PR VBN} {{PR 1} {VBN 13}} PR}
+        {PB 4 4 26 {PR VBN VBB} {{VBN 3} {VBB 10}} PR}
+        {MP1 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP2 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP3 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP4 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP5 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP6 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP7 8 8 16 {VBP} {{VBP 8}} VBP}
+        {MP8 8 8 16 {VBP} {{VBP 8}} VBP}
+    }
+    set width [on_grid [+ $x0 [* 32 4.29] 1.0 $ring $edge]]
 
     # reference wire
-    # RWIR, 0.5 x 100 um of metal1 resistor. IREF enters on the right, VBN leaves on the left
-    # at the master's first drain column.
+    # RWIR, 0.5 x 100 um of metal1 resistor, IREF in on the right, NR out to its strap.
+    set y_runs {1.6 2.6 3.6}
     lassign $y_runs y1 y2 y3
     set x_a 1.5
-    set x_b 33.965
+    set x_b 34.9
     set x_iref [+ $x_b 0.8]
-    set x_vbn [lindex $c_n 0]
+    set x_nr [dict get $straps NR]
     bias_meander [list [list $x_iref $y1] [list $x_a $y1] [list $x_a $y2] [list $x_b $y2] \
-        [list $x_b $y3] [list $x_vbn $y3]]
-    set y_vbn [/ [+ [dict get $nmos yc] [dict get $nmos yf]] 2.0]
-    segment m2 $x_vbn $y3 $x_vbn $y_vbn 0.3
-    via m1 m2 $x_vbn $y_vbn
+        [list $x_b $y3] [list $x_nr $y3]]
+    via m2 m3 $x_nr $y3
+    set strap_bottom [dict create NR $y3]
+
+    puts "rcb_bias: NMOS rows"
+    set top [+ $y3 0.25]
+    set x_vss [dict get $straps VSS]
+    foreach r $nrows {
+        lassign $r name w l nf tracks groups gate_net
+        set rail [+ $top 0.6]
+        set y [+ $rail 0.595 $w]
+        tap ptap $edge [- $rail 0.205] [- $width $edge] [+ $rail 0.205]
+        via m1 m2 $x_vss $rail
+        via m2 m3 $x_vss $rail
+        bias_row X$name nfet_g5v0d10v5 $w $l $nf $x0 $y up $rail $tracks $groups $gate_net $straps
+        set top [+ $y 1.3 [* 0.7 [- [llength $tracks] 1]]]
+    }
+
+    puts "rcb_bias: PMOS rows"
+    set well_bottom [+ $top 0.6]
+    set bottom [+ $well_bottom 0.3]
+    set x_vdda [dict get $straps VDDA]
+    set well_left [+ $edge $ring 0.6]
+    set well_right [- $width $edge $ring 0.6]
+    foreach r $prows {
+        lassign $r name w l nf tracks groups gate_net
+        set y [+ $bottom 0.3 1.3 [* 0.7 [- [llength $tracks] 1]]]
+        set rail [+ $y $w 0.605]
+        tap ntap [+ $well_left 0.35] [- $rail 0.205] [- $well_right 0.35] [+ $rail 0.205]
+        via m1 m2 $x_vdda $rail
+        via m2 m3 $x_vdda $rail
+        bias_row X$name pfet_g5v0d10v5 $w $l $nf $x0 $y down $rail $tracks $groups $gate_net $straps
+        set bottom [+ $rail 0.205]
+    }
+    set well_top [+ $bottom 0.33]
+    set height [on_grid [+ $well_top 0.715 $ring $edge]]
+    puts "rcb_bias: wiring, cell [format %.3f $width] x [format %.3f $height] um"
+
+    # wells, ring and straps
+    rectangle nwell $well_left $well_bottom $well_right $well_top
+    ring ptap $edge $edge [- $width $edge] [- $height $edge] $ring
+    foreach n $names {
+        set xs [dict get $straps $n]
+        set yb [expr {[dict exists $strap_bottom $n] ? [dict get $strap_bottom $n] : $edge + 0.25}]
+        rectangle m3 [- $xs 0.3] [- $yb 0.25] [+ $xs 0.3] $height
+    }
 
     # pins, in the schematic's order
     pin IREF input $x_iref [- $y1 0.15] $width [+ $y1 0.15]
-    pin VBN output 0 [- $y_vbn 0.15] $x_vbn [+ $y_vbn 0.15]
-    pin VBB output $x_top_tap [- $y_track 0.15] $width [+ $y_track 0.15]
-    pin VBP output 0 [- $y_track 0.15] 0.5 [+ $y_track 0.15]
-    pin VDDA power 0 [- $y_vdda 0.35] $width [+ $y_vdda 0.35]
-    pin VSS ground 0 0 $width [+ $edge 0.8]
+    foreach n {VBN VBB VBP} {
+        set xs [dict get $straps $n]
+        top_pin $n output [- $xs 0.3] [+ $xs 0.3] $height
+    }
+    top_pin VDDA power [- $x_vdda 0.3] [+ $x_vdda 0.3] $height
+    top_pin VSS ground [- $x_vss 0.3] [+ $x_vss 0.3] $height
 }
