@@ -288,6 +288,18 @@ proc join_drains {dev y} {
     segment m1 [lindex $cols [lindex $ds 0]] $y [lindex $cols [lindex $ds end]] $y 0.26
 }
 
+# drains joined by a metal2 bar
+# Across the middle of the diffusion, over the source columns, for a row too short for a
+# metal1 bar in the channel.
+proc join_drains_m2 {dev} {
+    set cols [dict get $dev cols]
+    set ds [drains $dev]
+    if {[llength $ds] < 2} return
+    set y [/ [+ [dict get $dev yc] [dict get $dev yf]] 2.0]
+    foreach i $ds {via m1 m2 [lindex $cols $i] $y}
+    segment m2 [lindex $cols [lindex $ds 0]] $y [lindex $cols [lindex $ds end]] $y 0.26
+}
+
 # sources to a rail
 proc tie_sources {dev y} {
     foreach i [sources $dev] {column $dev $i $y}
@@ -327,6 +339,16 @@ proc place {cell name x y {flip 0}} {
     lassign [select bbox] x0 y0 x1 y1
     select clear
     return [dict create x $x y $y w [- $x1 $x0] flip $flip]
+}
+
+# instance by its origin
+# A drawn leaf with its own (0, 0) at (x, y), whatever its contents' extent, named as in the
+# schematic.
+proc place_origin {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+    select clear
 }
 
 # a leaf's own point in the parent's coordinates
@@ -376,4 +398,25 @@ proc side_pin {name kind x y W} {
 
 proc top_pin {name kind x1 x2 H} {
     pin $name $kind $x1 [- $H 0.5] $x2 $H m3
+}
+
+# a drawn leaf's extent and a label's centre, in its own coordinates
+# The leaf is loaded to read them, and the cell being drawn is loaded again. The box is set in
+# the leaf first, or findlabel finds it in the other cell's coordinates and leaves it there.
+proc leaf_bbox {cell parent} {
+    load $cell
+    select top cell
+    set bb [select bbox]
+    select clear
+    load $parent
+    return $bb
+}
+
+proc leaf_label {cell name parent} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    load $parent
+    return [list [on_grid [/ [+ $x1 $x2] 2.0]] [on_grid [/ [+ $y1 $y2] 2.0]]]
 }
