@@ -28,8 +28,8 @@ XPR2 PR PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 p
 
 * VBN master
 * 32 PMOS units (~160 uA) into 160 4/4 units, diode, at 1 uA each: every slice's eight units copy
-* 8 uA. Sized for the ~87 pF of 320 slices' sink gates: gm ~3 mS takes a kick from the other
-* columns' drains back within ~30 ns.
+* 8 uA. Sized for the ~87 pF of 320 slices' sink gates: when every drain falls 0.4 V, VBN dips
+* ~8 mV and is back within 0.1 mV 500 ns later.
 XPN1 VBN PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPN2 VBN PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPN3 VBN PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
