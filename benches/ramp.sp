@@ -22,16 +22,34 @@ ILO so 0 pwl(0 {321*i100*6} 955n {321*i100*6} 956n 0 2955n 0 2956n {321*i100} 49
 XA rst_l tx_l sel_l bst_l shr_l shs_l s so col outr outs vdda vdda vdda vdl vdda vdl 0 rcb_harness
 .options reltol=1e-4 method=gear
 .tran 0.5n 16.1u 0 2n
+* the near and far replicas' nominal sinks (eight units each), and every node
+.save all @m.xa.xcol.xnear.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xa.xcol.xfar.xnom.msky130_fd_pr__nfet_g5v0d10v5[id]
 
-* waveforms for recolboost.post ramp
+* figures, and waveforms for recolboost.post ramp
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
+* the replicas' sink currents 10 ns before row 1's SHS falls, boost off and the column settled
+meas tran isink_near find @m.xa.xcol.xnear.xnom.msky130_fd_pr__nfet_g5v0d10v5[id] at=3940n
+meas tran isink_far find @m.xa.xcol.xfar.xnom.msky130_fd_pr__nfet_g5v0d10v5[id] at=3940n
+let inear = isink_near*1e6
+let ifar = isink_far*1e6
+let ispread = 100*(isink_far/isink_near - 1)
+echo "sink_near_ua = $&inear"
+echo "sink_far_ua = $&ifar"
+echo "sink_spread_pct = $&ispread"
 let tx = v(xa.txh)
 let shs = v(xa.xcol.shsf)
 let fd = v(xa.xcol.xpix.fd)
-wrdata ramp.txt tx shs fd outr outs col vdda
+let fd_near = v(xa.xcol.xnear.fd)
+let outr_near = v(xa.xcol.xnear.outr)
+let outs_near = v(xa.xcol.xnear.outs)
+let fd_far = v(xa.xcol.xfar.fd)
+let outr_far = v(xa.xcol.xfar.outr)
+let outs_far = v(xa.xcol.xfar.outs)
+wrdata ramp.txt tx shs fd outr outs col vdda fd_near outr_near outs_near fd_far outr_far outs_far
 .endc
 .end

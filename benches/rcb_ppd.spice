@@ -1,5 +1,5 @@
 * Pinned photodiode charge model (not part of the IP)
-.subckt rcb_ppd PD S TX VSS params: vpin=1.2 cs=12.5f g=1m w=0.01 v0=0.1 vf=-0.35 wf=0.05
+.subckt rcb_ppd PD S TX VSS params: vpin=1.2 cs=12.5f g=1m w=0.01 v0=0.1 vf=-0.35 wf=0.05 n=1
 
 * well and photodiode node
 * S is the well, holding Q = CS (VPIN - V(S)); the light is a current drawn out of S. PD is the transfer
@@ -8,7 +8,7 @@
 * columns of the array benches): every element is scaled by N, so S and PD move as one pixel's would and
 * the deck draws N times a pixel's light.
 CS S VSS {n*cs}
-CPD PD VSS {n*0.01f}
+CPD PD VSS {n*1e-17}
 
 * transfer
 * One smooth element. With PD above the well and the gate open, electrons leave the well for PD, gated
@@ -35,6 +35,6 @@ BQW QW VSS V = 1e15*{cs}*({vpin}-V(S))
 * in a B-source extrapolates past its last point, hence the point at 1 s). Without it the operating point
 * left S wherever ngspice's gmin put it.
 VPIN VP VSS {vpin}
-BST0 S VP I = {n*1m}*(V(S)-V(VP))*pwl(time, 0, 1, 10n, 1, 11n, 0, 1, 0)
-RLP PD S {1T/n}
+BST0 S VP I = {n*1e-3}*(V(S)-V(VP))*pwl(time, 0, 1, 10n, 1, 11n, 0, 1, 0)
+RLP PD S {1e12/n}
 .ends rcb_ppd

@@ -207,6 +207,20 @@ def cmd_ramp(w):
     figs += [(f"cds_mv_r{k}", c * 1e3) for k, c in enumerate(cds, start=1)]
     figs += [("cds_gain", gain), ("inl_pct", inl), ("col_min_v", float(np.min(col_after))),
              ("outr_headroom_v", float(np.min(head_after)))]
+    # the replica columns at the near and far ends of the shared lines, when recorded: each one's
+    # gain against its own FD step, and the far one's less the near one's
+    replicas = [k for k in ("near", "far") if f"outr_{k}" in w]
+    if replicas:
+        if replicas != ["near", "far"]:
+            raise PostError("the near and far replicas come together")
+        gains = {}
+        for k in replicas:
+            fd_k, outr_k, outs_k = _need(w, f"fd_{k}", f"outr_{k}", f"outs_{k}")
+            steps_k = [_fd_step(t, fd_k, t_rise, crossing(t, shs, thr_shs, "fall", after=t_rise))
+                       for t_rise in rises[1:]]
+            gains[k], _ = endpoint_fit(steps_k, cds_rows(t, outr_k, outs_k, reads))
+        figs += [("cds_gain_near", gains["near"]), ("cds_gain_far", gains["far"]),
+                 ("gain_spread_pct", 100 * (gains["far"] / gains["near"] - 1))]
     return figs
 
 
@@ -240,6 +254,20 @@ def cmd_offset(w):
     crossing(t, tx, _threshold(tx, "tx"), "rise", before=t_shs, nth=-1)  # a row must precede it
     cds = cds_rows(t, outr, outs, [t_shs + READ_DELAY])[0]
     return [("cds_offset_mv", cds * 1e3)]
+
+
+def cmd_streak(w):
+    """A dark column's CDS output beside lit columns (channel a) less the same beside dark ones
+    (channel b), at the ADC read after each SHS fall; row 0 is discarded. The figure is the last
+    row's; the largest magnitude over the kept rows is printed too."""
+    t, shs, ra, sa, rb, sb = _need(w, "time", "shs", "outr_a", "outs_a", "outr_b", "outs_b")
+    falls = crossings(t, shs, _threshold(shs, "shs"), "fall")
+    if len(falls) < 2:
+        raise PostError(f"streak needs two or more rows, the record has {len(falls)}")
+    reads = [tf + READ_DELAY for tf in falls[1:]]
+    diff = (cds_rows(t, ra, sa, reads) - cds_rows(t, rb, sb, reads)) * 1e3
+    figs = [(f"streak_mv_r{k}", d) for k, d in enumerate(diff, start=1)]
+    return figs + [("streak_mv", float(diff[-1])), ("streak_worst_mv", float(np.max(np.abs(diff))))]
 
 
 def dark_rows(figs, pairs):
@@ -287,7 +315,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m recolboost.post",
                                  description="Figures of a RecolBoost bench from its wrdata file.")
     sub = ap.add_subparsers(dest="bench", required=True)
-    for name in ("settle", "sink", "steps", "ramp", "offset", "powerup"):
+    for name in ("settle", "sink", "steps", "ramp", "offset", "powerup", "streak"):
         sp = sub.add_parser(name)
         sp.add_argument("file")
         if name in ("steps", "ramp"):
@@ -314,6 +342,8 @@ def main(argv=None) -> int:
             figs = cmd_powerup(w)
         elif args.bench == "power":
             figs = cmd_power(w, args.window_us * 1e-6)
+        elif args.bench == "streak":
+            figs = cmd_streak(w)
         else:
             figs = cmd_offset(w)
         figs = finite(figs, PostError)

@@ -288,7 +288,14 @@ def ramp_cds(s):
     return 0.003 + 0.76 * s + 0.02 * s * s
 
 
-def ramp_file(path, seed=2, steps=RAMP_STEPS):
+def inv_cds(c):
+    """The FD step whose CDS output ramp_cds gives c (0 for the reset parts of the record)."""
+    if c == 0.0:
+        return 0.0
+    return (-0.76 + np.sqrt(0.76 ** 2 - 4 * 0.02 * (0.003 - c))) / (2 * 0.02)
+
+
+def ramp_file(path, seed=2, steps=RAMP_STEPS, replicas=None):
     n = len(steps)
     tx_sp = [(k * ROW + 0.84e-6, k * ROW + 0.90e-6) for k in range(n)]
     shs_sp = [(k * ROW + 0.84e-6, k * ROW + 1.90e-6) for k in range(n)]
@@ -308,7 +315,35 @@ def ramp_file(path, seed=2, steps=RAMP_STEPS):
     vdda = 3.0 - 0.5 * np.interp(t, [0.3e-6, 0.31e-6, 0.5e-6, 0.51e-6], [0, 1, 1, 0])
     vecs = {"time": t, "tx": gate(t, tx_sp), "shs": gate(t, shs_sp), "fd": fd,
             "outr": outr, "outs": outr - cds, "col": 0.8 - 0.76 * (2.0 - fd), "vdda": vdda}
+    # replica columns: FD steps 2 % smaller than the column's, linear CDS of the given gain
+    for name, gain in (replicas or {}).items():
+        fd_k = 2.0 - 0.98 * (2.0 - fd)
+        vecs[f"fd_{name}"] = fd_k
+        # the read value follows the same timing as the column's, scaled to the replica's own step
+        cds_r = np.interp(t, [p[0] for p in cds_pts], [inv_cds(p[1]) * 0.98 * gain for p in cds_pts])
+        vecs[f"outr_{name}"] = outr
+        vecs[f"outs_{name}"] = outr - cds_r
     return write_wrdata(path, vecs)
+
+
+def test_ramp_replicas_gain_spread(tmp_path):
+    f = ramp_file(tmp_path / "ramp.txt", replicas={"near": 0.80, "far": 0.78})
+    code, out, err = run_cli("ramp", f)
+    assert code == 0, err
+    got = figures(out)
+    assert got["cds_gain_near"] == pytest.approx(0.80, rel=1e-4)
+    assert got["cds_gain_far"] == pytest.approx(0.78, rel=1e-4)
+    assert got["gain_spread_pct"] == pytest.approx(-2.5, abs=0.01)
+    # the two exchanged: the spread turns its sign
+    f = ramp_file(tmp_path / "ramp2.txt", replicas={"near": 0.78, "far": 0.80})
+    code, out, err = run_cli("ramp", f)
+    assert figures(out)["gain_spread_pct"] == pytest.approx(100 * (0.80 / 0.78 - 1), abs=0.01)
+
+
+def test_ramp_replica_alone_fails(tmp_path):
+    f = ramp_file(tmp_path / "ramp.txt", replicas={"near": 0.80})
+    code, out, err = run_cli("ramp", f)
+    assert code != 0 and out == "" and "together" in err
 
 
 def test_ramp_known_answers(tmp_path):
@@ -527,3 +562,56 @@ def test_dark_rows_refuse_a_missing_row_or_a_bad_pair(tmp_path, capsys):
         assert main(["ramp", str(f), "--dark", bad]) != 0
         cap = capsys.readouterr()
         assert cap.out == "" and text in cap.err
+
+
+# streak
+
+
+def streak_file(path, seed=5, rows_mv=(0.8, -0.3), order="ab"):
+    """Three rows; channel a's CDS output steps by rows_mv[k] (mV) against b's in kept row k+1,
+    each step made 20 ns after its row's SHS falls and held past the read 90 ns later."""
+    shs_sp = [(k * ROW + 0.84e-6, k * ROW + 1.90e-6) for k in range(3)]
+    pts = [(0.0, 0.0)]
+    for k, mv in enumerate(rows_mv, start=1):
+        pts += [(k * ROW + 1.92e-6 - 1e-9, pts[-1][1]), (k * ROW + 1.92e-6, mv * 1e-3)]
+    pts.append((3 * ROW, pts[-1][1]))
+    t = grid(3 * ROW, seed, gate_breaks(shs_sp) + [p[0] for p in pts])
+    base = np.full_like(t, 1.95)
+    lit = base - np.interp(t, *zip(*pts))
+    a, b = (lit, base) if order == "ab" else (base, lit)
+    vecs = {"time": t, "shs": gate(t, shs_sp), "outr_a": np.full_like(t, 2.0), "outs_a": a,
+            "outr_b": np.full_like(t, 2.0), "outs_b": b}
+    return write_wrdata(path, vecs)
+
+
+def test_streak_rows_and_worst(tmp_path):
+    code, out, err = run_cli("streak", streak_file(tmp_path / "streak.txt"))
+    assert code == 0, err
+    got = figures(out)
+    assert got["streak_mv_r1"] == pytest.approx(0.8, abs=1e-6)
+    assert got["streak_mv_r2"] == pytest.approx(-0.3, abs=1e-6)
+    assert got["streak_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert got["streak_worst_mv"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_streak_sign_follows_the_channels(tmp_path):
+    # the same record with the channels exchanged: every figure's sign turns, the worst does not
+    code, out, err = run_cli("streak", streak_file(tmp_path / "s.txt", rows_mv=(-0.3, 0.8), order="ba"))
+    assert code == 0, err
+    got = figures(out)
+    assert got["streak_mv_r1"] == pytest.approx(0.3, abs=1e-6)
+    assert got["streak_mv"] == pytest.approx(-0.8, abs=1e-6)
+    assert got["streak_worst_mv"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_streak_one_row_or_missing_channel(tmp_path):
+    f = streak_file(tmp_path / "s.txt")
+    garble(f, 0, "outs_b", "outs_c")
+    code, out, err = run_cli("streak", f)
+    assert code != 0 and out == ""
+    w = tmp_path / "short.txt"
+    t = np.linspace(0, ROW, 400)
+    write_wrdata(w, {"time": t, "shs": gate(t, [(0.84e-6, 1.90e-6)]), "outr_a": t * 0, "outs_a": t * 0,
+                     "outr_b": t * 0, "outs_b": t * 0})
+    code, out, err = run_cli("streak", w)
+    assert code != 0 and out == "" and "two or more rows" in err
