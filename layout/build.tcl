@@ -3,8 +3,8 @@
 # Run from the project root (make layout). Each leaf's procedure is in layout/CELL.tcl; the cells
 # are drawn in this order, leaves first, and written to build/layout/CELL.gds. Any error ends Magic
 # with exit status 1.
-set cells {rcb_ls rcb_linedrv rcb_rstdrv rcb_pixel rcb_colsink rcb_bias rcb_sh rcb_outpair rcb_slice
-    rcb_slice_tile rcb_ctrl}
+set cells {rcb_ls rcb_linedrv rcb_rstdrv rcb_pixel rcb_pixel_tile rcb_colsink rcb_bias rcb_sh
+    rcb_outpair rcb_slice rcb_slice_tile rcb_ctrl}
 
 if {[catch {
     puts "layout: sourcing"

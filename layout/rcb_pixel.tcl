@@ -108,6 +108,15 @@ proc draw_rcb_pixel {} {
     via m1 m2 [lindex $c_sel 2] $y_col
     via m1 m2 [lindex [dict get $tx cols] 0] $y_pd
 
+    # column line
+    # The pixel's segment of its column: metal3 from the bottom edge to the top, on the select
+    # drain's metal2 through via2, so that pixels abutted vertically form the line and those abutted
+    # horizontally put neighbouring lines 10 um apart. Midway between the pixel's FD and the next
+    # pixel's, 5 um from each.
+    set x_colline [+ $x_fd [/ $width 2.0]]
+    via m2 m3 $x_colline $y_col
+    rectangle m3 [- $x_colline 0.25] 0 [+ $x_colline 0.25] $height
+
     # pins, in the schematic's order
     # No row line crosses FD's poly: RST and TX leave to the left, SEL to the right.
     pin COL output [lindex $c_sel 0] [- $y_col 0.15] $width [+ $y_col 0.15]
