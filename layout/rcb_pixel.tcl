@@ -111,9 +111,10 @@ proc draw_rcb_pixel {} {
     # column line
     # The pixel's segment of its column: metal3 from the bottom edge to the top, on the select
     # drain's metal2 through via2, so that pixels abutted vertically form the line and those abutted
-    # horizontally put neighbouring lines 10 um apart. Midway between the pixel's FD and the next
-    # pixel's, 5 um from each.
-    set x_colline [+ $x_fd [/ $width 2.0]]
+    # horizontally put neighbouring lines 10 um apart. Over the first drain column, stacked on its
+    # via: the next pixel's FD, floating while this column steps, is 6.9 um off (0.019 fF, against
+    # 0.039 fF midway); its own FD takes 0.23 fF, which the follower bootstraps.
+    set x_colline [lindex $c_sel 0]
     via m2 m3 $x_colline $y_col
     rectangle m3 [- $x_colline 0.25] 0 [+ $x_colline 0.25] $height
 
