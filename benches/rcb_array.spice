@@ -21,6 +21,15 @@ C4 COL VSS 0.5p
 XJ4 COL VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=316 l=0.5 ad=158 as=158 pd=317 ps=317
 .ends rcb_colwire
 
+* row line, lumped
+* ~1 pF across the 3.2 mm array (RST, TX or SEL, wire and 320 gates) as one pi section of metal1, for
+* the benches of one block alone.
+.subckt rcb_rowline A VSS
+R1 A B sky130_fd_pr__res_generic_m1 w=0.5 l=3200
+C1 A VSS 0.5p
+C2 B VSS 0.5p
+.ends rcb_rowline
+
 * line across the array
 * 3.2 mm of metal2 (rcb_line) or metal3 (rcb_line3), W um wide, in two halves: A at the driver, M in
 * the middle where the other columns (or rows) hang, B at the far end where the one under test sits. C is
