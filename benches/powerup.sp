@@ -55,41 +55,29 @@ XLL rst_l tx_l sel_l bst_l shr_l shs_l s_ll so_ll col_ll outr_ll outs_ll vdda_ll
 * latch starts
 * One latch node of every shifter starts at {qic} and the other at 0, below any junction's turn-on, for
 * the random start of a real latch (a symmetric latch would sit at its metastable point). Q is high in
-* XAH and XLH and low in XAL and XLL, the idle row's latches (xr1) as the read row's. The node names
-* (xr0_xlrst_q and so on) are those of the extracted row drivers and controls.
-.ic v(xah.xcol.xrd.xr0_xlrst_q)={qic} v(xah.xcol.xrd.xr0_xlrst_qb)=0
-+ v(xah.xcol.xrd.xr0_xltx_q)={qic} v(xah.xcol.xrd.xr0_xltx_qb)=0
-+ v(xah.xcol.xrd.xr0_xlsel_q)={qic} v(xah.xcol.xrd.xr0_xlsel_qb)=0
-+ v(xah.xcol.xrd.xr1_xlrst_q)={qic} v(xah.xcol.xrd.xr1_xlrst_qb)=0
-+ v(xah.xcol.xrd.xr1_xltx_q)={qic} v(xah.xcol.xrd.xr1_xltx_qb)=0
-+ v(xah.xcol.xrd.xr1_xlsel_q)={qic} v(xah.xcol.xrd.xr1_xlsel_qb)=0
+* XAH and XLH and low in XAL and XLL. The node names (xlrst_q and so on) are those of the extracted row
+* driver and controls.
+.ic v(xah.xcol.xrd.xlrst_q)={qic} v(xah.xcol.xrd.xlrst_qb)=0
++ v(xah.xcol.xrd.xltx_q)={qic} v(xah.xcol.xrd.xltx_qb)=0
++ v(xah.xcol.xrd.xlsel_q)={qic} v(xah.xcol.xrd.xlsel_qb)=0
 + v(xah.xcol.xctl.xlbst_q)={qic} v(xah.xcol.xctl.xlbst_qb)=0
 + v(xah.xcol.xctl.xlshr_q)={qic} v(xah.xcol.xctl.xlshr_qb)=0
 + v(xah.xcol.xctl.xlshs_q)={qic} v(xah.xcol.xctl.xlshs_qb)=0
-.ic v(xal.xcol.xrd.xr0_xlrst_q)=0 v(xal.xcol.xrd.xr0_xlrst_qb)={qic}
-+ v(xal.xcol.xrd.xr0_xltx_q)=0 v(xal.xcol.xrd.xr0_xltx_qb)={qic}
-+ v(xal.xcol.xrd.xr0_xlsel_q)=0 v(xal.xcol.xrd.xr0_xlsel_qb)={qic}
-+ v(xal.xcol.xrd.xr1_xlrst_q)=0 v(xal.xcol.xrd.xr1_xlrst_qb)={qic}
-+ v(xal.xcol.xrd.xr1_xltx_q)=0 v(xal.xcol.xrd.xr1_xltx_qb)={qic}
-+ v(xal.xcol.xrd.xr1_xlsel_q)=0 v(xal.xcol.xrd.xr1_xlsel_qb)={qic}
+.ic v(xal.xcol.xrd.xlrst_q)=0 v(xal.xcol.xrd.xlrst_qb)={qic}
++ v(xal.xcol.xrd.xltx_q)=0 v(xal.xcol.xrd.xltx_qb)={qic}
++ v(xal.xcol.xrd.xlsel_q)=0 v(xal.xcol.xrd.xlsel_qb)={qic}
 + v(xal.xcol.xctl.xlbst_q)=0 v(xal.xcol.xctl.xlbst_qb)={qic}
 + v(xal.xcol.xctl.xlshr_q)=0 v(xal.xcol.xctl.xlshr_qb)={qic}
 + v(xal.xcol.xctl.xlshs_q)=0 v(xal.xcol.xctl.xlshs_qb)={qic}
-.ic v(xlh.xcol.xrd.xr0_xlrst_q)={qic} v(xlh.xcol.xrd.xr0_xlrst_qb)=0
-+ v(xlh.xcol.xrd.xr0_xltx_q)={qic} v(xlh.xcol.xrd.xr0_xltx_qb)=0
-+ v(xlh.xcol.xrd.xr0_xlsel_q)={qic} v(xlh.xcol.xrd.xr0_xlsel_qb)=0
-+ v(xlh.xcol.xrd.xr1_xlrst_q)={qic} v(xlh.xcol.xrd.xr1_xlrst_qb)=0
-+ v(xlh.xcol.xrd.xr1_xltx_q)={qic} v(xlh.xcol.xrd.xr1_xltx_qb)=0
-+ v(xlh.xcol.xrd.xr1_xlsel_q)={qic} v(xlh.xcol.xrd.xr1_xlsel_qb)=0
+.ic v(xlh.xcol.xrd.xlrst_q)={qic} v(xlh.xcol.xrd.xlrst_qb)=0
++ v(xlh.xcol.xrd.xltx_q)={qic} v(xlh.xcol.xrd.xltx_qb)=0
++ v(xlh.xcol.xrd.xlsel_q)={qic} v(xlh.xcol.xrd.xlsel_qb)=0
 + v(xlh.xcol.xctl.xlbst_q)={qic} v(xlh.xcol.xctl.xlbst_qb)=0
 + v(xlh.xcol.xctl.xlshr_q)={qic} v(xlh.xcol.xctl.xlshr_qb)=0
 + v(xlh.xcol.xctl.xlshs_q)={qic} v(xlh.xcol.xctl.xlshs_qb)=0
-.ic v(xll.xcol.xrd.xr0_xlrst_q)=0 v(xll.xcol.xrd.xr0_xlrst_qb)={qic}
-+ v(xll.xcol.xrd.xr0_xltx_q)=0 v(xll.xcol.xrd.xr0_xltx_qb)={qic}
-+ v(xll.xcol.xrd.xr0_xlsel_q)=0 v(xll.xcol.xrd.xr0_xlsel_qb)={qic}
-+ v(xll.xcol.xrd.xr1_xlrst_q)=0 v(xll.xcol.xrd.xr1_xlrst_qb)={qic}
-+ v(xll.xcol.xrd.xr1_xltx_q)=0 v(xll.xcol.xrd.xr1_xltx_qb)={qic}
-+ v(xll.xcol.xrd.xr1_xlsel_q)=0 v(xll.xcol.xrd.xr1_xlsel_qb)={qic}
+.ic v(xll.xcol.xrd.xlrst_q)=0 v(xll.xcol.xrd.xlrst_qb)={qic}
++ v(xll.xcol.xrd.xltx_q)=0 v(xll.xcol.xrd.xltx_qb)={qic}
++ v(xll.xcol.xrd.xlsel_q)=0 v(xll.xcol.xrd.xlsel_qb)={qic}
 + v(xll.xcol.xctl.xlbst_q)=0 v(xll.xcol.xctl.xlbst_qb)={qic}
 + v(xll.xcol.xctl.xlshr_q)=0 v(xll.xcol.xctl.xlshr_qb)={qic}
 + v(xll.xcol.xctl.xlshs_q)=0 v(xll.xcol.xctl.xlshs_qb)={qic}
@@ -105,52 +93,52 @@ set wr_vecnames
 option numdgt=9
 run
 * shifter outputs of each control and channel, and the boosted RST row line
-let rst_ah = v(xah.xcol.xrd.xr0_rsts)
-let rstb_ah = v(xah.xcol.xrd.xr0_rstsb)
+let rst_ah = v(xah.xcol.xrd.rsts)
+let rstb_ah = v(xah.xcol.xrd.rstsb)
 let rsth_ah = v(xah.rsth)
 let tx_ah = v(xah.txh)
-let txb_ah = v(xah.xcol.xrd.xr0_txb)
+let txb_ah = v(xah.xcol.xrd.txb)
 let sel_ah = v(xah.selh)
-let selb_ah = v(xah.xcol.xrd.xr0_selb)
+let selb_ah = v(xah.xcol.xrd.selb)
 let bst_ah = v(xah.xcol.bst)
 let bstb_ah = v(xah.xcol.bstb)
 let shr_ah = v(xah.xcol.shr)
 let shrb_ah = v(xah.xcol.shrb)
 let shs_ah = v(xah.xcol.shs)
 let shsb_ah = v(xah.xcol.shsb)
-let rst_al = v(xal.xcol.xrd.xr0_rsts)
-let rstb_al = v(xal.xcol.xrd.xr0_rstsb)
+let rst_al = v(xal.xcol.xrd.rsts)
+let rstb_al = v(xal.xcol.xrd.rstsb)
 let rsth_al = v(xal.rsth)
 let tx_al = v(xal.txh)
-let txb_al = v(xal.xcol.xrd.xr0_txb)
+let txb_al = v(xal.xcol.xrd.txb)
 let sel_al = v(xal.selh)
-let selb_al = v(xal.xcol.xrd.xr0_selb)
+let selb_al = v(xal.xcol.xrd.selb)
 let bst_al = v(xal.xcol.bst)
 let bstb_al = v(xal.xcol.bstb)
 let shr_al = v(xal.xcol.shr)
 let shrb_al = v(xal.xcol.shrb)
 let shs_al = v(xal.xcol.shs)
 let shsb_al = v(xal.xcol.shsb)
-let rst_lh = v(xlh.xcol.xrd.xr0_rsts)
-let rstb_lh = v(xlh.xcol.xrd.xr0_rstsb)
+let rst_lh = v(xlh.xcol.xrd.rsts)
+let rstb_lh = v(xlh.xcol.xrd.rstsb)
 let rsth_lh = v(xlh.rsth)
 let tx_lh = v(xlh.txh)
-let txb_lh = v(xlh.xcol.xrd.xr0_txb)
+let txb_lh = v(xlh.xcol.xrd.txb)
 let sel_lh = v(xlh.selh)
-let selb_lh = v(xlh.xcol.xrd.xr0_selb)
+let selb_lh = v(xlh.xcol.xrd.selb)
 let bst_lh = v(xlh.xcol.bst)
 let bstb_lh = v(xlh.xcol.bstb)
 let shr_lh = v(xlh.xcol.shr)
 let shrb_lh = v(xlh.xcol.shrb)
 let shs_lh = v(xlh.xcol.shs)
 let shsb_lh = v(xlh.xcol.shsb)
-let rst_ll = v(xll.xcol.xrd.xr0_rsts)
-let rstb_ll = v(xll.xcol.xrd.xr0_rstsb)
+let rst_ll = v(xll.xcol.xrd.rsts)
+let rstb_ll = v(xll.xcol.xrd.rstsb)
 let rsth_ll = v(xll.rsth)
 let tx_ll = v(xll.txh)
-let txb_ll = v(xll.xcol.xrd.xr0_txb)
+let txb_ll = v(xll.xcol.xrd.txb)
 let sel_ll = v(xll.selh)
-let selb_ll = v(xll.xcol.xrd.xr0_selb)
+let selb_ll = v(xll.xcol.xrd.selb)
 let bst_ll = v(xll.xcol.bst)
 let bstb_ll = v(xll.xcol.bstb)
 let shr_ll = v(xll.xcol.shr)

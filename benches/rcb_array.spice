@@ -62,18 +62,6 @@ R1 A M sky130_fd_pr__res_generic_m3 w={w} l=1600
 R2 M B sky130_fd_pr__res_generic_m3 w={w} l=1600
 .ends rcb_rail
 
-* an idle row's lines
-* The row beside the one read: its three lines of 3.2 mm, each with 320 pixels' gates as kit devices,
-* channel ends at VSS (the lines sit low).
-.subckt rcb_idlerow RST TX SEL VSS
-XLR RST RM RF VSS rcb_line
-XLT TX TM TF VSS rcb_line
-XLS SEL SM SF VSS rcb_line
-XGR VSS RM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0 ps=0.6 m=320
-XGT VSS TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0 pd=0.6 ps=0 m=320
-XGS VSS SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6 m=640
-.ends rcb_idlerow
-
 * the other columns
 * N other columns' pixels, wires, slices and ADC caps as kit devices scaled with m (ngspice's m scales a
 * kit device, whose subcircuit holds one element, but not a nested subcircuit of the project's, so this is

@@ -9,10 +9,7 @@
 * and VDLR the row driver, VDDC and VDLC the controls.
 
 * row driver
-* The drawn pair of rows: this row's drivers and the idle row's beside it, its inputs low and its lines
-* loaded as this row's are.
-XRD RST_L TX_L SEL_L RSTD TXD SELD VSS VSS VSS RSTI TXI SELI VDLR VDDR VSS rcb_rowdrv2
-XLIDLE RSTI TXI SELI VSS rcb_idlerow
+XRD RST_L TX_L SEL_L RSTD TXD SELD VDLR VDDR VSS rcb_rowdrv
 XLRST RSTD RSTM RSTH VSS rcb_line
 XLTX TXD TXM TXH VSS rcb_line
 XLSEL SELD SELM SELH VSS rcb_line
