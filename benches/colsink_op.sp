@@ -11,9 +11,11 @@ XMN2 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN3 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN4 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN5 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-IBB vdda vbb 2u
-XMB vbb vbb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.5 as=0.5 pd=3 ps=3
-XCB vbb 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The VBB diode reaches the sink through the line's ~1.3 kohm, as the far slice sees it, with
+* no decoupling at the diode: the slice's own holds VBB at the BST edge.
+IBB vdda vbbd 2u
+XMB vbbd vbbd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.5 as=0.5 pd=3 ps=3
+RVBB vbbd vbb 1.3k
 
 * boost controls
 VBST bst_s 0 PULSE(0 {vdd} 1u 5n 5n 2u 4u)
@@ -35,9 +37,13 @@ set num_threads=1
 run
 meas tran i_off avg i(VCOL) from=0.8u to=0.95u
 meas tran i_on avg i(VCOL) from=1.8u to=1.95u
+meas tran vbb_off find v(vbb) at=0.95u
+meas tran vbb_min min v(vbb) from=1u to=1.2u
 let nom = -i_off*1e6
 let boost = (i_off - i_on)*1e6
+let droop = (vbb_off - vbb_min)*1000
 echo "sink_nom_ua = $&nom"
 echo "sink_boost_ua = $&boost"
+echo "vbb_droop_mv = $&droop"
 .endc
 .end

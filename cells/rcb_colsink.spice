@@ -41,4 +41,12 @@ XBST16 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.
 XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.15 pd=2.0 ps=0.6
 * Pull-down to VSS, minimum size: it only discharges ~25 fF.
 XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.25 pd=0.6 ps=2.0
+
+* VBB decoupling
+* Each BST edge charges the boost gates (~35 fF) from VBB, and 320 slices share a line of ~1.3 kohm:
+* each slice holds its own charge. Thin-oxide MOS capacitor in inversion (VBB ~0.85-1.1 V, within the
+* 1.8 V oxide): two fingers of 17/8, ~2.1 pF, ~12 mV of droop at tt. L = 8 fits two fingers in the
+* 20 um pitch and keeps the channel's time constant well under 1 ns.
+XDEC1 VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=17.58 ps=17.58
+XDEC2 VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=17.58 ps=17.58
 .ends rcb_colsink

@@ -13,7 +13,8 @@ proc draw_rcb_colsink {} {
 
     # rows, tracks and rails
     # Mnom in two rows of four fingers about one shared gate bar. Above them come a substrate
-    # strip (VSS), the boost leg facing up and the gate switches facing down, gates between.
+    # strip (VSS), the boost leg facing up and the gate switches facing down, gates between,
+    # then the VBB line and the decoupling capacitor facing down onto it.
     set y_nom_a 5.05
     set y_nom_b [+ $y_nom_a 0.76]
     set y_vbn [+ $y_nom_a 0.38]
@@ -22,9 +23,13 @@ proc draw_rcb_colsink {} {
     set y_strip [+ $y_bst_row 1.46]
     set y_bst [- $y_strip 0.38]
     set y_bstb [- $y_bst 0.7]
-    set y_vbb [+ $y_strip 0.99]
+    set w_vbb 2.0
+    set y_vbb [+ $y_strip 1.35]
+    set y_dec [+ $y_vbb 0.38]
+    set w_dec 17
     set y_vss [+ $edge [/ $ring 2.0]]
-    set height [on_grid [+ $y_vbb 1.115]]
+    set height [on_grid [+ $y_dec $w_dec 0.7 $ring $edge]]
+    set y_top [- $height $edge [/ $ring 2.0]]
 
     # nominal sink
     # Unit fingers of 4/4, as rcb_bias draws its 20/4 master (five) and 8/4 leg (two). Equal
@@ -43,6 +48,11 @@ proc draw_rcb_colsink {} {
     # boost leg's gate contact in the middle of its bar.
     set x_gb [lindex [dict get $bst cols] 8]
     set sw [transistor XSW nfet_g5v0d10v5 0.5 0.5 2 [- $x_gb 0.935] $y_strip down]
+
+    # VBB decoupling
+    # Two thin-oxide fingers of 17/8 about the axis, right above the gate switches, their gate
+    # bar under the VBB line.
+    set dec [transistor XDEC nfet_01v8 $w_dec 8 2 [- $axis 8.435] $y_dec down]
     puts "rcb_colsink: wiring, cell [format %.3f $width] x [format %.3f $height] um"
 
     # substrate ring and strip
@@ -53,7 +63,8 @@ proc draw_rcb_colsink {} {
     tie_sources $nom_a $y_vss
     tie_sources $nom_b $y_tie
     tie_sources $bst $y_tie
-    column $sw 2 [- $height $edge [/ $ring 2.0]]
+    column $sw 2 $y_top
+    foreach i {0 1 2} {column $dec $i $y_top}
     via_row 0.8 [- $width 0.8] $y_vss
 
     # COL
@@ -92,12 +103,18 @@ proc draw_rcb_colsink {} {
     via m1 m2 $x_off $y_bstb
     column $sw 0 $y_vbb
     via m1 m2 [lindex $c_sw 0] $y_vbb
+    set yp [gate $dec [lindex [dict get $dec gates] 0]]
+    foreach g [dict get $dec gates] {
+        poly_contact $g $yp
+        via m1 m2 $g $yp
+    }
 
     # pins, in the schematic's order
     # The lines across run from edge to edge, so that abutted slices join.
     pin COL output [- $x_col 0.25] [- $height 0.5] [+ $x_col 0.25] $height m3
     pin VBN input 0 [- $y_vbn 0.15] $width [+ $y_vbn 0.15]
-    pin VBB input 0 [- $y_vbb 0.15] $width [+ $y_vbb 0.15]
+    # VBB is as wide as the gap between BST and the capacitor's gate bar allows.
+    pin VBB input 0 [- $y_vbb [/ $w_vbb 2.0]] $width [+ $y_vbb [/ $w_vbb 2.0]]
     pin BST input 0 [- $y_bst 0.15] $width [+ $y_bst 0.15]
     pin BSTB input 0 [- $y_bstb 0.15] $width [+ $y_bstb 0.15]
     pin VSS ground 0 0 $width [+ $edge 0.8]
