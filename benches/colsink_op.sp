@@ -18,9 +18,10 @@ XMB vbbd vbbd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.5 as=0.5 pd=3 ps=3
 RVBB vbbd vbb 1.3k
 
 * boost controls
-VBST bst_s 0 PULSE(0 {vdd} 1u 5n 5n 2u 4u)
+* 3 ns edges, together, as the line drivers give them at the far slice (~1.6 ns 20-80 %).
+VBST bst_s 0 PULSE(0 {vdd} 1u 3n 3n 2u 4u)
 RBST bst_s bst 1k
-VBSTB bstb_s 0 PULSE({vdd} 0 1u 5n 5n 2u 4u)
+VBSTB bstb_s 0 PULSE({vdd} 0 1u 3n 3n 2u 4u)
 RBSTB bstb_s bstb 1k
 
 * column held at 1 V, its current read

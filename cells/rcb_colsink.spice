@@ -37,10 +37,13 @@ XBST15 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.
 XBST16 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 
 * Gate switches
-* Pass from VBB (~1.2 V) under a 3.3 V gate, minimum size to keep its charge kick on VBB small.
-XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.15 pd=2.0 ps=0.6
-* Pull-down to VSS, minimum size: it only discharges ~25 fF.
-XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.25 pd=0.6 ps=2.0
+* While BST and BSTB cross, both conduct from VBB to VSS: at L = 0.5 that drew about half as much
+* from VBB as the gates (droop 18.7 against 14.4 mV at L = 1, 3 ns edges, tt). L = 1 delays GB by
+* ~0.6 ns of the 60 ns boost.
+* Pass from VBB (~1.2 V) under a 3.3 V gate, narrow to keep its charge kick on VBB small.
+XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0 ps=0.6
+* Pull-down to VSS, narrow: it only discharges ~35 fF.
+XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.25 pd=0.6 ps=2.0
 
 * VBB decoupling
 * Each BST edge charges the boost gates (~35 fF) from VBB, and 320 slices share a line of ~1.3 kohm:

@@ -47,7 +47,7 @@ proc draw_rcb_colsink {} {
     # One diffusion, VBB | XON | GB | XOFF | VSS, with GB its middle contact right above the
     # boost leg's gate contact in the middle of its bar.
     set x_gb [lindex [dict get $bst cols] 8]
-    set sw [transistor XSW nfet_g5v0d10v5 0.5 0.5 2 [- $x_gb 0.935] $y_strip down]
+    set sw [transistor XSW nfet_g5v0d10v5 0.5 1 2 [- $x_gb 1.435] $y_strip down]
 
     # VBB decoupling
     # Two thin-oxide fingers of 17/8 about the axis, right above the gate switches, their gate
@@ -113,7 +113,7 @@ proc draw_rcb_colsink {} {
     # The lines across run from edge to edge, so that abutted slices join.
     pin COL output [- $x_col 0.25] [- $height 0.5] [+ $x_col 0.25] $height m3
     pin VBN input 0 [- $y_vbn 0.15] $width [+ $y_vbn 0.15]
-    # VBB is as wide as the gap between BST and the capacitor's gate bar allows.
+    # VBB 2 um wide, over the gate switches and the capacitor's gate bar.
     pin VBB input 0 [- $y_vbb [/ $w_vbb 2.0]] $width [+ $y_vbb [/ $w_vbb 2.0]]
     pin BST input 0 [- $y_bst 0.15] $width [+ $y_bst 0.15]
     pin BSTB input 0 [- $y_bstb 0.15] $width [+ $y_bstb 0.15]
