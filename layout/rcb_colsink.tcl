@@ -23,8 +23,9 @@ proc draw_rcb_colsink {} {
     set y_strip [+ $y_bst_row 1.46]
     set y_bst [- $y_strip 0.38]
     set y_bstb [- $y_bst 0.7]
-    set w_vbb 2.0
     set y_vbb [+ $y_strip 1.35]
+    set y_vbb0 [+ $y_strip 0.35]
+    set w_vbb 4.0
     set y_dec [+ $y_vbb 0.38]
     set w_dec 17
     set y_vss [+ $edge [/ $ring 2.0]]
@@ -113,8 +114,9 @@ proc draw_rcb_colsink {} {
     # The lines across run from edge to edge, so that abutted slices join.
     pin COL output [- $x_col 0.25] [- $height 0.5] [+ $x_col 0.25] $height m3
     pin VBN input 0 [- $y_vbn 0.15] $width [+ $y_vbn 0.15]
-    # VBB 2 um wide, over the gate switches and the capacitor's gate bar.
-    pin VBB input 0 [- $y_vbb [/ $w_vbb 2.0]] $width [+ $y_vbb [/ $w_vbb 2.0]]
+    # VBB 4 um wide, from the gate switches over the capacitor's gate bar and lower end:
+    # ~100 ohm over the 3.2 mm line.
+    pin VBB input 0 $y_vbb0 $width [+ $y_vbb0 $w_vbb]
     pin BST input 0 [- $y_bst 0.15] $width [+ $y_bst 0.15]
     pin BSTB input 0 [- $y_bstb 0.15] $width [+ $y_bstb 0.15]
     pin VSS ground 0 0 $width [+ $edge 0.8]
