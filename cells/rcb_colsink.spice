@@ -37,8 +37,8 @@ XBST15 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.
 XBST16 COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6
 
 * Gate switches
-* While BST and BSTB cross, both conduct from VBB to VSS: at L = 0.5 that drew about half as much
-* from VBB as the gates (droop 18.7 against 14.4 mV at L = 1, 3 ns edges, tt). L = 1 delays GB by
+* While BST and BSTB cross, both conduct from VBB to VSS: at L = 0.5 that drew from VBB about half
+* the gates' charge again (droop 16.8 against 12.9 mV at L = 1, 3 ns edges, tt). L = 1 delays GB by
 * ~0.6 ns of the 60 ns boost.
 * Pass from VBB (~1.2 V) under a 3.3 V gate, narrow to keep its charge kick on VBB small.
 XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0 ps=0.6
@@ -46,10 +46,11 @@ XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0
 XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.25 pd=0.6 ps=2.0
 
 * VBB decoupling
-* Each BST edge charges the boost gates (~35 fF) from VBB, and 320 slices share a line of ~1.3 kohm:
-* each slice holds its own charge. Thin-oxide MOS capacitor in inversion (VBB ~0.85-1.1 V, within the
-* 1.8 V oxide): two fingers of 17/8, ~2.1 pF, ~12 mV of droop at tt. L = 8 fits two fingers in the
-* 20 um pitch and keeps the channel's time constant well under 1 ns.
-XDEC1 VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=17.58 ps=17.58
-XDEC2 VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=17.58 ps=17.58
+* Each BST edge charges the boost gates (~35 fF) from VBB, and 320 slices share a line of ~100 ohm
+* to ~1.3 kohm: each slice holds its own charge. Thin-oxide MOS capacitor in inversion (VBB
+* ~0.85-1.1 V, within the 1.8 V oxide): two fingers of 19/8, ~2.3 pF, ~12 mV of droop from the
+* gates' charge (extracted, tt). L = 8 fits two fingers in the 20 um pitch and keeps the channel's
+* time constant well under 1 ns.
+XDEC1 VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=8 ad=5.51 as=5.51 pd=19.58 ps=19.58
+XDEC2 VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=8 ad=5.51 as=5.51 pd=19.58 ps=19.58
 .ends rcb_colsink

@@ -27,7 +27,7 @@ proc draw_rcb_colsink {} {
     set y_vbb0 [+ $y_strip 0.35]
     set w_vbb 4.0
     set y_dec [+ $y_vbb 0.38]
-    set w_dec 17
+    set w_dec 19
     set y_vss [+ $edge [/ $ring 2.0]]
     set height [on_grid [+ $y_dec $w_dec 0.7 $ring $edge]]
     set y_top [- $height $edge [/ $ring 2.0]]
@@ -51,7 +51,7 @@ proc draw_rcb_colsink {} {
     set sw [transistor XSW nfet_g5v0d10v5 0.5 1 2 [- $x_gb 1.435] $y_strip down]
 
     # VBB decoupling
-    # Two thin-oxide fingers of 17/8 about the axis, right above the gate switches, their gate
+    # Two thin-oxide fingers of 19/8 about the axis, right above the gate switches, their gate
     # bar under the VBB line.
     set dec [transistor XDEC nfet_01v8 $w_dec 8 2 [- $axis 8.435] $y_dec down]
     puts "rcb_colsink: wiring, cell [format %.3f $width] x [format %.3f $height] um"
