@@ -11,8 +11,8 @@ XMN2 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN3 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN4 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMN5 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-* The VBB diode reaches the sink through the line's ~1.3 kohm, as the far slice sees it, with
-* no decoupling at the diode: the slice's own holds VBB at the BST edge.
+* The VBB diode reaches the sink through 1.3 kohm, 3.2 mm of 0.3 um metal2, as the far slice
+* would see it, with no decoupling at the diode: the slice's own holds VBB at the BST edge.
 IBB vdda vbbd 2u
 XMB vbbd vbbd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.5 as=0.5 pd=3 ps=3
 RVBB vbbd vbb 1.3k

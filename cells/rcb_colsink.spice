@@ -46,8 +46,8 @@ XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0
 XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.25 pd=0.6 ps=2.0
 
 * VBB decoupling
-* Each BST edge charges the boost gates (~35 fF) from VBB, and 320 slices share a line of ~100 ohm
-* to ~1.3 kohm: each slice holds its own charge. Thin-oxide MOS capacitor in inversion (VBB
+* Each BST edge charges the boost gates (~35 fF) from VBB at once in all 320 slices, far along one
+* line: each slice holds its own charge. Thin-oxide MOS capacitor in inversion (VBB
 * ~0.85-1.1 V, within the 1.8 V oxide): two fingers of 19/8, ~2.3 pF, ~12 mV of droop from the
 * gates' charge (extracted, tt). L = 8 fits two fingers in the 20 um pitch and keeps the channel's
 * time constant well under 1 ns.
