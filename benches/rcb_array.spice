@@ -33,9 +33,9 @@ C2 B VSS 0.5p
 * line across the array
 * 3.2 mm of metal2 (rcb_line) or metal3 (rcb_line3), W um wide, in two halves: A at the driver, M in
 * the middle where the other columns (or rows) hang, B at the far end where the one under test sits. C is
-* the wire's own capacitance, ~0.15 fF/um, split 1/4, 1/2, 1/4. The drawn slice runs VBN, VBB, VBP, BST
-* and BSTB on 0.3 um of metal2 and SHR, SHRB, SHS and SHSB on 0.3 um of metal3; the pixel its row lines
-* on 0.3 um of metal2.
+* the wire's own capacitance, ~0.15 fF/um, split 1/4, 1/2, 1/4. The drawn slice runs VBB on 4 um of
+* metal2 (~0.25 fF/um), VBN, VBP, BST and BSTB on 0.3 um of metal2 and SHR, SHRB, SHS and SHSB on
+* 0.3 um of metal3; the pixel its row lines on 0.3 um of metal2.
 .subckt rcb_line A M B VSS params: w=0.3 c=0.48p
 R1 A M sky130_fd_pr__res_generic_m2 w={w} l=1600
 R2 M B sky130_fd_pr__res_generic_m2 w={w} l=1600
@@ -94,8 +94,9 @@ XJ4 COL VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=316 l=0.5 ad=158 as=158 pd=31
 * sinks and boost legs
 XNOM COL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6 m={8*n}
 XBST COL GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6 m={16*n}
-XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.15 pd=2.0 ps=0.6 m={n}
-XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.25 pd=0.6 ps=2.0 m={n}
+XON VBB BST GB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0 ps=0.6 m={n}
+XOFF GB BSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.25 pd=0.6 ps=2.0 m={n}
+XDEC VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=8 ad=5.51 as=5.51 pd=19.58 ps=19.58 m={2*n}
 * sample-and-holds
 XNR COL SHR HR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m={n}
 XPR COL SHRB HR VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m={n}

@@ -19,7 +19,7 @@ XCTL IREF BST_L SHR_L SHS_L VBN VBB VBP BST BSTB SHR SHRB SHS SHSB VDLC VDDC VSS
 
 * this column's edge
 XAVBN VBN VBNA VBNF VSS rcb_line
-XAVBB VBB VBBA VBBF VSS rcb_line
+XAVBB VBB VBBA VBBF VSS rcb_line w=4 c=0.8p
 XAVBP VBP VBPA VBPF VSS rcb_line
 XABST BST BSTA BSTF VSS rcb_line
 XABSTB BSTB BSTBA BSTBF VSS rcb_line
@@ -34,7 +34,7 @@ XADA VDDA VDDAM VDDAF rcb_rail
 
 * the other edge
 XBVBN VBN B_VBN B_VBNF VSS rcb_line
-XBVBB VBB B_VBB B_VBBF VSS rcb_line
+XBVBB VBB B_VBB B_VBBF VSS rcb_line w=4 c=0.8p
 XBVBP VBP B_VBP B_VBPF VSS rcb_line
 XBBST BST B_BST B_BSTF VSS rcb_line
 XBBSTB BSTB B_BSTB B_BSTBF VSS rcb_line
