@@ -25,7 +25,8 @@ XDUT iref bst_l shr_l shs_l vbn vbb vbp bst bstb shr shrb shs shsb vdl vdda 0 rc
 * the array's lines
 * 3.2 mm of metal1 (0.5 um, ~1 pF a line) in eight sections, each loaded with 40 slices' devices:
 * sample switches on SHR, SHRB, SHS, SHSB; boost gate switches on BST (from VBB) and BSTB, with
-* their sixteen boost fingers; eight sink units on VBN and eight source fingers on VBP.
+* their sixteen boost fingers, and each slice's ~2 pF of VBB decoupling (a thin-oxide 15/16 MOS
+* capacitor); eight sink units on VBN and eight source fingers on VBP.
 .subckt ctrl_seg bst bstb shr shrb shs shsb vbb vbn vbp bstz bstbz shrz shrbz shsz shsbz vbbz vbnz
 + vbpz col drn out vdda vss
 RBST bst bstz sky130_fd_pr__res_generic_m1 w=0.5 l=400
@@ -52,6 +53,7 @@ XNS col shsz col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 p
 XPS col shsbz col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m=40
 XON vbbz bstz gb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.15 pd=2.0 ps=0.6 m=40
 XOFF gb bstbz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.25 pd=0.6 ps=2.0 m=40
+XDC vss vbbz vss vss sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=40
 XBL drn gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6 m=640
 XSN drn vbnz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6 m=320
 XSP out vbpz vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6 m=320
@@ -79,7 +81,7 @@ VDRN drn 0 PULSE(1 0.6 1.84u 20n 20n 1.16u 2u)
 * figures
 .control
 set num_threads=1
-save vbn vbb vbp xdut.kick vbn_f vbb_f bst bstb shr shrb shs shsb bst_f bstb_f shr_f shrb_f shs_f shsb_f
+save vbn vbb vbp vbp_f vbn_f vbb_f bst bstb shr shrb shs shsb bst_f bstb_f shr_f shrb_f shs_f shsb_f
 + vdda_s vdl_s i(VDDA_SRC) i(VDL_SRC) i(IREF)
 run
 meas tran vdd_v avg v(vdda_s) from=0.1u to=0.9u
@@ -98,6 +100,8 @@ meas tran vbb_row1 find v(vbb) at=1.225u
 meas tran vbb_row4 find v(vbb) at=7.225u
 meas tran vbb_min4a min v(vbb) from=7.225u to=7.288u
 meas tran vbb_min4b min v(vbb) from=7.835u to=7.898u
+meas tran vbbf_min4a min v(vbb_f) from=7.225u to=7.288u
+meas tran vbbf_min4b min v(vbb_f) from=7.835u to=7.898u
 meas tran vbbf_at find v(vbb_f) at=7.86u
 meas tran vbbf_at40 find v(vbb_f) at=7.88u
 meas tran vbb_pre4 find v(vbb) at=7.835u
@@ -110,12 +114,15 @@ meas tran vbb_e55 find v(vbb) at=7.895u
 meas tran vbb_e100 find v(vbb) at=7.94u
 meas tran vbb_e300 find v(vbb) at=8.14u
 
-* measure VBN's kick from the drains' fall in the last row, and its error 500 ns after the fall ends
+* measure VBN's kick from the drains' fall in the last row, and its error 500 ns and 1 us after the
+* fall ends
 meas tran vbn_ref find v(vbn) at=7.835u
 meas tran vbn_lo min v(vbn) from=7.835u to=8.4u
 meas tran vbnf_lo min v(vbn_f) from=7.835u to=8.4u
 meas tran vbn_at find v(vbn) at=8.36u
 meas tran vbnf_at find v(vbn_f) at=8.36u
+meas tran vbn_at1 find v(vbn) at=8.86u
+meas tran vbnf_at1 find v(vbn_f) at=8.86u
 
 * measure the far ends' 20-80 % edges and the near-to-far skew, in the third row
 meas tran tshr_r trig v(shr_f) val=v20 rise=1 td=5.2u targ v(shr_f) val=v80 rise=1 td=5.2u
@@ -158,7 +165,8 @@ let shs_skew = 1e9*max(shs_z - shs_n, shsb_z - shsb_n)
 let bst_skew = 1e9*max(bstr_z - bstr_n, bstf_z - bstf_n)
 let edge = max(max(shr_edge, shs_edge), bst_edge)
 let skew = max(shr_skew, shs_skew)
-let vbbloss = 1e3*(vbb_row1 - min(vbb_min4a, vbb_min4b))
+let vbbloss = 1e3*(vbb_row1 - min(min(vbb_min4a, vbb_min4b), min(vbbf_min4a, vbbf_min4b)))
+let vbbnloss = 1e3*(vbb_row1 - min(vbb_min4a, vbb_min4b))
 let vbbfloss = 1e3*(vbb_row1 - vbbf_at)
 let vbbdroop = 1e3*(vbb_pre4 - vbb_edge4)
 let vbbdrift = 1e3*(vbb_row4 - vbb_row1)
@@ -166,6 +174,8 @@ let vbnkick = 1e3*(vbn_ref - vbn_lo)
 let vbnfkick = 1e3*(vbn_ref - vbnf_lo)
 let vbnerr = 1e6*abs(vbn_at - vbn_ref)
 let vbnferr = 1e6*abs(vbnf_at - vbn_ref)
+let vbnerr1 = 1e6*abs(vbn_at1 - vbn_ref)
+let vbnferr1 = 1e6*abs(vbnf_at1 - vbn_ref)
 let pdda_idle = -1e6*idda_idle*vdd_v
 let pdl_idle = -1e6*idl_idle*vl_v
 let pdda_row = -1e6*idda_row*vdd_v
@@ -176,11 +186,14 @@ echo "vbb_v = $&vbb_v"
 echo "vbb_droop_mv = $&vbbdroop"
 echo "vbb_drift_mv = $&vbbdrift"
 echo "vbb_loss_mv = $&vbbloss"
+echo "vbb_near_loss_mv = $&vbbnloss"
 echo "vbb_far_loss20_mv = $&vbbfloss"
 echo "vbn_kick_mv = $&vbnkick"
 echo "vbn_far_kick_mv = $&vbnfkick"
 echo "vbn_err500_uv = $&vbnerr"
 echo "vbn_far_err500_uv = $&vbnferr"
+echo "vbn_err1000_uv = $&vbnerr1"
+echo "vbn_far_err1000_uv = $&vbnferr1"
 echo "shr_edge_ns = $&shr_edge"
 echo "shs_edge_ns = $&shs_edge"
 echo "bst_edge_ns = $&bst_edge"
@@ -193,5 +206,37 @@ echo "vdda_idle_uw = $&pdda_idle"
 echo "vdl_idle_uw = $&pdl_idle"
 echo "vdda_row_uw = $&pdda_row"
 echo "vdl_row_uw = $&pdl_row"
+
+* power-up: the same deck again, idle (logic low, drains at 1 V), with VDDA, the slices' supply and
+* the column levels ramped from 0 V over 1 us, every bias line from 0 V
+* measure the time from the ramp's start until each line stays within 10 mV and 1 mV of its idle
+* level (the last sample outside the band)
+set vbp_i = "$&vbp_v"
+set vbn_i = "$&vbn_v"
+set vbb_i = "$&vbb_v"
+alter @VDDA_SRC[pulse] = [ 0 $&vdd_v 0 1u 1u 1 2 ]
+alter @VSL[pulse] = [ 0 $&vdd_v 0 1u 1u 1 2 ]
+alter @VOUT[pulse] = [ 0 1.5 0 1u 1u 1 2 ]
+alter @VCOL[pulse] = [ 0 1 0 1u 1u 1 2 ]
+alter @VDRN[pulse] = [ 0 1 0 1u 1u 1 2 ]
+alter @VBST1[pulse] = [ 0 0 0 1u 1u 1 2 ]
+alter @VBST2[pulse] = [ 0 0 0 1u 1u 1 2 ]
+alter @VSHR[pulse] = [ 0 0 0 1u 1u 1 2 ]
+alter @VSHS[pulse] = [ 0 0 0 1u 1u 1 2 ]
+tran 0.5n 12u 0 2n
+let tvbp10_us = 1e6*vecmax(time*(abs(v(vbp) - $vbp_i) gt 0.01))
+let tvbp1_us = 1e6*vecmax(time*(abs(v(vbp) - $vbp_i) gt 0.001))
+let tvbn10_us = 1e6*vecmax(time*(abs(v(vbn) - $vbn_i) gt 0.01))
+let tvbn1_us = 1e6*vecmax(time*(abs(v(vbn) - $vbn_i) gt 0.001))
+let tvbb10_us = 1e6*vecmax(time*(abs(v(vbb) - $vbb_i) gt 0.01))
+let tvbb1_us = 1e6*vecmax(time*(abs(v(vbb) - $vbb_i) gt 0.001))
+let vbp_peak = vecmax(v(vbp)) - $vbp_i
+echo "vbp_up10_us = $&tvbp10_us"
+echo "vbp_up1_us = $&tvbp1_us"
+echo "vbn_up10_us = $&tvbn10_us"
+echo "vbn_up1_us = $&tvbn1_us"
+echo "vbb_up10_us = $&tvbb10_us"
+echo "vbb_up1_us = $&tvbb1_us"
+echo "vbp_up_over_v = $&vbp_peak"
 .endc
 .end
