@@ -28,8 +28,8 @@ XPR2 PR PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 p
 
 * VBN master
 * Eight PMOS units (~40 uA) into 40 4/4 units, diode, at 1 uA each: every slice's eight units copy
-* 8 uA. gm ~0.6 mS on the ~87 pF of 320 slices' sink gates (tau ~140 ns): when every drain falls
-* 0.4 V, VBN's kick of ~13 mV is gone within ~1 us, before the SHS edge.
+* 8 uA. On the ~87 pF of 320 slices' sink gates: when every drain falls 0.4 V, VBN dips ~12 mV and
+* is back within ~2 mV 500 ns later and ~0.5 mV 1 us later, before the SHS edge.
 XPN1 VBN PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPN2 VBN PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPN3 VBN PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
@@ -81,8 +81,9 @@ XMN40 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 
 
 * VBP master
 * 26 4/4 units off the reference (~32 uA) into 64 PMOS 8/8 fingers, diode, at ~0.5 uA each, the
-* density of the output pair's source fingers. Charges the ~335 pF of 320 slices' source gates from
-* 0 V within ~2 us of the supply's ramp.
+* density of the output pair's source fingers. At power-up the ~335 pF of 320 slices' source gates
+* carry VBP up with the supply, ~0.9 V past its level; the ~32 uA brings it back within 1 mV ~10 us
+* after the 1 us ramp starts.
 XNP1 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XNP2 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XNP3 VBP NR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
@@ -176,8 +177,8 @@ XMP64 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.
 
 * VBB branch
 * 20 PMOS units (~100 uA) into 50 1/0.8 units, diode, at 2 uA each: each slice's boost leg of
-* sixteen copies ~32 uA. The array's boost gates take ~9.6 uA on average, each slice's own
-* decoupling their charge at the edge; ten times that current keeps the diode's level barely moved.
+* sixteen copies ~32 uA. Each slice's own decoupling gives its boost gates their charge at the
+* edge; the branch restores it between edges, and the array's average pull lowers VBB ~13 mV at tt.
 XPB1 VBB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPB2 VBB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XPB3 VBB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
