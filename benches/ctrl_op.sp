@@ -23,10 +23,10 @@ RSHS shs_s shs_l 200
 XDUT iref bst_l shr_l shs_l vbn vbb vbp bst bstb shr shrb shs shsb vdl vdda 0 rcb_ctrl
 
 * the array's lines
-* 3.2 mm of metal1 (0.5 um, ~1 pF a line) in eight sections, each loaded with 40 slices' devices:
-* sample switches on SHR, SHRB, SHS, SHSB; boost gate switches on BST (from VBB) and BSTB, with
-* their sixteen boost fingers, and each slice's ~2 pF of VBB decoupling (a thin-oxide 15/16 MOS
-* capacitor); eight sink units on VBN and eight source fingers on VBP.
+* 3.2 mm of metal1 (0.5 um, ~1 pF a line; VBB 4 um of metal2, as the drawn slice) in eight sections,
+* each loaded with 40 slices' devices: sample switches on SHR, SHRB, SHS, SHSB; boost gate switches on
+* BST (from VBB) and BSTB, with their sixteen boost fingers, and each slice's VBB decoupling (the drawn
+* sink's two thin-oxide 19/8 fingers); eight sink units on VBN and eight source fingers on VBP.
 .subckt ctrl_seg bst bstb shr shrb shs shsb vbb vbn vbp bstz bstbz shrz shrbz shsz shsbz vbbz vbnz
 + vbpz col drn out vdda vss
 RBST bst bstz sky130_fd_pr__res_generic_m1 w=0.5 l=400
@@ -35,7 +35,7 @@ RSHR shr shrz sky130_fd_pr__res_generic_m1 w=0.5 l=400
 RSHRB shrb shrbz sky130_fd_pr__res_generic_m1 w=0.5 l=400
 RSHS shs shsz sky130_fd_pr__res_generic_m1 w=0.5 l=400
 RSHSB shsb shsbz sky130_fd_pr__res_generic_m1 w=0.5 l=400
-RVBB vbb vbbz sky130_fd_pr__res_generic_m1 w=0.5 l=400
+RVBB vbb vbbz sky130_fd_pr__res_generic_m2 w=4 l=400
 RVBN vbn vbnz sky130_fd_pr__res_generic_m1 w=0.5 l=400
 RVBP vbp vbpz sky130_fd_pr__res_generic_m1 w=0.5 l=400
 CBST bstz vss 125f
@@ -44,16 +44,16 @@ CSHR shrz vss 125f
 CSHRB shrbz vss 125f
 CSHS shsz vss 125f
 CSHSB shsbz vss 125f
-CVBB vbbz vss 125f
+CVBB vbbz vss 200f
 CVBN vbnz vss 125f
 CVBP vbpz vss 125f
 XNR col shrz col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m=40
 XPR col shrbz col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m=40
 XNS col shsz col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m=40
 XPS col shsbz col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 m=40
-XON vbbz bstz gb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.15 pd=2.0 ps=0.6 m=40
-XOFF gb bstbz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.25 pd=0.6 ps=2.0 m=40
-XDC vss vbbz vss vss sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=40
+XON vbbz bstz gb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.15 pd=2.0 ps=0.6 m=40
+XOFF gb bstbz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.25 pd=0.6 ps=2.0 m=40
+XDC vss vbbz vss vss sky130_fd_pr__nfet_01v8 w=19 l=8 ad=5.51 as=5.51 pd=19.58 ps=19.58 m=80
 XBL drn gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 ad=0.3 as=0.3 pd=1.6 ps=1.6 m=640
 XSN drn vbnz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6 m=320
 XSP out vbpz vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6 m=320
