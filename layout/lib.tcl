@@ -288,6 +288,18 @@ proc join_drains {dev y} {
     segment m1 [lindex $cols [lindex $ds 0]] $y [lindex $cols [lindex $ds end]] $y 0.26
 }
 
+# drains joined by a metal2 bar
+# Across the middle of the diffusion, over the source columns, for a row too short for a
+# metal1 bar in the channel.
+proc join_drains_m2 {dev} {
+    set cols [dict get $dev cols]
+    set ds [drains $dev]
+    if {[llength $ds] < 2} return
+    set y [/ [+ [dict get $dev yc] [dict get $dev yf]] 2.0]
+    foreach i $ds {via m1 m2 [lindex $cols $i] $y}
+    segment m2 [lindex $cols [lindex $ds 0]] $y [lindex $cols [lindex $ds end]] $y 0.26
+}
+
 # sources to a rail
 proc tie_sources {dev y} {
     foreach i [sources $dev] {column $dev $i $y}
