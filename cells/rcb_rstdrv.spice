@@ -111,8 +111,9 @@ XMCLAMP B B VDDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 p
 * boost capacitor
 * Lifting D from VSS to VDDA lifts B and RSTH by k VDDA, k = C_B / (C_B + C_L + parasitics), as in the
 * course notes, section "Boosting". The top plate (c0) is B, the driven bottom plate (c1, metal3) D.
-* 17.6 x 17.6 um, ~0.64 pF, for a lift of at least 0.8 V on a 1.3 pF line at low MIM and VDDA 3.0 V:
-* 0.860 V at ss 85 C (extracted). On a 0.7 pF line at high MIM and VDDA 3.6 V the clamp holds the
-* peak.
-XCB B D sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+* ~0.64 pF, for a lift of at least 0.8 V on a 1.3 pF line at low MIM and VDDA 3.0 V: 0.860 V at ss 85 C
+* (extracted). On a 0.7 pF line at high MIM and VDDA 3.6 V the clamp holds the peak.
+* 22.1 x 14 um, 14 um tall to fit a pair of rows: the 17.6 um square's capacitance within 0.1 % at
+* either MIM end (area 309.4 um2, perimeter 72.2 um).
+XCB B D sky130_fd_pr__cap_mim_m3_1 w=22.1 l=14
 .ends rcb_rstdrv

@@ -12,20 +12,21 @@ proc draw_rcb_rstdrv {} {
     # rows, tracks and rails
     # MD1S (L = 20) lies under the NMOS row. The PMOS row is at most 2.5 um tall, with the B
     # bar, the B ring's top side and the VDDA rail above it, then the clamp's row and its own
-    # B bar. Track t7 carries LB to the MPG3/MNG3 inverter.
+    # B bar. Track t7 carries LB to the MPG3/MNG3 inverter. The height fits the 20 um pitch of
+    # a pair of rows.
     set y_md1s [+ $edge 1.3]
     set y_nmos [+ $edge 3.35]
     set tracks {}
-    for {set k 0} {$k < 8} {incr k} {lappend tracks [+ $y_nmos 1.3 [* 0.7 $k]]}
+    for {set k 0} {$k < 8} {incr k} {lappend tracks [+ $y_nmos 0.9 [* 0.7 $k]]}
     lassign $tracks t0 t1 t2 t3 t4 t5 t6 t7
-    set y_pmos [+ $t7 1.3]
+    set y_pmos [+ $t7 0.9]
     set y_pmos_top [+ $y_pmos 2.5]
     set y_b [+ $y_pmos_top 0.605]
     set y_vdda [+ $y_pmos_top 1.55]
     set y_vss [+ $edge [/ $ring 2.0]]
     set y_clamp [+ $y_vdda 3.3]
     set y_b2 [+ $y_clamp 1.0]
-    set height [on_grid [+ $y_b2 1.55]]
+    set height [on_grid [+ $y_b2 1.35]]
 
     # delay, MD1N over the left end of MD1S
     set A [pair [+ $edge 1.3] $y_nmos $y_pmos \
@@ -118,10 +119,11 @@ proc draw_rcb_rstdrv {} {
 
     # capacitors
     # C_B is mirrored, its bottom plate (D) contact on the left over the logic and its top
-    # plate (B) tapped on the right onto the B bar. XCD sits bottom left, its bottom plate on
+    # plate (B) tapped on the right onto the B bar. At 14 um tall it leaves the cell's top
+    # 5 um free of metal3 and metal4 for the lines that cross it. XCD sits bottom left, its bottom plate on
     # the VSS rail. A top plate's metal3 island keeps 1.34 um from the capacitor (capm.11,
     # capm.2b).
-    set cb [capacitor XCB 17.6 17.6 [- $well_b1 2.0 17.6] 0.4 1]
+    set cb [capacitor XCB 22.1 14 [- $well_b1 2.0 22.1] 0.4 1]
     set xcd [capacitor XCD 5 5 1.2 0.45]
     set x_b_tap [+ [lindex [dict get $cb capm] 2] 1.7]
     set x_d_via [- [lindex [dict get $cb capm] 0] 0.6]
@@ -197,8 +199,8 @@ proc draw_rcb_rstdrv {} {
     segment m1 $x_md1s_gate [+ $y_md1s 0.38] $x_md1s_gate $y_vdda 0.23
 
     # output stage drains
-    join_drains $mpr [- $y_pmos 0.85]
-    join_drains $mps [- $y_pmos 0.85]
+    join_drains_m2 $mpr
+    join_drains_m2 $mps
 
     # terminals by net
     foreach {s out in} [list $B DLI N1  $C DLB DLI  $D DL DLB  $E IB IN  $H DA LB  $I DC DA \
@@ -250,7 +252,7 @@ proc draw_rcb_rstdrv {} {
     # capacitor plates
     via m2 m3 $x_d_via $t5
     top_plate_tap $cb $x_b_tap $y_b 0.5 0
-    top_plate_tap $xcd 3.0 [- $t4 0.5] 0 0.5
+    top_plate_tap $xcd 3.0 [- $t4 0.1] 0 0.1
     via m2 m3 [+ [lindex [dict get $xcd capm] 2] 0.6] [+ $edge 0.6]
 
     # B bar
