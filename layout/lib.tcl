@@ -341,6 +341,16 @@ proc place {cell name x y {flip 0}} {
     return [dict create x $x y $y w [- $x1 $x0] flip $flip]
 }
 
+# instance by its origin
+# A drawn leaf with its own (0, 0) at (x, y), whatever its contents' extent, named as in the
+# schematic.
+proc place_origin {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
 # a leaf's own point in the parent's coordinates
 proc pt {inst u v} {
     if {[dict get $inst flip]} {set u [- [dict get $inst w] $u]}

@@ -119,11 +119,11 @@ proc draw_rcb_rstdrv {} {
 
     # capacitors
     # C_B is mirrored, its bottom plate (D) contact on the left over the logic and its top
-    # plate (B) tapped on the right onto the B bar. At 14 um tall it leaves the cell's top
-    # 5 um free of metal3 and metal4 for the lines that cross it. XCD sits bottom left, its bottom plate on
+    # plate (B) tapped on the right onto the B bar. At 13 um tall it leaves the cell's top
+    # 6 um free of metal3 and metal4 for the lines that cross it. XCD sits bottom left, its bottom plate on
     # the VSS rail. A top plate's metal3 island keeps 1.34 um from the capacitor (capm.11,
     # capm.2b).
-    set cb [capacitor XCB 22.1 14 [- $well_b1 2.0 22.1] 0.4 1]
+    set cb [capacitor XCB 23.79 13 [- $well_b1 2.0 23.79] 0.4 1]
     set xcd [capacitor XCD 5 5 1.2 0.45]
     set x_b_tap [+ [lindex [dict get $cb capm] 2] 1.7]
     set x_d_via [- [lindex [dict get $cb capm] 0] 0.6]
@@ -283,5 +283,6 @@ proc draw_rcb_rstdrv {} {
 
     # outline and rails for the column
     set ::rcb_rstdrv_outline [dict create width $width height $height \
-        vdda [list [- $y_vdda 0.35] [+ $y_vdda 0.35]] rsth $t0]
+        vdda [list [- $y_vdda 0.35] [+ $y_vdda 0.35]] rsth $t0 in $t2 \
+        vss [list 0 [+ $edge 0.8]]]
 }
