@@ -56,15 +56,16 @@ proc draw_rcb_rowdrv2 {} {
     # inputs
     # From the left edge, up on metal3 over the RST shifters to their tracks.
     set x_in {1.4 2.2 3.0 3.8}
+    set ::rcb_rowdrv2_pins {}
     foreach name {SEL_L1 TX_L0 SEL_L0 TX_L1} y0 {16.0 1.9 6.0 11.9} xv $x_in {
-        pin $name input 0 [- $y0 0.15] 0.5 [+ $y0 0.15]
+        rowdrv2_pin $name input 0 [- $y0 0.15] 0.5 [+ $y0 0.15]
         segment m2 0.25 $y0 $xv $y0 0.26
         via m2 m3 $xv $y0
         segment m3 $xv $y0 $xv [dict get $t_in $name] 0.3
     }
     foreach r {0 1} {
         set y [+ $ls_in [* $r $pitch]]
-        pin RST_L$r input 0 [- $y 0.25] 0.5 [+ $y 0.25]
+        rowdrv2_pin RST_L$r input 0 [- $y 0.25] 0.5 [+ $y 0.25]
     }
 
     # RSTS, shifter to driver
@@ -178,16 +179,17 @@ proc draw_rcb_rowdrv2 {} {
                 rectangle m3 [- $x 0.55] [- $y 0.25] [+ $x 0.55] [+ $y 0.25]
             }
         }
-        pin $name [expr {$name eq "VSS" ? "ground" : "power"}] [- $x $w] 0 [+ $x $w] $height m4
+        rowdrv2_pin $name [expr {$name eq "VSS" ? "ground" : "power"}] [- $x $w] 0 [+ $x $w] \
+            $height m4
     }
 
     # pins, in the schematic's order
     # The inputs are above; the outputs at the right edge at the pixel's levels.
     foreach r {0 1} {
         set dy [* $r $pitch]
-        pin RSTH$r output [- $width 0.5] [+ $y_rst $dy -0.15] $width [+ $y_rst $dy 0.15]
-        pin TXH$r output [- $width 0.5] [+ $y_tx $dy -0.15] $width [+ $y_tx $dy 0.15]
-        pin SELH$r output [- $width 0.5] [+ $y_sel $dy -0.15] $width [+ $y_sel $dy 0.15]
+        rowdrv2_pin RSTH$r output [- $width 0.5] [+ $y_rst $dy -0.15] $width [+ $y_rst $dy 0.15]
+        rowdrv2_pin TXH$r output [- $width 0.5] [+ $y_tx $dy -0.15] $width [+ $y_tx $dy 0.15]
+        rowdrv2_pin SELH$r output [- $width 0.5] [+ $y_sel $dy -0.15] $width [+ $y_sel $dy 0.15]
     }
 
     set ::rcb_rowdrv2_outline [dict create width $width height $height]
@@ -195,4 +197,10 @@ proc draw_rcb_rowdrv2 {} {
 
 proc lsum {l} {
     return [+ {*}$l]
+}
+
+# pin, kept for the tile
+proc rowdrv2_pin {name kind x1 y1 x2 y2 {layer m2}} {
+    pin $name $kind $x1 $y1 $x2 $y2 $layer
+    lappend ::rcb_rowdrv2_pins [list $name $kind $x1 $y1 $x2 $y2 $layer]
 }
