@@ -1,5 +1,16 @@
 # rcb_rowdrv2 layout
 
+# pin, kept for the tile
+proc rowdrv2_pin {name kind x1 y1 x2 y2 {layer m2}} {
+    pin $name $kind $x1 $y1 $x2 $y2 $layer
+    lappend ::rcb_rowdrv2_pins [list $name $kind $x1 $y1 $x2 $y2 $layer]
+}
+
+# middle of a band {y1 y2}
+proc band_middle {band} {
+    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+}
+
 proc draw_rcb_rowdrv2 {} {
     puts "rcb_rowdrv2: leaves"
     load rcb_rowdrv2
@@ -151,11 +162,10 @@ proc draw_rcb_rowdrv2 {} {
     # VSS and VDDA over each driver's logic (left of C_B, right of XCD), each tied to its
     # leaves' rails through via2 and via3. Over the RST shifters VDDA runs at the left edge, so
     # that its vias stay clear of the inputs' tracks.
-    set ls_rails [dict create VSS [expr {[lsum [dict get $::rcb_ls_outline vss]] / 2.0}] \
-        VDDA [expr {[lsum [dict get $::rcb_ls_outline vdda]] / 2.0}] \
-        VDL [expr {[lsum [dict get $::rcb_ls_outline vdl]] / 2.0}]]
-    set rd_rails [dict create VSS 0.55 \
-        VDDA [expr {[lsum [dict get $::rcb_rstdrv_outline vdda]] / 2.0}]]
+    set ls_rails [dict create VSS [band_middle [dict get $::rcb_ls_outline vss]] \
+        VDDA [band_middle [dict get $::rcb_ls_outline vdda]] \
+        VDL [band_middle [dict get $::rcb_ls_outline vdl]]]
+    set rd_rails [dict create VSS 0.55 VDDA [band_middle [dict get $::rcb_rstdrv_outline vdda]]]
     set straps {}
     foreach x0 [list $x_rst $x_tx $x_sel] dxs {{6.0 0.45 7.6} {6.0 7.6 9.2} {6.0 7.6 9.2}} {
         foreach name {VSS VDDA VDL} dx $dxs {
@@ -193,14 +203,4 @@ proc draw_rcb_rowdrv2 {} {
     }
 
     set ::rcb_rowdrv2_outline [dict create width $width height $height]
-}
-
-proc lsum {l} {
-    return [+ {*}$l]
-}
-
-# pin, kept for the tile
-proc rowdrv2_pin {name kind x1 y1 x2 y2 {layer m2}} {
-    pin $name $kind $x1 $y1 $x2 $y2 $layer
-    lappend ::rcb_rowdrv2_pins [list $name $kind $x1 $y1 $x2 $y2 $layer]
 }
