@@ -138,23 +138,24 @@ proc draw_rcb_rowdrv2 {} {
 
     # outputs
     # SELH steps from the shifter's pin to the pixel's SEL level on metal2, RSTH and TXH come
-    # down from metal3 to the pixel's RST and TX levels; all leave on metal2.
+    # down from metal3 to the pixel's RST and TX levels; all leave on metal2 and end on the
+    # cell's edge.
     foreach r {0 1} {
         set dy [* $r $pitch]
         set y [+ $ls_out $dy]
         wire m2 0.26 [list $x_out $y [+ $x_out 0.4] $y [+ $x_out 0.4] [+ $y_sel $dy] \
-            $width [+ $y_sel $dy]]
+            [- $width 0.13] [+ $y_sel $dy]]
         set x [+ $x_out 1.2]
         segment m3 [lindex [list $xb $xa] $r] [dict get $t_rsth $r] $x [dict get $t_rsth $r] 0.3
         segment m3 $x [dict get $t_rsth $r] $x [+ $y_rst $dy] 0.3
         via m2 m3 $x [+ $y_rst $dy]
-        segment m2 $x [+ $y_rst $dy] $width [+ $y_rst $dy] 0.3
+        segment m2 $x [+ $y_rst $dy] [- $width 0.15] [+ $y_rst $dy] 0.3
         set x [+ $x_out 2.0]
         segment m3 [+ $x_tx $ls [lindex {0.6 1.4} $r]] [dict get $t_txh $r] $x \
             [dict get $t_txh $r] 0.3
         via m2 m3 $x [dict get $t_txh $r]
         wire m2 0.26 [list $x [dict get $t_txh $r] $x [+ $y_tx $dy]]
-        segment m2 $x [+ $y_tx $dy] $width [+ $y_tx $dy] 0.3
+        segment m2 $x [+ $y_tx $dy] [- $width 0.15] [+ $y_tx $dy] 0.3
     }
 
     # straps
