@@ -113,8 +113,8 @@ XMCLAMP B B VDDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 p
 * course notes, section "Boosting". The top plate (c0) is B, the driven bottom plate (c1, metal3) D.
 * ~0.64 pF, for a lift of at least 0.8 V on a 1.3 pF line at low MIM and VDDA 3.0 V: 0.858 V at ss 85 C
 * (extracted). On a 0.7 pF line at high MIM and VDDA 3.6 V the clamp holds the peak.
-* 23.79 x 13 um, 13 um tall so that lines cross the driver above it in a pair of rows: the 17.6 um
-* square's capacitance within 0.01 % at high MIM and 0.15 % at low MIM (area 309.3 um2, perimeter
-* 73.6 um).
-XCB B D sky130_fd_pr__cap_mim_m3_1 w=23.79 l=13
+* Two halves of 23.95 x 6.3 um side by side, 6.3 um tall for the 10 um row: together the 17.6 um
+* square's capacitance within 0.01 % at high MIM and 2.3 % less at low MIM (their perimeter).
+XCB1 B D sky130_fd_pr__cap_mim_m3_1 w=23.95 l=6.3
+XCB2 B D sky130_fd_pr__cap_mim_m3_1 w=23.95 l=6.3
 .ends rcb_rstdrv

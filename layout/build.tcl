@@ -3,7 +3,7 @@
 # Run from the project root (make layout). Each leaf's procedure is in layout/CELL.tcl; the cells
 # are drawn in this order, leaves first, and written to build/layout/CELL.gds. Any error ends Magic
 # with exit status 1.
-set cells {rcb_ls rcb_rstdrv rcb_rowdrv2 rcb_rowdrv_tile rcb_pixel rcb_colsink rcb_bias rcb_sh rcb_outpair}
+set cells {rcb_ls rcb_rstdrv rcb_rowdrv rcb_rowdrv_tile rcb_pixel rcb_colsink rcb_bias rcb_sh rcb_outpair}
 
 if {[catch {
     puts "layout: sourcing"
