@@ -103,15 +103,16 @@ XMPD RSTH EB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * A diode-connected NMOS from B to VDDA, its body on VSS. The body effect (source at VDDA) puts its
 * threshold near 1.2 V: its knee (1 uA) is 1.00 V above VDDA at ff 85 C 3.6 V and 1.28 V at fs -20 C
 * 3.0 V, with a steep subthreshold side: 10 nA at 0.85 V over VDDA (ss 85 C), so on a 1.3 pF line at
-* ss 85 C, 3.0 V, low MIM the lift droops 1.8 mV in the pulse (extracted). W = 40 takes the excess
+* ss 85 C, 3.0 V, low MIM the lift droops 1.0 mV in the pulse (extracted). W = 40 takes the excess
 * lift charge within D's edge: at ff, 3.6 V, high MIM on a 0.7 pF line the widest pair of nodes
-* peaks at 4.90 V at 85 C and 4.97 V at -20 C (extracted; W = 20: 4.95 V at 85 C, schematic).
+* peaks at 4.91 V at 85 C and 4.98 V at -20 C (extracted; W = 20: 4.95 V at 85 C, schematic).
+* Forty fingers of 1 um for the NMOS row of the 10 um strip.
 XMCLAMP B B VDDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
 
 * boost capacitor
 * Lifting D from VSS to VDDA lifts B and RSTH by k VDDA, k = C_B / (C_B + C_L + parasitics), as in the
 * course notes, section "Boosting". The top plate (c0) is B, the driven bottom plate (c1, metal3) D.
-* ~0.64 pF, for a lift of at least 0.8 V on a 1.3 pF line at low MIM and VDDA 3.0 V: 0.858 V at ss 85 C
+* ~0.64 pF, for a lift of at least 0.8 V on a 1.3 pF line at low MIM and VDDA 3.0 V: 0.849 V at ss 85 C
 * (extracted). On a 0.7 pF line at high MIM and VDDA 3.6 V the clamp holds the peak.
 * Two halves of 23.95 x 6.3 um side by side, 6.3 um tall for the 10 um row: together the 17.6 um
 * square's capacitance within 0.01 % at high MIM and 2.3 % less at low MIM (their perimeter).
