@@ -131,15 +131,18 @@ def noise_deck(common, vrh, cls, op_only=False):
     on, TX, SHR and BST off, each element's line written to an ASCII rawfile.
 
     In DC neither FD nor the lifted RST row line has a path of its own, so RST_L is held high and a
-    noiseless 1 Gohm from the source ``vrh`` holds the row line where the reset device's soft-reset
-    tail puts FD at its operating level.
+    noiseless 1 Mohm from the source ``vrh`` holds the row line where the reset device's soft-reset
+    tail puts FD at its operating level. The RST driver's clamp of its boosted node conducts ~0.1-1 uA
+    at the ~0.7 V above VDDA that this takes, which a 1 Gohm source could not outdo (FD stopped 5 mV
+    short of its level, extracted, tt); above ~160 kHz, where the CDS difference passes noise, the row
+    line's ~1 pF holds it either way.
     """
     sel = " + ".join(f"@{mos(d)}[gds]" for d in cls["select"])
     sf = " + ".join(f"@{mos(d)}[gm] + @{mos(d)}[gmbs]" for d in cls["follower"])
     return f"""RecolBoost noise bench, step 2: .noise at the signal sample's tracking point
 {common}
 VRH rh 0 {vrh:.6g}
-RRH rh rsth 1G noisy=0
+RRH rh rsth 1meg noisy=0
 {_buffer("sel", 1, "sel_l")}{_buffer("shs", 1, "shs_l")}{_buffer("rst", 1, "rst_l")}{_buffer("tx", 0, "tx_l")}{_buffer("shr", 0, "shr_l")}{_buffer("bst", 0, "bst_l")}
 VNIN nin 0 dc 0 ac 1
 RNIN nin 0 1k
