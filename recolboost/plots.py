@@ -29,8 +29,7 @@ CORNERS = ("tt", "fs_cold", "sf_cold", "ss_hot", "ff_hot")
 COLOURS = dict(tt="#1f77b4", fs_cold="#2ca02c", sf_cold="#17becf", ss_hot="#d62728",
                ff_hot="#ff7f0e")
 DPI = 90
-NAMES = ("settle_corners.png", "settle_steps.png", "cds_transfer.png", "noise_breakdown.png",
-         "layout_column.png")
+NAMES = ("settle_corners.png", "settle_steps.png", "cds_transfer.png", "noise_breakdown.png")
 
 # settle plot spans
 SETTLE_SPAN = 700e-9        # from TX rising, shorter than every corner's SHS (1.06 us)
@@ -46,11 +45,14 @@ NOISE_PARTS = (("noise_col_uv", "column"), ("noise_hold_uv", "hold caps"),
 NOISE_TOTAL = "noise_uv"
 NOISE_SUM_TOL = 1e-3        # the total is the parts' root sum of squares
 
-# layout picture
-LAYOUT_CELL = "rcb_column"
+# layout pictures: the drawn tiles, each (cell, file, figure size in inches)
+LAYOUTS = (("rcb_slice_tile", "layout_slice_tile.png", (4.2, 7.6)),
+           ("rcb_rowdrv_tile", "layout_rowdrv.png", (7.6, 2.6)))
+NETLIST_CELL = "rcb_slice"  # the header signoff writes above it tells extracted from schematic
 LAYOUT_HEIGHT_PX = 1200     # rendered at twice the size shown, then scaled down
 LEAF_NAMES = dict(rcb_pixel="pixel", rcb_rstdrv="reset driver", rcb_ls="shifter", rcb_bias="bias",
-                  rcb_colsink="sink", rcb_sh="sample and hold", rcb_outpair="output pair")
+                  rcb_colsink="sink", rcb_sh="sample and hold", rcb_outpair="output pair",
+                  rcb_slice="slice", rcb_rowdrv="row driver")
 
 
 class PlotError(Exception):
@@ -87,13 +89,13 @@ def read_text(path):
 
 
 def column_netlist(folder):
-    """'extracted' or 'schematic', from the header signoff writes above rcb_column in cells.spice."""
+    """'extracted' or 'schematic', from the header signoff writes above rcb_slice in cells.spice."""
     path = need_file(folder, "cells.spice")
     for line in read_text(path).splitlines():
-        if line.startswith(f"* {LAYOUT_CELL},"):
+        if line.startswith(f"* {NETLIST_CELL},"):
             text = line.split(",", 1)[1].strip()
             return "extracted" if text.startswith("extracted") else "schematic"
-    raise PlotError(f"{path}: no '* {LAYOUT_CELL}, ...' line: can't tell which column was simulated")
+    raise PlotError(f"{path}: no '* {NETLIST_CELL}, ...' line: can't tell which column was simulated")
 
 
 def corner_text(folder, deck):
@@ -394,11 +396,11 @@ def klayout_python():
     return exe
 
 
-def read_layout(layout_dir, scratch):
-    gds = Path(layout_dir) / f"{LAYOUT_CELL}.gds"
+def read_layout(layout_dir, scratch, cell):
+    gds = Path(layout_dir) / f"{cell}.gds"
     if not gds.is_file():
         raise PlotError(f"{gds} is missing: run `make layout`")
-    png = Path(scratch) / "layout.png"
+    png = Path(scratch) / f"{cell}.png"
     python = klayout_python()
     say(f"layout: rendering {gds} with KLayout in {python}")
     script = Path(__file__).with_name("layoutimage.py")
@@ -417,17 +419,17 @@ def read_layout(layout_dir, scratch):
             boxes.append((parts[0], *map(float, parts[1:5])))
         except (IndexError, ValueError):
             raise PlotError(f"{gds}: unreadable box line from the render: {line!r}") from None
-    if not boxes or boxes[0][0] != LAYOUT_CELL:
-        raise PlotError(f"{gds}: top cell is {boxes[0][0] if boxes else 'missing'}, not {LAYOUT_CELL}")
+    if not boxes or boxes[0][0] != cell:
+        raise PlotError(f"{gds}: top cell is {boxes[0][0] if boxes else 'missing'}, not {cell}")
     image = plt.imread(png)
     if image.ndim != 3 or image.shape[0] < 10:
         raise PlotError(f"{gds}: the render gave no picture")
-    return dict(gds=gds, image=image, top=boxes[0], leaves=boxes[1:])
+    return dict(gds=gds, cell=cell, image=image, top=boxes[0], leaves=boxes[1:])
 
 
-def draw_layout(run):
+def draw_layout(run, size):
     _, x0, y0, x1, y1 = run["top"]
-    fig, ax = plt.subplots(figsize=(4.2, 7.6), dpi=DPI)
+    fig, ax = plt.subplots(figsize=size, dpi=DPI)
     ax.imshow(run["image"], extent=(x0, x1, y0, y1), interpolation="antialiased")
     for name, left, bottom, right, top in run["leaves"]:
         ax.text(0.5 * (left + right), 0.5 * (bottom + top), LEAF_NAMES.get(name, name), ha="center",
@@ -439,7 +441,7 @@ def draw_layout(run):
     ax.set_ylabel("y (um)")
     ax.tick_params(labelsize=7.5)
     where = RUN_LABEL[0] if RUN_LABEL else shown(run["gds"])
-    ax.set_title(f"{LAYOUT_CELL} as drawn, {x1 - x0:.1f} x {y1 - y0:.1f} um\n{where}", fontsize=8.5)
+    ax.set_title(f"{run['cell']} as drawn, {x1 - x0:.1f} x {y1 - y0:.1f} um\n{where}", fontsize=8.5)
     fig.tight_layout()
     return fig
 
@@ -462,7 +464,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m recolboost.plots",
                                      description="The datasheet's plots from a signoff run's folders.")
     parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/recolboost/spec")
-    parser.add_argument("layout", help="the folder of rcb_column.gds, e.g. build/layout")
+    parser.add_argument("layout", help="the folder of the tiles' GDS, e.g. build/layout")
     parser.add_argument("doc", help="where the PNGs go, e.g. doc")
     parser.add_argument("--run", help="names the run in the titles in place of its folders")
     args = parser.parse_args(argv)
@@ -477,12 +479,13 @@ def main(argv=None):
         with tempfile.TemporaryDirectory() as scratch:
             settle, steps, ramp, noise = (read_settle(args.spec), read_steps(args.spec),
                                           read_ramp(args.spec), read_noise(args.spec))
-            layout = read_layout(args.layout, scratch)
+            layouts = [read_layout(args.layout, scratch, cell) for cell, _, _ in LAYOUTS]
             pngs = dict(zip(NAMES, map(render, (draw_settle(settle, args.spec),
                                                 draw_steps(steps, args.spec),
                                                 draw_ramp(ramp, args.spec),
-                                                draw_noise(noise, args.spec),
-                                                draw_layout(layout)))))
+                                                draw_noise(noise, args.spec)))))
+            for (_, name, size), layout in zip(LAYOUTS, layouts):
+                pngs[name] = render(draw_layout(layout, size))
     except PlotError as exc:
         print(f"plots: error: {exc}", file=sys.stderr)
         return 1

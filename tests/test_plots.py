@@ -23,14 +23,15 @@ import sys
 import klayout.db as db
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("rcb_column")
-leaf = layout.create_cell("rcb_pixel")
+top = layout.create_cell(sys.argv[2])
+leaf = layout.create_cell("rcb_slice")
 leaf.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 10000, 10000))
 leaf.shapes(layout.layer(66, 20)).insert(db.Box(2000, 2000, 8000, 8000))
 top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 40000, 80000))
 top.insert(db.CellInstArray(leaf.cell_index(), db.Trans(15000, 60000)))
 layout.write(sys.argv[1])
 """
+TILES = [cell for cell, _, _ in plots.LAYOUTS]
 
 
 def steps_file(path, seed=7):
@@ -55,8 +56,11 @@ def steps_file(path, seed=7):
 def sources(tmp_path_factory):
     """One wrdata file per bench and a small GDS, shared by every tree."""
     root = tmp_path_factory.mktemp("sources")
-    gds = root / "rcb_column.gds"
-    subprocess.run([plots.klayout_python(), "-c", GDS_SCRIPT, str(gds)], check=True, timeout=120)
+    gds = {}
+    for cell in TILES:
+        gds[cell] = root / f"{cell}.gds"
+        subprocess.run([plots.klayout_python(), "-c", GDS_SCRIPT, str(gds[cell]), cell], check=True,
+                       timeout=120)
     return dict(settle=settle_file(root / "settle.txt"), steps=steps_file(root / "steps.txt"),
                 ramp=ramp_file(root / "ramp.txt"), gds=gds)
 
@@ -70,14 +74,15 @@ def make_tree(root, sources):
             folder.mkdir(parents=True)
             os.symlink(sources[bench], folder / f"{bench}.txt")
             (folder / "run.sp").write_text(f"* run at {corner}\n.temp {temp}\n.param vdd={vdd}\n")
-            (folder / "cells.spice").write_text("* The cells\n* rcb_column, extracted by Magic\n")
+            (folder / "cells.spice").write_text("* The cells\n* rcb_slice, extracted by Magic\n")
     noise = spec / "noise" / "tt"
     noise.mkdir(parents=True)
     shutil.copy(os.path.join(CASES, "plots_command.log"), noise / "command.log")
     (noise / "header.spice").write_text("* tt\n.temp 27\n.param vdd=3.3\n")
-    (noise / "cells.spice").write_text("* rcb_column, extracted by Magic\n")
+    (noise / "cells.spice").write_text("* rcb_slice, extracted by Magic\n")
     (root / "layout").mkdir()
-    os.symlink(sources["gds"], root / "layout" / "rcb_column.gds")
+    for cell, path in sources["gds"].items():
+        os.symlink(path, root / "layout" / f"{cell}.gds")
     (root / "doc").mkdir()
     return [str(root / "spec"), str(root / "layout"), str(root / "doc")]
 
@@ -87,11 +92,11 @@ def test_plots_from_synthetic_runs(tmp_path, sources, capsys):
     assert plots.main(args) == 0
     out = capsys.readouterr().out
     assert "ramp ff_hot: cds_gain 0.7700" in out and "noise tt: noise_uv 162.6" in out
-    for name in plots.NAMES:
+    for name in list(plots.NAMES) + [name for _, name, _ in plots.LAYOUTS]:
         path = tmp_path / "doc" / name
-        assert 5_000 < path.stat().st_size < 120_000, name
+        assert 3_000 < path.stat().st_size < 120_000, name
         width, height = Image.open(path).size
-        assert 300 < width < 1000 and 300 < height < 800, name
+        assert 300 < width < 1000 and 150 < height < 800, name
 
 
 def garble_wrdata(tree):
@@ -114,12 +119,17 @@ def drop_corner(tree):
     return "steps/sf_cold: no such run folder"
 
 
+def no_tile(tree):
+    (tree / "layout" / "rcb_rowdrv_tile.gds").unlink()
+    return "rcb_rowdrv_tile.gds is missing"
+
+
 def unsure_column(tree):
     (tree / "spec" / "settle" / "ff_hot" / "cells.spice").write_text("* The cells\n")
     return "can't tell which column was simulated"
 
 
-@pytest.mark.parametrize("spoil", [drop_corner, garble_wrdata, garble_noise, unsure_column])
+@pytest.mark.parametrize("spoil", [drop_corner, garble_wrdata, garble_noise, no_tile, unsure_column])
 def test_plots_refuse_and_write_nothing(tmp_path, sources, capsys, spoil):
     args = make_tree(tmp_path, sources)
     text = spoil(tmp_path)
