@@ -81,12 +81,16 @@ proc draw_rcb_bias {} {
     # NMOS rows face up over a substrate strip (VSS), tracks above; PMOS rows face down under an
     # n-well strip (VDDA), tracks below. Finger order sets each drain column's net.
     set nrows {
-        {MN 4 4 40 {VBN} {{VBN 20}} VBN}
+        {MN1 4 4 40 {VBN} {{VBN 20}} VBN}
+        {MN2 4 4 40 {VBN} {{VBN 20}} VBN}
+        {MN3 4 4 40 {VBN} {{VBN 20}} VBN}
+        {MN4 4 4 40 {VBN} {{VBN 20}} VBN}
         {MR 4 4 38 {NR PR VBP} {{NR 2} {PR 4} {VBP 13}} NR}
         {MB 1 0.8 50 {VBB} {{VBB 25}} VBB}
     }
     set prows {
-        {PR 4 4 30 {PR VBN VBB} {{PR 1} {VBN 4} {VBB 10}} PR}
+        {PR 4 4 28 {PR VBN} {{PR 1} {VBN 13}} PR}
+        {PB 4 4 26 {PR VBN VBB} {{VBN 3} {VBB 10}} PR}
         {MP1 8 8 16 {VBP} {{VBP 8}} VBP}
         {MP2 8 8 16 {VBP} {{VBP 8}} VBP}
         {MP3 8 8 16 {VBP} {{VBP 8}} VBP}
