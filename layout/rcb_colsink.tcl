@@ -33,8 +33,8 @@ proc draw_rcb_colsink {} {
     set y_top [- $height $edge [/ $ring 2.0]]
 
     # nominal sink
-    # Unit fingers of 4/4, as rcb_bias draws its 20/4 master (five) and 8/4 leg (two). Equal
-    # fingers keep the 8:5 ratio in every corner, since the kit's models are binned by W.
+    # Unit fingers of 4/4, as rcb_bias draws its VBN master (160 at 1 uA). Equal fingers keep
+    # the 8:160 ratio in every corner, since the kit's models are binned by W.
     set nom_a [transistor XNOMA nfet_g5v0d10v5 4 4 4 $x0 $y_nom_a up]
     set nom_b [transistor XNOMB nfet_g5v0d10v5 4 4 4 $x0 $y_nom_b down]
 
