@@ -169,8 +169,9 @@ def residual(t, v, t_edge, span=300e-9, floor=1e-4, r_max=0.9):
     at most 10), and a slower tail is not settling.
 
     A tail whose window differences stay within ``floor`` (0.1 mV, the settle measurement's
-    stillness tolerance) is flat, and its residual is v(t_edge) - m2. A tail that is neither a decay
-    nor flat raises ``MeasureError``.
+    stillness tolerance) is flat, and its residual is v(t_edge) - m2; so is one that turned back
+    (r <= 0) by no more than ``floor`` after the first window, where it ended its settling and then
+    overshot. A tail that is neither a decay nor flat raises ``MeasureError``.
     """
     if span <= 0:
         raise MeasureError("span must be positive")
@@ -184,7 +185,7 @@ def residual(t, v, t_edge, span=300e-9, floor=1e-4, r_max=0.9):
         if 0.0 < r < r_max:
             v_final = m[2] + d2 * r / (1.0 - r)
             return float(v_edge - v_final)
-    if max(abs(d1), abs(d2)) <= floor:
+    if max(abs(d1), abs(d2)) <= floor or (d1 * d2 <= 0.0 and abs(d2) <= floor):
         return float(v_edge - m[2])
     raise MeasureError(f"tail before {t_edge:.9g} s is not a settling exponential: "
                        f"window means {m[0]:.9g}, {m[1]:.9g}, {m[2]:.9g} V")

@@ -171,6 +171,17 @@ def test_residual_flat_is_zero_and_ramp_fails():
     # a 50 uV wobble (up, then down) is flat at the 0.1 mV resolution, and reads within it
     wobble = 0.9 + 50e-6 * np.sin(2 * np.pi * t / 500e-9)
     assert abs(residual(t, wobble, 600e-9)) < 100e-6
+    # a decay that ends within the first window and then overshoots by 20 uV (the window means
+    # step 0.15 mV, then back by 0.02 mV) has settled: its residual is its distance from the last one
+    tail = 0.9 - 0.6e-3 * np.exp(-np.clip(t - 300e-9, 0, None) / 30e-9)
+    over = tail + 20e-6 * np.exp(-((t - 470e-9) / 60e-9) ** 2)
+    h = 100e-9
+    means = [np.mean(over[(t >= 300e-9 + k * h) & (t < 300e-9 + (k + 1) * h)]) for k in range(3)]
+    assert means[1] - means[0] > 0.1e-3 and -0.1e-3 < means[2] - means[1] < 0
+    assert abs(residual(t, over, 600e-9)) < 25e-6
+    # the same turn back by more than the floor is not settled
+    with pytest.raises(MeasureError, match="not a settling"):
+        residual(t, 0.9 + 0.3e-3 * np.exp(-((t - 450e-9) / 40e-9) ** 2), 600e-9)
     # a ramp of 1 mV per 100 ns, or a tail far slower than the span, is not settling
     with pytest.raises(MeasureError, match="not a settling"):
         residual(t, 0.9 + 1e-3 * t / 100e-9, 600e-9)
