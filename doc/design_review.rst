@@ -3,7 +3,7 @@ RecolBoost design review
 
 The plan was reviewed before design work (R1-R8), then read again for faults it did not show (the
 second review, two cases), the first cut was reviewed with its CI waveforms (R9-R15), and the drawn
-column with the CI waveforms and GDS of commit b8205e5 (R16-R20). Each row gives the failing case, its
+column with the CI waveforms and GDS of commit b8205e5 (R16-R20) and the array plan (A1-A4). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Figures name their run;
 "extracted" is the drawn column's netlist, "schematic" the cells' SPICE. Where a figure in R1-R15 says
 "CI run" it is the whole ``.ci/run`` in a fresh clone of commit e2130a4, 2026-12-23 (the same figures as
@@ -135,11 +135,50 @@ that of commit 06fe2a7); in R16-R20 it is that of commit 6159c26, 2026-12-24.
      - The drawn column is 99.8 um wide (rcb_sh alone 76.6 um) under a 10 um pixel, and the row drivers
        and the bias, one per row and one per array, are drawn inside it: the layout cannot be arrayed.
      - High
-     - Not fixed here; the next step: a column slice at the column pitch, tiling by abutment, the row
-       drivers at the row pitch and the array controls placed once, with the array's rows (streak,
-       boost steady state, far-end slice, power per column with the shared blocks' share).
-     - Open: ``array_organisation`` in signoff/pending. Its tests come with it: the slice's width from
-       its GDS, a tile's DRC and LVS, rows on the extracted slice.
+     - The array organisation: rcb_slice (sink with boost leg and its own VBB decoupling,
+       sample-and-hold, output pair) 20.0 x 311.0 um at the 20 um column pitch, every shared line
+       straight across; rcb_rowdrv (three shifters and the RST driver as 10 um strips) 225.5 x 10.0 um
+       at the row pitch; rcb_ctrl (bias for 320 slices, three shifters, six line drivers) placed once;
+       the pixel draws its own column-line segment. The drawn column and its configuration went;
+       cells/rcb_column.spice stays the level above, joining the drawn blocks through the array's
+       lines as bench loads (benches/rcb_array.spice: 3.2 mm lines and rails, the other 319 columns,
+       near and far replicas).
+     - Row slice_width (20.0 um, from the GDS) and the tiles' DRC and LVS (signoff/rcb_slice.toml,
+       rcb_rowdrv.toml, rcb_pixel.toml); row xtalk on the extracted tile of three slices (-0.013 mV at
+       tt, -0.014 mV at ff_hot); every channel row on the extracted pixel, slice, row driver and
+       controls (signoff/recolboost.toml, CI run); rows streak and steady_settle/steady_vbb_drift;
+       power per column in three parts; fault slice_vbp_via_missing and slice_vbb_decap_via_missing
+       (LVS) in place of the column's.
+   * - A1
+     - VBB runs out of charge in the array: the gate-switched boost legs take ~30 fC a slice at each BST
+       edge, ~9.6 uA on average for 320 slices against a 2 uA branch.
+     - High
+     - A 100 uA VBB branch (50 units of the boost leg's 1/0.8) and each slice's own 2.3 pF of
+       thin-oxide decoupling on a 4 um VBB line; the controls' 150 pF and charge kick of the first cut
+       went with the far slices' line resistance (doc/design-notes.md).
+     - Row steady_vbb_drift (five rows of every slice boosting: -0.20 mV at tt, ``signoff sim``,
+       extracted); row ctrl_vbb_loss (signoff/rcb_ctrl.toml: 29.8-39.5 mV against 25 mV, open); row
+       vbb_droop (signoff/rcb_colsink.toml: 13.3-15.0 mV); rows settle and boost_ratio (CI run).
+   * - A2
+     - VBN and VBP keep single-column masters: the other columns' kick on VBN reads as a ~6 mV streak,
+       and VBP's 335 pF takes ~84 rows at power-up.
+     - High
+     - VBN master 160 units of 4/4 at 1 uA (160 uA), VBP 64 fingers of 8/8 (32 uA), each fed from the
+       5 uA reference through PMOS units. A slimmed 40 uA VBN master left HS moving 0.12 mV in the last
+       100 ns and a 0.86 mV streak (design notes).
+     - Row streak (a dark column beside 319 stepping ones, tt and ff_hot, CI run); the controls bench
+       prints VBN's error at +500 ns (14-58 uV) and VBP's charge time from 0 V (7.4-7.9 us to 10 mV).
+   * - A3
+     - The RST driver needs both remedies (boost capacitor and clamp) over 0.7-1.3 pF row lines.
+     - High
+     - Done in R17; the driver redrawn as a 10 um strip keeps both (C_B as two 23.95 x 6.3 um halves).
+     - Rows rsth_max_range and rsth_lift_range on the redrawn driver (signoff/rcb_rstdrv.toml, CI run).
+   * - A4
+     - CI over its budget with the array's rows.
+     - Medium
+     - Records outside CI (two-channel resolution, skew, crossings) stay make targets; the controls'
+       devices cut from ~750 to 469. The array's channel runs still take ~10-19 CPU min each.
+     - The CI section of doc/design-notes.md (the whole run's time and each bench's CPU time).
    * - R17
      - The RST lift held only for a 0.75-1.05 pF row line: 5.07 V on 0.7 pF at ff 85 C, 3.6 V, high MIM,
        and a 0.783 V lift on 1.1 pF at 3.0 V, low MIM (extracted driver).

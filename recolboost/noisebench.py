@@ -186,9 +186,10 @@ def psd_without(table, drop, what):
     """V^2/Hz at the output from every element but those in ``drop``, and the number of parts left out.
 
     A fully-on nfet_g5v0d10v5 gets a negative channel thermal noise in this kit, which ngspice
-    writes as NaN (its '.id' part, so its total too): such a part is left out and counted, the
-    element's other parts kept. Any other non-finite part is an error. Each finite total must be the
-    root sum of squares of its parts (1 %), which checks the reading of the names."""
+    writes as NaN (its '.id' part, and its total too, or a total without it): such a part is left out
+    and counted, the element's other parts kept. Any other non-finite part is an error. Each finite
+    total whose parts are all finite must be their root sum of squares (1 %), which checks the
+    reading of the names."""
     lines = device_lines(table)
     missing = sorted(set(drop) - set(lines))
     if missing:
@@ -197,7 +198,7 @@ def psd_without(table, drop, what):
     for name, (total, parts) in lines.items():
         if name in drop:
             continue
-        if np.all(np.isfinite(total)):
+        if np.all(np.isfinite(total)) and all(np.all(np.isfinite(v)) for v in parts.values()):
             if parts and not np.allclose(sum(v ** 2 for v in parts.values()), total ** 2,
                                          rtol=0.01, atol=1e-40):
                 raise BenchError(f"{what}: the parts of {name} do not add up to it")

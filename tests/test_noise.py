@@ -108,6 +108,16 @@ def test_psd_without_switches_and_broken_parts():
     assert dropped2 == 0 and psd2[0] == pytest.approx(psd[0] + 25e-18)
 
 
+def test_psd_without_finite_total_over_a_nan_part():
+    # ngspice may give a fully-on switch a finite total that leaves out its NaN thermal part: the
+    # parts are read, the NaN one dropped and counted, as for a NaN total
+    t = table()
+    t[LOGIC] = np.sqrt(3e-9 ** 2) * np.ones(4)
+    psd, dropped = psd_without(t, {SW}, "t")
+    assert psd == pytest.approx(np.full(4, 1e-16 + 4e-16 + 9e-18 + 16e-18))
+    assert dropped == 1
+
+
 def test_psd_without_errors():
     t = table()
     with pytest.raises(BenchError, match="no noise line"):

@@ -2,12 +2,126 @@
 
 Each entry: what failed, its cause, its fix. Figures are ngspice 45 simulations with the SKY130 models
 through `signoff sim`, named by bench and corner, and marked schematic (the cells' SPICE) or extracted (the
-drawn column, Magic extraction with coupling capacitance); "ideal-drive" and "scratch" mark hand decks
+drawn blocks, Magic extraction with coupling capacitance); "ideal-drive" and "scratch" mark hand decks
 outside the project that drove the gates from ideal sources (design exploration only). The first section
-is the fourth pass (the review of the drawn column, R16-R20), the second the third pass (the model, the
-sequencer's bench and flow), the third the second pass (the review's R9-R15 and the drawn column); the
-sections after it are the first cut, whose figures are all schematic. "CI run" is the whole `.ci/run`
-in a fresh clone of commit e2130a4, except in the fourth pass, where it is that of commit 6159c26.
+is the fifth pass (the array organisation, R16 and the array review A1-A4), the second the fourth pass
+(the review of the drawn column, R16-R20), the third the third pass (the model, the sequencer's bench and
+flow), the fourth the second pass (the review's R9-R15 and the drawn column); the sections after it are
+the first cut, whose figures are all schematic. "CI run" is the whole `.ci/run` in a fresh clone of
+commit e2130a4 in the second and third passes, of commit 6159c26 in the fourth, and the one named in the
+fifth pass's CI section there.
+
+## Fifth pass: the array organisation (R16, A1-A4)
+
+Figures here are `signoff sim` runs made while the array's blocks were built (2026-12-24), named by bench
+and corner and marked schematic or extracted, unless they name the CI run (the CI section below).
+
+### Benches on the array
+
+- **ngspice's m on a subcircuit of the project's own is not carried into nested subcircuits.** A first
+  bench load for the other 319 columns was one instance of the column's pixel, wire and slice with
+  m=319. ngspice stopped on it ("Mismatch: 0 formal but 1 actual params") wherever a nested subcircuit had
+  no parameters, and where one had parameters it ran but left the nested devices unscaled (scratch decks:
+  a resistor two levels down drew 0.5 mA with m=3 on the level above, not 1.5 mA). Cause: ngspice passes m
+  to a nested instance as a parameter, and only multiplies the elements of the instance it is written on;
+  the specification's style already says to put no m= on a project subcircuit. Fix: the other columns
+  (benches/rcb_array.spice, rcb_others) are written out as kit devices with m (a kit device's subcircuit
+  holds one element, which m scales), in the cells' schematic sizes, and the photodiode model takes a
+  pixel count N that scales each of its elements.
+- **The photodiode's count was written into its elements before its parameter line** (`Undefined parameter
+  [n]`, noise bench, tt): the parameter line was not saved. Fixed; the pixel's own bench, which had lost
+  its lumped row line to the same edit, has it back (rcb_rowline).
+- **On the single-column bias the array bent the transfer curve.** Ramp (schematic, tt) with the array's
+  other columns on the lines and today's 5 uA VBN master and 2 uA VBB branch: INL 1.36 %, the dark row's
+  CDS output -9.0 mV and the top headroom 0.48 V, against 0.107 %, +1.4 mV and 0.69 V for the same
+  schematic column alone. Cause: the other columns' kick on VBN and the boost gates' charge on VBB
+  (review A1, A2). Fix: the array controls' bias, built for 320 slices (rcb_ctrl); with its first cut the
+  same ramp gave INL 0.149 %, +1.5 mV and 0.64 V.
+- **The far slice's VBB collapsed in the boost.** Settle (schematic, tt, first-cut controls with 150 pF of
+  VBB decoupling and a charge kick at the controls' end): VBB at the far slice moved 863 mV, settling 310.5
+  ns, boost ratio 0.72 (limit 0.6). Cause: VBB crossed the slice on 0.3 um of metal2 (~1.3 kohm over 3.2
+  mm), so the far slices' boost gates took their charge through the line's resistance. Fix: each slice
+  decouples its own VBB (two thin-oxide 19/8 fingers, 2.3 pF, in rcb_colsink; its droop at a BST edge
+  13.3-15.0 mV, extracted sink, against 475 mV without it), the VBB line is 4 um wide, and the controls'
+  decoupling and kick went.
+- **The array made every channel run four times longer.** Settle (schematic, tt): 12.3 min, against ~2.7
+  min for the column alone; ramp 6.4 min against 1.7 min. Cause: the first cut of the controls was ~750
+  devices (456 bias units, 180 decoupling units), simulated in every array of every deck. Fix: the bias
+  masters slimmed to what the lines need (VBN 40 units, VBP 64 fingers, VBB 50 units; 325 devices in all)
+  and the decoupling moved into the slices.
+- **With 40 VBN master units the held sample never met the stillness rule.** Settle, steps and steady
+  (extracted, tt): HS still moved 0.12-0.13 mV in the 100 ns before the SHS edge, so the settle
+  measurement refused every row. Cause: at 40 uA VBN came back from the other columns' kick with a ~250
+  ns time constant (controls bench: 1.65-2.0 mV at +500 ns), and each 0.1 mV on VBN moves the column
+  ~0.08 mV. Fix: the VBN master back at 160 units of 4/4 at 1 uA (controls bench: 14-58 uV at +500 ns,
+  at most 1 uV at +1 us, tt, fs_cold, ff_hot, extracted).
+- **The streak missed on the slimmed master.** Streak (extracted, tt, 40 VBN units): a dark column after
+  319 columns' lit row and during their 500 mV step read 0.855 mV low (limit 0.5). Cause: the same slow
+  VBN recovery. Fix: the 160-unit master (figures in the CI run).
+
+- **The noise bench could not set FD's level.** Noise (extracted, tt): "FD reached 3.128 V, not 3.133 V,
+  in 8 operating points". Cause: the RST driver's clamp of its boosted node conducts ~0.1-1 uA at the
+  ~0.7 V above VDDA that FD's level takes, which the bench's 1 Gohm from the row-line source could not
+  outdo. Fix: 1 Mohm, noiseless (recolboost/noisebench.py); 160.6 uV at tt (`signoff sim`, extracted).
+- **The HR residual refused a settled reset sample.** Settle (extracted, tt, array): "tail ... is not a
+  settling exponential: window means 1.7330712, 1.73317357, 1.73316358 V", which voided every figure of
+  the bench. Cause: HR ended its settling inside the first of the three 100 ns windows and then turned
+  back by 10 uV, so the windows neither decayed nor stayed within 0.1 mV of each other. Fix: a tail that
+  turns back within the floor after the first window is settled (recolboost/measure.py, a test with such
+  a tail and one that turns back by more in tests/test_measure.py); the same run then gave
+  hr_residual_mv -0.53.
+- **On the array the boost helps less.** Settle (extracted, tt): 312.4 ns with boost and 422.2 ns without,
+  boost ratio 0.740 (limit 0.6); at ss_hot 390.3 and 497.2 ns; steps' worst step 320.9 ns at tt and
+  400.03 ns at ss_hot (limit 400); on the single drawn column 180, 367, 0.491 and 331. Cause: the other
+  319 columns, lit as the column under test, fall with it in the boost and kick VBN through their sinks'
+  drain overlap (9.8-10.5 mV at the far slice, the settle bench's vbn_excursion), so the nominal sink
+  finishes the slew and the tail on a lowered current. Not mended in this pass: the next attempt is each
+  slice's own VBN decoupling, which shares the kick over ~700 pF instead of ~90 (signoff/pending).
+
+### Array controls
+
+- **Decoupling alone could not hold VBB at the boost edge.** Controls bench (first cut, tt, 150 pF of
+  thin-oxide MOS capacitance on VBB): VBB fell 77 mV at a BST edge, cutting the boost current ~50 %.
+  Cause: the boost finger at 2 uA is near moderate inversion (2.0 uA at VBB 0.96 V, 0.97 uA at 0.90 V,
+  tt), so 30 % of the boost current is only ~25 mV of VBB; the plan had assumed 0.4 V of overdrive.
+  Fix (first cut): a copy of BST lifting 3.5 pF of MIM on VBB at each edge, 12-14 mV; replaced in the
+  second pass by each slice's own decoupling (the far slices' line resistance, above).
+- **VBB's loss at the far slice is still over its row.** Controls bench (extracted, 160 slices' loads on
+  each of two 3.2 mm edges modelled as one 320-slice line, each with the drawn sink's 2.3 pF): 34.7, 29.8
+  and 39.5 mV at tt, fs_cold and ff_hot against 25 mV (at tt 19.2 mV of droop at the edge, the rest the
+  array's average pull on the VBB diode, ~9.6 uA against its 100 uA, and the line). Attempts: central
+  decoupling alone (77 mV), central decoupling with the charge kick (15-16 mV, but 180 more devices in
+  every channel run and nothing at the far end through a 1.3 kohm line), each slice's 2.3 pF (30-40 mV).
+  Open on the pending list (rcb_ctrl:spec:ctrl_vbb_loss); the channel rows that the boost serves (settle,
+  boost_ratio, steady) are the judges of the boost itself.
+- **Pins read in the wrong cell's coordinates.** LVS shorted every port of the slice and of the controls
+  to the substrate: after `load` in batch Magic the box stays in the previous cell's coordinates and
+  `findlabel` leaves it there. Fix: the box is set inside the leaf first (layout/lib.tcl, pin_box and
+  leaf_label).
+
+### Slice, row driver and pixel
+
+- **Hold caps in one column coupled 4.9 fF** (HR-HS, sh_offset 1.17 mV, tt, extracted rcb_sh). Cause: the
+  units' edges and each hold line passing the other half's units. Fix: metal4 VSS shields in every gap and
+  beside each unit on its side without the tab: 0 fF and 0.05 mV.
+- **Neighbouring slices coupled** (tile, extracted: HS(k) to HR(k+1) 1.05 fF, OUTS(k) to OUTR(k+1) 3.95
+  fF). Cause: the output pair's side lines unshielded. Fix: VSS edge strips: 0.025 and 0.27 fF; the tile's
+  crosstalk row xtalk is -0.013 mV at tt and -0.014 mV at ff_hot (signoff/rcb_slice.toml).
+- **The slice's VBB droop was twice the gate charge** (26 mV, schematic, tt, first decoupling 1.8 pF).
+  Cause: XON and XOFF conduct together while BST and BSTB cross, straight from VBB to VSS. Fix: both at
+  L = 1 (12.9 mV schematic, 13.9 mV extracted, tt, 3 ns edges as the line drivers give at the far slice).
+- **The shifter's and driver's strips at 10 um**: the shifter's fingered drains joined on metal1 crossed
+  the source columns (OUT, OUTB and VDDA shorted to VSS in LVS); fix: drains joined on metal2. C_B's two
+  halves' top plates joined across the second half's bottom-plate strip shorted B to D; fix: the second
+  half not mirrored, the plates joined in the gap between them. Thick-oxide marker notches (hvi.2a) between
+  W = 0.42 neighbours; fix: 1.1 um apart.
+- **The pixel's column line first sat midway between two FDs** (x = 7.035): 0.039 fF into the next pixel's
+  floating FD, ~0.55 mV at that column by hand. Fix: over the select's drain column (x = 5.125): 0.019
+  fF. Coupling between neighbouring column lines, extracted tile of three pixels: 3.49 aF a pixel, 1.12 fF
+  over the 3.2 mm column (Magic counts coupling to 8 um only, and the lines face each other 9.5 um apart,
+  so this reads low; at 100 times it the tile's crosstalk stayed -0.013 mV).
+
+CI_SECTION_5
 
 ## Fourth pass: the review of the drawn column (R16-R20)
 
