@@ -1,20 +1,21 @@
 # RecolBoost datasheet
 
 RecolBoost reads one pixel per row onto its column and hands the ADC a correlated double sample. It is
-the pixel-to-column channel of a capsule-endoscope image sensor on SKY130, built from g5v0d10v5 devices
-at 3.3 V (01v8 devices only on the 1.8 V side of the level shifters). One column holds a 4T pixel on a
-2 pF column wire, a long-channel NMOS column sink with a switched boost leg, a CDS sample-and-hold on two
-1 pF MIM capacitors, a PMOS source-follower output pair into the ADC's 1 pF sampling capacitors, six
-1.8-to-3.3 V level shifters, a bootstrapped RST row driver and a bias mirror. A SystemVerilog row
+the pixel-to-column channel of a capsule-endoscope image sensor on SKY130, arrayed for 320 columns at the
+10 um pixel pitch under 320 rows, built from g5v0d10v5 devices at 3.3 V (01v8 devices only on the 1.8 V
+side of the level shifters and in the slices' VBB decoupling). Each column holds a 4T pixel on a 2 pF
+column wire and a slice at the column pitch: a long-channel NMOS column sink with a switched boost leg, a
+CDS sample-and-hold on two 1 pF MIM capacitors and a PMOS source-follower output pair into the ADC's 1 pF
+sampling capacitors. Each row has a bootstrapped RST driver and three 1.8-to-3.3 V level shifters; the
+array has one bias and the BST, SHR and SHS shifters with their line drivers. A SystemVerilog row
 sequencer on sky130_fd_sc_hd at 1.8 V makes the six controls.
 
-Every figure names its source. **Extracted** is the drawn column (Magic extraction with coupling
-capacitance) simulated in ngspice 45 with the SKY130 models; **model** is the Python channel model
-(`model/`), whose parameters come from block simulations of the same extracted column at the same
-corner; **schematic** is the cells' SPICE. Unless a line says otherwise, the run is the whole `.ci/run`
-in a fresh clone of commit 6159c26, 2026-12-24 (the "CI run"); the model bench, the sequencer bench and
-the flow are parts of it. The channel is **not signed off**: that run ends SIGNOFF OPEN, with the model's
-settling error at ss_hot and the column's slope at the boost's end on the pending list.
+Every figure names its source. **Extracted** is the drawn blocks (Magic extraction with coupling
+capacitance) simulated in ngspice 45 with the SKY130 models, joined by the array's lines as bench loads;
+**model** is the Python channel model (`model/`), whose parameters come from block simulations of the
+same extracted blocks at the same corner; **schematic** is the cells' SPICE. Unless a line says
+otherwise, the run is the CI_RUN_NAME (the "CI run"). The channel is **not signed off**: that run ends
+SIGNOFF OPEN, with the rows on the pending list (below, and signoff/pending) unmet.
 
 ## Normal operation
 
@@ -32,23 +33,56 @@ the nominal sink finishes the slew; a longer boost would take the column toward 
 below the final one, and settle slower (design notes, R19). So the settling figure moves with the skew
 between TX at the pixel and BST at the sink: by up to 3.3 % for +-1 ns (record, below).
 
-The bias mirror takes a 5 uA reference current (IREF) from your reference; its branches count in the
-column's power.
+The array controls' bias takes a 5 uA reference current (IREF) from your reference and multiplies it
+for the array (VBN 160 uA, VBB 100 uA, VBP 32 uA); its 1/320 share counts in each column's power.
 
-## Pins of rcb_column
+## Array organisation
 
-| pin | direction | level | function |
+320 columns at the 10 um pixel pitch under 320 rows. Even columns are read at the bottom edge of the pixel
+array and odd ones at the top, so each edge holds 160 slices at a 20 um pitch, abutted. Each row's driver
+sits at the left edge at the 10 um row pitch; the controls are placed once. Along each edge VDDA, VSS,
+VBN, VBB, VBP, BST/BSTB, SHR/SHRB and SHS/SHSB run straight across the abutted slices.
+
+| block | drawn (um) | contents |
+|---|---|---|
+| rcb_slice | 20.0 x 311.0 | rcb_colsink (sink, boost leg, gate switches, 2.3 pF VBB decoupling), rcb_sh, rcb_outpair |
+| rcb_rowdrv | 225.5 x 10.0 | rcb_ls for RST, TX and SEL, rcb_rstdrv; tiles by translation |
+| rcb_ctrl | 187.8 x 124.8 | rcb_bias, rcb_ls for BST, SHR and SHS, six rcb_linedrv |
+| rcb_pixel | 10.0 x 10.0 | 4T pixel and its segment of the column line (metal3, x = 5.125 um) |
+
+### Pins
+
+| block | pin | level | function |
 |---|---|---|---|
-| IREF | in | current | 5 uA bias reference, sunk |
-| RST_L TX_L SEL_L | in | 1.8 V | row controls from the sequencer's buffers |
-| BST_L SHR_L SHS_L | in | 1.8 V | boost and sample controls |
-| PD | analog | | photodiode node (the transfer gate's source) |
-| PIXCOL | analog | | the pixel's column pin (far end of the column wire) |
-| COL | analog | 0.68-2.4 V | column at the readout end |
-| RSTH | out | VDDA + ~1 V | bootstrapped RST row line, 0.7 to 1.3 pF (224 to 416 columns) |
-| TXH SELH | out | VDDA | TX and SEL row lines (1 pF load each) |
-| OUTR OUTS | out | up to VDDA - 0.48 V | CDS outputs into the ADC (1 pF sampling cap each) |
-| VDDA VDL VSS | supply | | analog 3.3 V, logic 1.8 V, ground |
+| rcb_slice | COL (top edge, metal3) | 0.7-2.4 V | the column from the pixel array |
+| | OUTR OUTS (bottom edge, metal3) | up to VDDA - 0.4 V | CDS outputs into the ADC (1 pF sampling cap each) |
+| | VBN VBB VBP | bias | from rcb_ctrl, across the slice |
+| | BST/BSTB SHR/SHRB SHS/SHSB | VDDA | from rcb_ctrl's line drivers, across the slice |
+| | VDDA VSS | supply | rails across the slice (each ~29 um of metal3's conductance) |
+| rcb_rowdrv | RST_L TX_L SEL_L (left edge) | 1.8 V | the row's controls from the sequencer's decoder |
+| | RSTH TXH SELH (right edge, metal2) | VDDA + ~1 V, VDDA, VDDA | row lines across the 320 pixels |
+| | VDL VDDA VSS | supply | metal4 straps across the strip (bottom to top edge) |
+| rcb_ctrl | IREF | current | 5 uA bias reference, sunk |
+| | BST_L SHR_L SHS_L | 1.8 V | from the sequencer |
+| | VBN VBB VBP, BST/BSTB SHR/SHRB SHS/SHSB | | to both edges' lines |
+| | VDL VDDA VSS | supply | |
+
+### Array lines and the supported width
+
+| line | drawn in the slice | load per 3.2 mm edge (bench) |
+|---|---|---|
+| VBB | 4 um metal2 (~100 ohm) | 160 slices' boost gates and 2.3 pF decoupling each |
+| VBN VBP BST BSTB | 0.3 um metal2 (~1.3 kohm) | 160 slices' sink gates / current-source gates / gate switches |
+| SHR SHRB SHS SHSB | 0.3 um metal3 (~0.5 kohm) | 160 slices' transmission gates |
+| VDDA VSS | rails, ~29 um of metal3 each | 160 slices' currents (1.3 mA nominal on VSS) |
+| RST TX SEL (row) | 0.3 um metal2 through the pixels | 320 pixels' gates |
+
+The benches model each edge's lines as 3.2 mm of the drawn metal in two halves with the other 159 (or 160)
+slices at the middle and the slice under test at the far end, and a row line with the other 319 pixels at
+its middle and the pixel under test at its far end (benches/rcb_array.spice). The RST driver holds its
+limits for row lines of 0.7 to 1.3 pF (224 to 416 columns, below); the controls' line drivers meet their
+edge and skew rows on the 320-slice load (signoff/rcb_ctrl.toml). Supported array width: 320 columns as
+benched; up to 416 by the RST driver's range.
 
 ## Pins of rcb_seq
 
@@ -194,21 +228,25 @@ W/L in um; n x W/L is n fingers, written and drawn finger by finger.
 
 | cell | devices |
 |---|---|
-| rcb_pixel | RST 0.5/1, TX 0.5/0.5, SF 4 x 2/0.8, SEL 2 x 2/0.5, FD capacitor (NMOS gate) 2.8/2.8, a metal1 bar on TX's gate between the PD and FD contacts; 10 x 10 um |
-| rcb_colsink | nominal sink 8 x 4/4 on VBN (8 uA), boost leg 16 x 1/0.8 on VBB, gate switch and pull-down 0.5/0.5 |
-| rcb_bias | VBN master 5 x 4/4, PMOS 16/8 units (VBP), VBB diode 1/0.8 at 2 uA, 20 x 20 um MIM on VBB |
-| rcb_sh | two transmission gates 1/0.5 + 1/0.5, two 1 pF MIM of four units each, common centroid with dummies |
-| rcb_outpair | PMOS followers 24 x 5/1 each, current sources 4 x 8/8 each at 2 uA |
-| rcb_ls | 01v8 input inverter, 3/0.5 NMOS pull-downs, 0.42/1 cross-coupled PMOS, 3.3 V output buffers |
-| rcb_rstdrv | boost capacitor 17.6 x 17.6 um MIM (~0.64 pF), diode NMOS clamp of the boosted node to VDDA (16 x 2.5/0.5), MPC 4 x 2.5/0.5, boosted-domain PMOS in an n-well on its top plate; 51.3 x 21.0 um |
-
-The drawn column is 99.8 x 213.4 um; its drawn wiring adds 1408 fF (rcb_column.toml, CI run).
+| rcb_pixel | RST 0.5/1, TX 0.5/0.5, SF 4 x 2/0.8, SEL 2 x 2/0.5, FD capacitor (NMOS gate) 2.8/2.8, a metal1 bar on TX's gate between the PD and FD contacts, its column-line segment on metal3; 10 x 10 um |
+| rcb_colsink | nominal sink 8 x 4/4 on VBN (8 uA), boost leg 16 x 1/0.8 on VBB, gate switch and pull-down 0.5/1, VBB decoupling 2 x 19/8 thin-oxide (2.3 pF); 20 x 35.5 um |
+| rcb_sh | two transmission gates 1/0.5 + 1/0.5, two 1 pF MIM of four 11.1 um units each in one column, common centroid with dummies and metal4 shields; 20 x 134.6 um |
+| rcb_outpair | PMOS followers 24 x 5/1 each (rows R S S R R S S R), current sources 4 x 8/8 each at 2 uA (D R S S R D); 20 x 134.9 um |
+| rcb_slice | the three above stacked, lines across; 20.0 x 311.0 um |
+| rcb_bias | reference 4/4 units at 5 uA; VBN master 160 x 4/4 at 1 uA from 32 PMOS 4/4 units; VBB diode 50 x 1/0.8 at 2 uA from 20 PMOS units; VBP diode 64 x 8/8 from 26 NMOS units; 184.8 x 100.4 um |
+| rcb_linedrv | two inverters, output 2 x 4 um NMOS and 4 x 5 um PMOS, L 0.5; 8.4 x 16.4 um |
+| rcb_ctrl | rcb_bias, three rcb_ls, six rcb_linedrv; 187.8 x 124.8 um |
+| rcb_ls | 01v8 input inverter, 4 x 0.75/0.5 NMOS pull-downs, 0.42/1 cross-coupled PMOS, 3.3 V output buffers (8 x 1.5/0.5 PMOS at the output); 35.4 x 10.0 um |
+| rcb_rstdrv | boost capacitor two 23.95 x 6.3 um MIM halves (~0.64 pF), diode NMOS clamp of the boosted node to VDDA (40 x 1/0.5), boosted-domain PMOS in an n-well on its top plate; 108.8 x 10.0 um |
+| rcb_rowdrv | three rcb_ls and rcb_rstdrv in a strip; 225.5 x 10.0 um |
 
 ## Plots
 
-Made by recolboost/plots.py (`make plots` after `make test`) from the benches' output of the CI run: `settle_corners.png` (HS after the 500 mV step at the five
-corners), `settle_steps.png` (settling against FD step), `cds_transfer.png` (CDS transfer and INL),
-`noise_breakdown.png` (the noise estimate's parts at tt) and `layout_column.png` (the drawn column).
+Made by recolboost/plots.py (`make plots` after `make test`) from the benches' output of the CI run:
+`settle_corners.png` (HS after the 500 mV step at the five corners), `settle_steps.png` (settling
+against FD step), `cds_transfer.png` (CDS transfer and INL), `noise_breakdown.png` (the noise estimate's
+parts at tt), `layout_slice_tile.png` (three abutted slices) and `layout_rowdrv.png` (three abutted row
+drivers).
 
 ## Special cases
 
