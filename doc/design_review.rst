@@ -2,12 +2,14 @@ RecolBoost design review
 ========================
 
 The plan was reviewed before design work (R1-R8), then read again for faults it did not show (the
-second review, two cases), the first cut was reviewed with its CI waveforms (R9-R15), and the drawn
-column with the CI waveforms and GDS of commit b8205e5 (R16-R20) and the array plan (A1-A4). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Figures name their run;
-"extracted" is the drawn column's netlist, "schematic" the cells' SPICE. Where a figure in R1-R15 says
-"CI run" it is the whole ``.ci/run`` in a fresh clone of commit e2130a4, 2026-12-23 (the same figures as
-that of commit 06fe2a7); in R16-R20 it is that of commit 6159c26, 2026-12-24.
+second review, two cases), the first cut was reviewed with its CI waveforms (R9-R15), the drawn column
+with the CI waveforms and GDS of commit b8205e5 (R16-R20), and the array plan (A1-A4). Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Figures name their run; "extracted" is the drawn blocks' netlists, "schematic" the cells' SPICE. Where a
+figure in R1-R15 says "CI run" it is the whole ``.ci/run`` in a fresh clone of commit e2130a4,
+2026-12-23 (the same figures as that of commit 06fe2a7); in R17-R20 it is that of commit 6159c26,
+2026-12-24, on the single drawn column; in R16 and A1-A4 it is that of commit ad5e707, 2026-12-24, on
+the array.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +174,8 @@ that of commit 06fe2a7); in R16-R20 it is that of commit 6159c26, 2026-12-24.
      - The RST driver needs both remedies (boost capacitor and clamp) over 0.7-1.3 pF row lines.
      - High
      - Done in R17; the driver redrawn as a 10 um strip keeps both (C_B as two 23.95 x 6.3 um halves).
-     - Rows rsth_max_range and rsth_lift_range on the redrawn driver (signoff/rcb_rstdrv.toml, CI run).
+     - Rows rsth_max_range and rsth_lift_range on the redrawn driver (signoff/rcb_rstdrv.toml, CI run):
+       stress at most 4.976 V (ff -20 C, 0.7 pF), lift at least 0.849 V (ss 85 C, 1.3 pF).
    * - A4
      - CI over its budget with the array's rows.
      - Medium

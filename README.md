@@ -50,7 +50,85 @@ logic, -20 to 85 C.
  CDS output = V(OUTR) - V(OUTS), read by the ADC 90 ns after SHS falls in each 2 us row.
 ```
 
-RESULTS_SECTION
+## Results
+
+Every transistor figure below is from the **extracted** blocks (Magic extraction of the drawn pixel,
+slice, row driver and controls with coupling capacitance, the kit's buffers extracted too), simulated
+in ngspice 45 with the SKY130 models as one column in its array: the row driver and the controls drive
+3.2 mm lines that carry the other 319 columns (kit devices in the cells' sizes) to the column under test
+at their far end (`benches/rcb_array.spice`). Model figures are from the Python channel model (`model/`),
+whose parameters come from block simulations of the same blocks at each corner. Run: the whole
+`.ci/run` in a fresh clone of commit ad5e707, 2026-12-24, with an empty HOME, on this 8-core machine with
+nothing else running: 6486 s, exit 2. Its last lines: SIGNOFF PASS for nine of the ten block configurations
+(`signoff/rcb_*.toml`), SIGNOFF OPEN for `signoff/rcb_ctrl.toml` (its VBB-loss row) and
+SIGNOFF FAIL for `signoff/recolboost.toml`: every unmet row was on the pending list, but the fault
+vbb_diode_wide could catch nothing while its row boost_ratio is open, and signoff asked for it on the
+pending list, where it went after the run (not rerun). The channel is **not signed off**. The
+noise is an estimate from `.noise` (ngspice has no periodic noise analysis).
+
+| row | limit | tt | fs_cold | sf_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| function (ramp.cds_gain, V/V) | 0.5-1.0 | 0.804 | 0.794 | 0.803 | 0.781 | 0.810 | extracted |
+| settle (settle.settle_ns, 500 mV step) | <= 400 ns (stretch 300) | 312 | 314 | 301 | 390 | 323 | extracted |
+| settle with boost held off (settle_noboost_ns) | - | 422 | 420 | 406 | 497 | 438 | extracted |
+| boost_ratio | <= 0.6 at tt | **0.740 (open)** | (0.747) | (0.743) | (0.785) | (0.737) | extracted |
+| inl (ramp.inl_pct, endpoint) | <= 1.5 % | 0.162 | 0.122 | 0.074 | 0.451 | 0.194 | extracted |
+| noise (noise.noise_uv, estimate from .noise) | <= 300 uV (stretch 200) | 163.0 | - | - | - | - | extracted, estimate |
+| offset (sigma of cds_offset_mv, 30 fixed seeds) | <= 4 mV | 2.34 | - | - | - | - | extracted |
+| power (power.power_uw, 2 us row, three parts below) | <= 230 uW | 46.0 | - | - | - | - | extracted |
+| model (model.settle_err_pct) | <= 15 % | **26.1** | **45.7** | **32.4** | **29.1** | **19.8** | model against extracted, open |
+| seq_bench / seq_reset (failed checks / unknown outputs) | 0 / 0 | 0 / 0 | | | | | Icarus |
+| seq_setup / seq_hold (slack, slow and fast, 5 % derate) | >= 0 ns | 1.461 / 0.270 | | | | | OpenROAD flow |
+| seq_route (routing violations) | 0 | 0 | | | | | OpenROAD flow |
+| project: any step 0-500 mV, signal sample (steps) | <= 400 ns | 321 | 316 | 305 | **400.03 (open)** | 333 | extracted |
+| project: any step, reset sample | <= 400 ns | 256 | 242 | 227 | 337 | 276 | extracted |
+| project: column slope when the boost ends (boost_end_slew) | >= -1 mV/ns | **-4.67** | **-4.89** | **-4.79** | **-4.20** | **-4.67** | extracted, open |
+| project: streak (a dark column beside 319 stepping 500 mV after a lit row) | within +-0.5 mV | -0.012 | | | | -0.026 | extracted |
+| project: boost steady state, worst settle over five boosting rows | <= 400 ns | 314 | | | 394 | 323 | extracted |
+| project: boost steady state, VBB drift over four rows | within +-25 mV | -0.20 | | | -0.36 | -0.38 | extracted |
+| project: top headroom VDDA - OUTR | >= 0.2 V | 0.669 | 0.723 | 0.373 | 0.659 | 0.830 | extracted |
+| project: RST row line peak (rsth_max, 1 pF) | <= 5.0 V | 4.49 | 4.18 | 4.15 | 4.17 | 4.75 | extracted |
+| project: RST lift above VDDA (rsth_lift, 1 pF) | >= 0.8 V | 1.103 | 1.175 | 1.023 | 1.079 | 0.970 | extracted |
+| project: shifter delay at fs_cold, VDDA 3.6 V | <= 5 ns | | 2.37 | | | | extracted |
+| project: settle bench FD step (fd_step) | 475-525 mV | 499 | 498 | 505 | 499 | 504 | extracted |
+| project: model bench FD step (model_fd_step) | 475-525 mV | 499 | 498 | 504 | 499 | 504 | extracted |
+| project: power-up rows to valid / undefined / idle-wrong controls | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | extracted |
+| slice: width from its GDS (slice_width) | <= 20 um | 20.0 | | | | | drawn |
+| slice tile: neighbour crosstalk (xtalk) | within +-0.5 mV | -0.013 | | | | -0.014 | extracted |
+| controls: VBB loss at the far slice (ctrl_vbb_loss) | <= 25 mV | **34.7** | **29.8** | | | **39.5** | extracted, open |
+
+Power per column at tt (power bench, each part from its own supply branch): the column's pixel and
+slice 42.52 uW, 1/320 of the array controls 3.44 uW (the controls draw 1099 uW), 1/320 of the row
+driver 0.08 uW (25.7 uW while its row is read): 46.04 uW. Across each edge's lines the far slice's sink
+carries 5-6.5 % less than the near one (7.77 against 8.22 uA at tt, the VSS rail and VBN line between
+them) and its CDS gain differs by -0.6 to +0.9 % (ramp, the near and far replica columns).
+
+The RST driver alone (`signoff/rcb_rstdrv.toml`, same run, the driver redrawn as a 10 um strip) holds
+the row-line range of 0.7-1.3 pF: the largest voltage between any two of its nodes is at most 4.976 V
+(ff, -20 C, 3.6 V, high MIM, 0.7 pF) and the lift at least 0.849 V (ss, 85 C, 3.0 V, low MIM, 1.3 pF).
+The row driver (`signoff/rcb_rowdrv.toml`): lift 0.971-1.169 V, peak 4.17-4.75 V, TX and SEL shifter
+delays 2.20-2.63 ns. The slice's own VBB decoupling holds the droop at a boost edge to 13.3-15.0 mV
+(`signoff/rcb_colsink.toml`). A truly dark row's FD step is 0.22-0.41 mV after a dark row and 2.9-3.8
+mV after a 500 mV row (steps; the transfer gate's charge, see the datasheet).
+
+Model predictions, from the same run: shortest row time 910-1130 ns, full-scale INL over 51 steps
+0.19-0.71 %, frame noise 1.65-1.68 mV rms (temporal 131-167 uV, column FPN from the output pair
+~1.66 mV). The model does not carry the other columns' kick on VBN and is 20-46 % fast against the
+transistors on the array (open). The crossings record (`doc/crossings.md`) and the other records are
+those of the single drawn column; their decks follow the array's harness but were not rerun on it.
+
+Planted faults, each a patch applied to a copy: the VBB diode's fingers drawn four times too wide (caught
+by boost_ratio, which is also open without it), the RST driver's boost capacitor drawn too small (caught
+by rsth_lift), a missing via on VBP and one on the VBB decoupling's gate in the slice's layout (both
+caught by LVS, signoff/rcb_slice.toml), and bit 4 of boost_len ignored by the sequencer (caught by
+seq_bench). A sixth, the FD capacitor left out (caught by model_fd_step), is planted at release only,
+because its row runs the model bench at five corners.
+
+`signoff/pending` lists what is not met or not built: on the array, the boost ratio and the worst step at
+ss_hot (the other columns' kick on VBN), the column still slewing when the boost ends, the model against
+the transistors, and the controls' VBB loss at the far slice; the CI time over its 30-minute aim; the
+records not rerun on the array; the array not assembled as one top level; and the two-row shared pixel
+(later work in the specification).
 
 ## Use
 

@@ -14,7 +14,7 @@ Every figure names its source. **Extracted** is the drawn blocks (Magic extracti
 capacitance) simulated in ngspice 45 with the SKY130 models, joined by the array's lines as bench loads;
 **model** is the Python channel model (`model/`), whose parameters come from block simulations of the
 same extracted blocks at the same corner; **schematic** is the cells' SPICE. Unless a line says
-otherwise, the run is the CI_RUN_NAME (the "CI run"). The channel is **not signed off**: that run ends
+otherwise, the run is the whole `.ci/run` in a fresh clone of commit ad5e707, 2026-12-24 (the "CI run"). The channel is **not signed off**: that run ends
 SIGNOFF OPEN, with the rows on the pending list (below, and signoff/pending) unmet.
 
 ## Normal operation
@@ -28,10 +28,13 @@ The column sink carries 8 uA. At the start of each sample the boost leg adds abo
 `boost_len` clock cycles, so the column slews most of a 500 mV step within the 60 ns transfer pulse; the
 boost then turns off and the column settles, and is sampled, at the low nominal current. You set the boost
 length on the sequencer's `boost_len[4:0]` pins; 0 turns the boost off, and every figure here is for 6
-(the boost ends with TX). At that length the column is still falling 5-6 mV/ns when the boost ends, and
-the nominal sink finishes the slew; a longer boost would take the column toward its boosted level, ~0.3 V
+(the boost ends with TX). At that length the column is still falling 4.2-4.9 mV/ns when the boost ends
+(on the array), and the nominal sink finishes the slew; a longer boost would take the column toward its boosted level, ~0.3 V
 below the final one, and settle slower (design notes, R19). So the settling figure moves with the skew
-between TX at the pixel and BST at the sink: by up to 3.3 % for +-1 ns (record, below).
+between TX at the pixel and BST at the sink: by up to 3.3 % for +-1 ns on the single drawn column
+(record, below; not rerun on the array). In the array the other columns, which fall with the column
+read, kick VBN through their sinks' drain overlap (~10 mV at the far slice), so the nominal sink finishes
+the slew and the tail on a lowered current: settling takes ~310-390 ns and the boost ratio is ~0.74.
 
 The array controls' bias takes a 5 uA reference current (IREF) from your reference and multiplies it
 for the array (VBN 160 uA, VBB 100 uA, VBP 32 uA); its 1/320 share counts in each column's power.
@@ -128,50 +131,56 @@ Min and max are over the five corners; typ is tt. The specification's limit is i
 
 | figure | limit | min | typ | max | source |
 |---|---|---|---|---|---|
-| signal-sample settling, 500 mV FD step to 1 mV | <= 400 ns (stretch 300) | 180 | 180 | 227 ns | extracted |
-| settling with the boost held off | | 344 | 367 | 429 ns | extracted |
-| boost ratio (with / without boost) | <= 0.6 at tt | | 0.491 | | extracted |
-| column slope when the boost ends (signal sample) | >= -1 mV/ns (project row, open) | -6.33 | -6.19 | -5.32 mV/ns | extracted |
-| worst step 0-500 mV after a dark or lit row, signal sample | <= 400 ns | 228 | 254 | 331 ns | extracted |
-| same, reset sample | <= 400 ns | 234 | 261 | 337 ns | extracted |
-| CDS gain | | 0.783 | 0.804 | 0.810 | extracted |
-| endpoint INL over 500 mV, six steps | <= 1.5 % | 0.070 | 0.118 | 0.305 % | extracted |
-| CDS output noise, 27 C (an estimate from .noise) | <= 300 uV (stretch 200) | | 165.9 uV | | extracted |
-| column-to-column offset sigma, 30 seeds | <= 4 mV | | 1.87 mV | | extracted |
-| power per column, 2 us row | <= 230 uW | | 100.7 uW | | extracted |
-| model settling against the transistors | <= 15 % | 1.2 | 1.2 | 22.7 % (ss_hot, open) | model and extracted |
-| top headroom VDDA - OUTR | >= 0.2 V | 0.412 | 0.722 | 0.868 V | extracted |
-| lowest column level | | 0.770 | 1.178 | 1.485 V | extracted |
-| RST row line peak, 1 pF | <= 5.0 V | 4.151 | 4.496 | 4.761 V | extracted |
-| RST lift above VDDA, 1 pF | >= 0.8 V | 0.970 | 1.099 | 1.178 V | extracted |
-| RST lift's sag during the 200 ns pulse, 1 pF | | 4.9 | 58.6 | 84.6 mV | extracted |
-| shifter delay, VDDA 3.6 V, VDL 1.62 V, fs_cold | <= 5 ns | | 2.29 ns | | extracted |
+| signal-sample settling, 500 mV FD step to 1 mV | <= 400 ns (stretch 300) | 301 | 312 | 390 ns | extracted |
+| settling with the boost held off | | 406 | 422 | 497 ns | extracted |
+| boost ratio (with / without boost) | <= 0.6 at tt | | 0.740 (open) | | extracted |
+| column slope when the boost ends (signal sample) | >= -1 mV/ns (project row, open) | -4.89 | -4.67 | -4.20 mV/ns | extracted |
+| worst step 0-500 mV after a dark or lit row, signal sample | <= 400 ns | 305 | 321 | 400.03 ns (ss_hot, open) | extracted |
+| same, reset sample | <= 400 ns | 227 | 256 | 337 ns | extracted |
+| boost steady state: worst settling over five boosting rows | <= 400 ns (project row) | | 314 | 394 ns (ss_hot) | extracted |
+| boost steady state: VBB drift over four rows | within +-25 mV (project row) | | -0.20 | | extracted |
+| streak: a dark column beside 319 stepping 500 mV after a lit row | within +-0.5 mV (project row) | | -0.012 | -0.026 (ff_hot) | extracted |
+| neighbour crosstalk on the slice tile | within +-0.5 mV (project row) | | -0.013 | -0.014 mV (ff_hot) | extracted |
+| CDS gain | | 0.781 | 0.804 | 0.810 | extracted |
+| endpoint INL over 500 mV, six steps | <= 1.5 % | 0.074 | 0.162 | 0.451 % | extracted |
+| CDS output noise, 27 C (an estimate from .noise) | <= 300 uV (stretch 200) | | 163.0 uV | | extracted |
+| column-to-column offset sigma, 30 seeds | <= 4 mV | | 2.34 mV | | extracted |
+| power per column, 2 us row, with the shared blocks' 1/320 | <= 230 uW | | 46.0 uW | | extracted |
+| model settling against the transistors | <= 15 % | 19.8 | 26.1 | 45.7 % (open) | model and extracted |
+| top headroom VDDA - OUTR | >= 0.2 V | 0.373 | 0.669 | 0.830 V | extracted |
+| lowest column level | | 0.873 | 1.225 | 1.522 V | extracted |
+| RST row line peak, 1 pF | <= 5.0 V | 4.15 | 4.49 | 4.75 V | extracted |
+| RST lift above VDDA, 1 pF | >= 0.8 V | 0.970 | 1.103 | 1.175 V | extracted |
+| shifter delay, VDDA 3.6 V, VDL 1.62 V, fs_cold | <= 5 ns | | 2.37 ns | | extracted |
 | rows after reset until every shifter follows | <= 1 | 0 | 0 | 0 | extracted |
-| dark row's FD step after a dark row / after a 500 mV row | | 0.23 / 3.99 | 0.32 / 4.49 | 1.68 / 5.00 mV | extracted |
-| dark row's CDS output after a 280 mV row (ramp row 1) | | 3.28 | 3.73 | 4.10 mV | extracted |
+| sink current at the near / far end of an edge's lines | | 7.63 / 8.13 | 7.77 / 8.22 | 7.92 / 8.33 uA (far / near) | extracted (replicas) |
+| dark row's FD step after a dark row / after a 500 mV row | | 0.22 / 2.93 | 0.24 / 3.34 | 0.41 / 3.80 mV | extracted |
 
-The noise at tt splits into the column through the CDS difference (113.4 uV), the hold capacitors' kT/C
-(91.0 uV), the select device (33.3 uV) and the output pair (72.7 uV). ngspice has no periodic noise
-analysis, so this is an estimate from .noise at the signal sample's tracking point, with FD held at its
-operating reset level (3.050 V at tt).
+Power per column at tt: the column's own branch (pixel and slice) 42.52 uW, 1/320 of the array controls
+3.44 uW, 1/320 of the row driver 0.08 uW; 46.04 uW in all. The noise at tt splits into the column
+through the CDS difference (108.4 uV), the hold capacitors' kT/C (91.0 uV), the select device (36.5 uV)
+and the output pair (72.2 uV); 52 parts with the kit's negative thermal noise (fully-on switches of the
+other columns and of the drivers) are left out. ngspice has no periodic noise analysis, so this is an
+estimate from .noise at the signal sample's tracking point, with FD held at its operating reset level
+(3.138 V at tt).
 
 ## RST driver over a range of row lines
 
 The lift is k VDDA with k = C_B / (C_B + C_L + parasitics), so it moves with the row line's capacitance,
-which the array's width sets. A clamp (a diode-connected NMOS from the boosted node to VDDA, its knee
-1.00-1.28 V above VDDA) holds the high end. Supported row line: **0.7 to 1.3 pF** (224 to 416 columns at
-the 1 pF of 320). Drawn driver alone, extracted (`signoff/rcb_rstdrv.toml`, CI run); the stress is the
-largest voltage between any two of the driver's nodes, B included, a bound of every terminal pair:
+which the array's width sets. A clamp (a diode-connected NMOS from the boosted node to VDDA) holds the
+high end. Supported row line: **0.7 to 1.3 pF** (224 to 416 columns at the ~1 pF of 320). Drawn driver
+alone (the 10 um strip), extracted (`signoff/rcb_rstdrv.toml`, CI run); the stress is the largest
+voltage between any two of the driver's nodes, B included, a bound of every terminal pair:
 
 | corner | row line | stress | lift above VDDA |
 |---|---|---|---|
-| ff, 85 C, 3.6 V, high MIM | 0.7 / 1.3 pF | 4.902 / 4.764 V | 0.969 / 0.985 V |
-| ff, -20 C, 3.6 V, high MIM | 0.7 / 1.3 pF | 4.971 / 4.861 V | |
-| ss, 85 C, 3.0 V, low MIM | 0.7 / 1.3 pF | 4.206 / 4.000 V | 1.055 / 0.860 V |
+| ff, 85 C, 3.6 V, high MIM | 0.7 / 1.3 pF | 4.905 / 4.783 V | 0.970 / 0.986 V |
+| ff, -20 C, 3.6 V, high MIM | 0.7 / 1.3 pF | 4.976 / 4.921 V | |
+| ss, 85 C, 3.0 V, low MIM | 0.7 / 1.3 pF | 4.266 / 4.053 V | 1.066 / 0.849 V |
 | limit | | <= 5.0 V | >= 0.8 V |
 
-Where the lift passes the clamp's knee, RSTH sags during the pulse (59-85 mV at tt, sf_cold, ss_hot and
-ff_hot on 1 pF), so the soft-reset level depends a little on the pulse's width.
+Where the lift passes the clamp's knee, RSTH sags during the pulse (53.8-84.4 mV at tt, sf_cold, ss_hot
+and ff_hot on 1 pF), so the soft-reset level depends a little on the pulse's width.
 
 ## Model predictions
 
@@ -186,27 +195,28 @@ transfer. Its figures below come from the model bench of the CI run, one run per
 
 | model figure | tt | fs_cold | sf_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling, 500 mV step (ns) | 178.0 | 240.8 | 196.1 | 163.6 | 217.5 |
-| the bench's own transistor run (ns, extracted) | 180.1 | 226.1 | 193.7 | 211.8 | 213.7 |
-| worst step 0-500 mV, dark or lit row before (ns) | 278 | 253 | 247 | 354 | 302 |
-| reset-sample settling (ns) | 272 | 245 | 240 | 344 | 296 |
-| shortest row time (ns) | 930 | 880 | 860 | 1080 | 980 |
-| full linearity, endpoint INL over 51 steps (%) | 0.148 | 0.186 | 0.334 | 0.563 | 0.354 |
-| CDS gain | 0.798 | 0.791 | 0.797 | 0.771 | 0.811 |
-| beta | 0.409 | 0.408 | 0.410 | 0.404 | 0.408 |
-| tail tau after a 500 mV step (ns) | 35.3 | 32.7 | 31.0 | 43.1 | 38.9 |
-| the transfer gate's kick on FD while TX is open (mV) | 23.8 | 21.3 | 21.6 | 21.3 | 26.4 |
-| temporal noise (uV rms) | 151.9 | 134.7 | 137.1 | 159.3 | 170.9 |
-| column FPN from the output pair (uV rms) | 1659 | 1648 | 1645 | 1673 | 1676 |
-| frame noise, temporal and column FPN (uV rms) | 1666 | 1653 | 1651 | 1681 | 1684 |
+| settling, 500 mV step (ns) | 231.0 | 170.4 | 203.8 | 276.9 | 258.6 |
+| the bench's own transistor run (ns, extracted) | 312.4 | 313.6 | 301.3 | 390.3 | 322.7 |
+| worst step 0-500 mV, dark or lit row before (ns) | 293 | 268 | 265 | 378 | 307 |
+| reset-sample settling (ns) | 289 | 264 | 261 | 371 | 303 |
+| shortest row time (ns) | 960 | 910 | 910 | 1130 | 990 |
+| full linearity, endpoint INL over 51 steps (%) | 0.188 | 0.712 | 0.449 | 0.424 | 0.430 |
+| CDS gain | 0.797 | 0.784 | 0.795 | 0.765 | 0.813 |
+| beta | 0.416 | 0.416 | 0.417 | 0.411 | 0.415 |
+| tail tau after a 500 mV step (ns) | 35.4 | 32.8 | 31.3 | 43.0 | 38.5 |
+| the transfer gate's kick on FD while TX is open (mV) | 22.8 | 20.6 | 20.7 | 20.4 | 25.4 |
+| temporal noise (uV rms) | 148.0 | 131.4 | 133.3 | 156.6 | 166.5 |
+| column FPN from the output pair (uV rms) | 1659 | 1648 | 1645 | 1673 | 1675 |
+| frame noise, temporal and column FPN (uV rms) | 1666 | 1653 | 1651 | 1680 | 1684 |
 
 The shortest row time is the sequencer's fixed cycles (23 before the reset sample, 4 between the samples
 and 10 after the signal sample) with each sample's worst settling rounded up to whole clock cycles. The
-2 us row leaves you at least 920 ns of margin. The column FPN holds the output pair's threshold mismatch
+2 us row leaves you at least 870 ns of margin by the model, which is fast on the array (below). The column FPN holds the output pair's threshold mismatch
 alone (the kit's A_VT for the g5v0d10v5 PMOS, 12 mV um); the offset bench, which also sees the transfer
-gate and the sample-and-hold's injection, gives 1.87 mV. The model is within 1.2-6.5 % of the
-transistors at four corners and 22.7 % fast at ss_hot, where it misses its 15 % limit: its lumped column
-does not carry the 3.2 mm wire's resistance (doc/design-notes.md, fourth pass, R19).
+gate and the sample-and-hold's injection, gives 2.34 mV. On the array the model is 19.8-45.7 %
+fast against the transistors and misses its 15 % limit at every corner: its lumped column does not carry
+the other columns' kick on VBN, which slows the transistors' tail (doc/design-notes.md, fifth pass); on
+the single drawn column it was within 1.2-6.5 % at four corners and 22.7 % fast at ss_hot.
 
 ## Sequencer
 
@@ -252,16 +262,17 @@ drivers).
 
 - A dark row's FD step is the transfer gate's own charge. Its feed-through cancels between its two
   edges, and the part of its channel charge that the closing gate pushes into the photodiode comes back
-  at the next transfer, so after a dark row the step is 0.2-0.3 mV (1.7 mV at ff_hot). After a lit row
-  more was pushed back (FD sat lower under the open gate), and the next dark row steps 4.0-5.0 mV after a
-  500 mV row: lag, about 1 % of the row before. The dark row's CDS output after a 280 mV row is 3.3-4.1 mV.
+  at the next transfer, so after a dark row the step is 0.22-0.41 mV. After a lit row more was pushed
+  back (FD sat lower under the open gate), and the next dark row steps 2.9-3.8 mV after a 500 mV row:
+  lag, under 1 % of the row before. The dark row's CDS output after a 280 mV row is 2.3-3.4 mV.
   The 39 mV pedestal of earlier datasheets was the old bench photodiode's own node (review R18).
 - With VDDA up and VDL absent the shifters hold no state; at sf_cold both outputs of every shifter sit
   low. Within the first row after both supplies are up every control follows.
 - The settle bench scales its light per corner so that the FD step is 500 mV +- 5 %.
-- TX skew record (`make skew-record`, extracted, controls from PWL sources through kit buffers, before
+- TX skew record (`make skew-record`, on the single drawn column, not rerun on the array; extracted,
+  controls from PWL sources through kit buffers, before
   the bench's clock-edge time points): settle_ns with TX moved by -1, 0 and +1 ns against the other
   controls is 171.17, 176.96 and 181.76 ns at tt and 203.95, 210.17 and 215.75 ns at ss_hot, up to 3.3 %
   (the aim is 2 %; open).
 - Two identical channels on one deck with different histories read the same CDS value within 0.022 mV
-  (`make ppd-record`, extracted, tt, on the bench photodiode).
+  (`make ppd-record`, extracted, tt, on the bench photodiode, single drawn column).

@@ -121,7 +121,23 @@ and corner and marked schematic or extracted, unless they name the CI run (the C
   over the 3.2 mm column (Magic counts coupling to 8 um only, and the lines face each other 9.5 um apart,
   so this reads low; at 100 times it the tile's crosstalk stayed -0.013 mV).
 
-CI_SECTION_5
+### CI run and CPU time
+
+- The whole `.ci/run` in a fresh clone of commit ad5e707 with an empty HOME, on this 8-core machine with
+  nothing else running (2026-12-24): 6486 s, exit 2 (the fault, above); `time` gave 39190 s user and 254 s
+  system CPU. pytest 219 passed; SIGNOFF PASS on nine of the ten block configurations, SIGNOFF OPEN on
+  signoff/rcb_ctrl.toml (ctrl_vbb_loss) and on signoff/recolboost.toml (boost_ratio, settle_any_step at
+  ss_hot, boost_end_slew, model), every fault caught but vbb_diode_wide, which signoff refused because its row, boost_ratio, fails without it; that run therefore ended SIGNOFF FAIL on recolboost.toml and exit 2, and the row recolboost:faults:vbb_diode_wide went on the pending list after it (not rerun). That is over the specification's 30-minute aim
+  (ci_time on the pending list). The commits after ad5e707 change documents and the plots only.
+- CPU seconds of each bench over its corners and samples, read from /proc every second during that run
+  (ngspice and the command benches' children; the check tools, DRC, LVS, extraction and the flow are not
+  in it): model bench 6429 (five corners, each with its block decks and a two-array transistor run),
+  steps 5825, power-up 5348 (four arrays a corner), settle 4895 (two arrays), steady 3791 (three
+  corners), ramp 3538, streak 3327 (two corners, two arrays), offset 3090 (30 samples), RST driver 363 in
+  its own configuration and 162 in the channel's, controls bench 317, row driver 236, power 229, slice
+  tile crosstalk 43, noise 38, shifter 13; faults: rst_boost_cap_small 158, vbb_diode_wide 1007.
+  Each channel run simulates one column in its array: ~10-22 CPU minutes, against ~2-3 for the single
+  drawn column.
 
 ## Fourth pass: the review of the drawn column (R16-R20)
 
