@@ -14,8 +14,10 @@ Every figure names its source. **Extracted** is the drawn blocks (Magic extracti
 capacitance) simulated in ngspice 45 with the SKY130 models, joined by the array's lines as bench loads;
 **model** is the Python channel model (`model/`), whose parameters come from block simulations of the
 same extracted blocks at the same corner; **schematic** is the cells' SPICE. Unless a line says
-otherwise, the run is the whole `.ci/run` in a fresh clone of commit ad5e707, 2026-12-24 (the "CI run"). The channel is **not signed off**: that run ends
-SIGNOFF OPEN, with the rows on the pending list (below, and signoff/pending) unmet.
+otherwise, the run is the whole `.ci/run` in a fresh clone of commit ad5e707, 2026-12-24 (the "CI
+run"). The channel is **not signed off**: that run ended SIGNOFF FAIL (exit 2) on the VBB-diode fault,
+which can catch nothing while boost_ratio is open, and otherwise with the rows on the pending list
+(signoff/pending) unmet.
 
 ## Normal operation
 
