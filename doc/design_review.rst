@@ -225,3 +225,9 @@ the array.
      - Wire of four 0.8 mm metal1 sections and 3.2 mm row lines; notes corrected; titles name the
        project's path only; the row removed, and each bench's CPU time recorded from an idle run.
      - tests/test_plots.py (no machine folder in a title); the CI section of doc/design-notes.md.
+   * - R21
+     - Documents held under fewer conditions than stated: the crossings on the array, INL and OUTR
+       after dark rows, the first rows after power-up.
+     - Low
+     - Each statement narrowed where it stands.
+     - Row crossings_settle_on_array in signoff/pending.

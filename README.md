@@ -72,7 +72,7 @@ noise is an estimate from `.noise` (ngspice has no periodic noise analysis).
 | settle (settle.settle_ns, 500 mV step) | <= 400 ns (stretch 300) | 312 | 314 | 301 | 390 | 323 | extracted |
 | settle with boost held off (settle_noboost_ns) | - | 422 | 420 | 406 | 497 | 438 | extracted |
 | boost_ratio | <= 0.6 at tt | **0.740 (open)** | (0.747) | (0.743) | (0.785) | (0.737) | extracted |
-| inl (ramp.inl_pct, endpoint) | <= 1.5 % | 0.162 | 0.122 | 0.074 | 0.451 | 0.194 | extracted |
+| inl (ramp.inl_pct, endpoint, after a lit row) | <= 1.5 % | 0.162 | 0.122 | 0.074 | 0.451 | 0.194 | extracted |
 | noise (noise.noise_uv, estimate from .noise) | <= 300 uV (stretch 200) | 163.0 | - | - | - | - | extracted, estimate |
 | offset (sigma of cds_offset_mv, 30 fixed seeds) | <= 4 mV | 2.34 | - | - | - | - | extracted |
 | power (power.power_uw, 2 us row, three parts below) | <= 230 uW | 46.0 | - | - | - | - | extracted |
@@ -86,13 +86,13 @@ noise is an estimate from `.noise` (ngspice has no periodic noise analysis).
 | project: streak (a dark column beside 319 stepping 500 mV after a lit row) | within +-0.5 mV | -0.012 | | | | -0.026 | extracted |
 | project: boost steady state, worst settle over five boosting rows | <= 400 ns | 314 | | | 394 | 323 | extracted |
 | project: boost steady state, VBB drift over four rows | within +-25 mV | -0.20 | | | -0.36 | -0.38 | extracted |
-| project: top headroom VDDA - OUTR | >= 0.2 V | 0.669 | 0.723 | 0.373 | 0.659 | 0.830 | extracted |
+| project: top headroom VDDA - OUTR, after a lit row | >= 0.2 V | 0.669 | 0.723 | 0.373 | 0.659 | 0.830 | extracted |
 | project: RST row line peak (rsth_max, 1 pF) | <= 5.0 V | 4.49 | 4.18 | 4.15 | 4.17 | 4.75 | extracted |
 | project: RST lift above VDDA (rsth_lift, 1 pF) | >= 0.8 V | 1.103 | 1.175 | 1.023 | 1.079 | 0.970 | extracted |
 | project: shifter delay at fs_cold, VDDA 3.6 V | <= 5 ns | | 2.37 | | | | extracted |
 | project: settle bench FD step (fd_step) | 475-525 mV | 499 | 498 | 505 | 499 | 504 | extracted |
 | project: model bench FD step (model_fd_step) | 475-525 mV | 499 | 498 | 504 | 499 | 504 | extracted |
-| project: power-up rows to valid / undefined / idle-wrong controls | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | extracted |
+| project: power-up rows until every control follows / undefined / idle-wrong controls | <= 1 / 0 / 0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | 0/0/0 | extracted |
 | slice: width from its GDS (slice_width) | <= 20 um | 20.0 | | | | | drawn |
 | slice tile: neighbour crosstalk (xtalk) | within +-0.5 mV | -0.013 | | | | -0.014 | extracted |
 | controls: VBB loss at the far slice (ctrl_vbb_loss) | <= 25 mV | **34.7** | **29.8** | | | **39.5** | extracted, open |

@@ -5,8 +5,9 @@ crossing corners added), 2026-12-24, on the sources of commit 9276fb2 (whose cir
 are those of the CI run of commit 6159c26: the bench photodiode, RST driver and bench clock-edge time
 points of design review R17-R19), on the **extracted** column (Magic extraction with coupling
 capacitance), outside CI, 1305 s on 8 cores. The figures are copied from that run's printout. The shifter
-bench (ls) runs with VDDA at 3.6 V at every corner, its own worst case (R7). Every row held at every
-crossing; no block stopped working.
+bench (ls) runs with VDDA at 3.6 V at every corner, its own worst case (R7). These are the single drawn
+column's figures. On the array, the signal sample's settling after a dark row fails its 400 ns limit at
+fs_hot_30 and is at the limit at ff_hot_hirc (signoff/pending gives the cause).
 
 Crossings: ss_cold (ss, 3.0 V, -20 C, high R/C, VDL 1.62 V); ff_cold_36 (ff, 3.6 V, -20 C, low R/C,
 VDL 1.98 V); ff_hot_30 (ff, 3.0 V, 85 C, low R/C, VDL 1.62 V); fs_hot_30 (fs, 3.0 V, 85 C, high R/C,

@@ -60,7 +60,7 @@ VBN, VBB, VBP, BST/BSTB, SHR/SHRB and SHS/SHSB run straight across the abutted s
 | block | pin | level | function |
 |---|---|---|---|
 | rcb_slice | COL (top edge, metal3) | 0.7-2.4 V | the column from the pixel array |
-| | OUTR OUTS (bottom edge, metal3) | up to VDDA - 0.4 V | CDS outputs into the ADC (1 pF sampling cap each) |
+| | OUTR OUTS (bottom edge, metal3) | highest after dark rows, within 0.4 V of VDDA at sf_cold | CDS outputs into the ADC (1 pF sampling cap each) |
 | | VBN VBB VBP | bias | from rcb_ctrl, across the slice |
 | | BST/BSTB SHR/SHRB SHS/SHSB | VDDA | from rcb_ctrl's line drivers, across the slice |
 | | VDDA VSS | supply | rails across the slice (each ~29 um of metal3's conductance) |
@@ -125,7 +125,8 @@ at the edge that starts its last.
 
 The five corners are tt (3.3 V, 27 C), fs_cold (fs, 3.0 V, -20 C, VDL 1.62 V), sf_cold (sf, 3.0 V,
 -20 C), ss_hot (ss, 3.0 V, 85 C, VDL 1.62 V) and ff_hot (ff, 3.6 V, 85 C, VDL 1.98 V). Seven more
-crossings of the ranges were run outside CI (doc/crossings.md).
+crossings of the ranges were run outside CI (doc/crossings.md) on the single drawn column. On the array,
+the signal sample's settling fails at fs_hot_30 and is at its limit at ff_hot_hirc.
 
 ## Results
 
@@ -144,12 +145,12 @@ Min and max are over the five corners; typ is tt. The specification's limit is i
 | streak: a dark column beside 319 stepping 500 mV after a lit row | within +-0.5 mV (project row) | | -0.012 | -0.026 (ff_hot) | extracted |
 | neighbour crosstalk on the slice tile | within +-0.5 mV (project row) | | -0.013 | -0.014 mV (ff_hot) | extracted |
 | CDS gain | | 0.781 | 0.804 | 0.810 | extracted |
-| endpoint INL over 500 mV, six steps | <= 1.5 % | 0.074 | 0.162 | 0.451 % | extracted |
+| endpoint INL over 500 mV, six steps, after a lit row | <= 1.5 % | 0.074 | 0.162 | 0.451 % | extracted |
 | CDS output noise, 27 C (an estimate from .noise) | <= 300 uV (stretch 200) | | 163.0 uV | | extracted |
 | column-to-column offset sigma, 30 seeds | <= 4 mV | | 2.34 mV | | extracted |
 | power per column, 2 us row, with the shared blocks' 1/320 | <= 230 uW | | 46.0 uW | | extracted |
 | model settling against the transistors | <= 15 % | 19.8 | 26.1 | 45.7 % (open) | model and extracted |
-| top headroom VDDA - OUTR | >= 0.2 V | 0.373 | 0.669 | 0.830 V | extracted |
+| top headroom VDDA - OUTR, after a lit row | >= 0.2 V | 0.373 | 0.669 | 0.830 V | extracted |
 | lowest column level | | 0.873 | 1.225 | 1.522 V | extracted |
 | RST row line peak, 1 pF | <= 5.0 V | 4.15 | 4.49 | 4.75 V | extracted |
 | RST lift above VDDA, 1 pF | >= 0.8 V | 0.970 | 1.103 | 1.175 V | extracted |
@@ -157,6 +158,10 @@ Min and max are over the five corners; typ is tt. The specification's limit is i
 | rows after reset until every shifter follows | <= 1 | 0 | 0 | 0 | extracted |
 | sink current at the near / far end of an edge's lines | | 7.63 / 8.13 | 7.77 / 8.22 | 7.92 / 8.33 uA (far / near) | extracted (replicas) |
 | dark row's FD step after a dark row / after a 500 mV row | | 0.22 / 2.93 | 0.24 / 3.34 | 0.41 / 3.80 mV | extracted |
+
+The CDS output depends a little on what the pixel read before, through its soft reset. After dark rows
+FD resets higher, so OUTR sits higher and small steps read low, and a ramp that starts in the dark shows
+a larger INL and less top headroom than this table's.
 
 Power per column at tt: the column's own branch (pixel and slice) 42.52 uW, 1/320 of the array controls
 3.44 uW, 1/320 of the row driver 0.08 uW; 46.04 uW in all. The noise at tt splits into the column
@@ -269,7 +274,8 @@ drivers).
   lag, under 1 % of the row before. The dark row's CDS output after a 280 mV row is 2.3-3.4 mV.
   The 39 mV pedestal of earlier datasheets was the old bench photodiode's own node (review R18).
 - With VDDA up and VDL absent the shifters hold no state; at sf_cold both outputs of every shifter sit
-  low. Within the first row after both supplies are up every control follows.
+  low. Within the first row after both supplies are up every control follows. The bias lines take
+  longer: the CDS output is wrong in the first rows after power-up, so discard them.
 - The settle bench scales its light per corner so that the FD step is 500 mV +- 5 %.
 - TX skew record (`make skew-record`, on the single drawn column, not rerun on the array; extracted,
   controls from PWL sources through kit buffers, before
