@@ -138,6 +138,11 @@ and corner and marked schematic or extracted, unless they name the CI run (the C
   tile crosstalk 43, noise 38, shifter 13; faults: rst_boost_cap_small 158, vbb_diode_wide 1007.
   Each channel run simulates one column in its array: ~10-22 CPU minutes, against ~2-3 for the single
   drawn column.
+- **The model bench timed out at fs_cold in the CI run of commit ec00a46** (6875 s, exit 2, no other
+  row changed). Cause: at fs_cold the two-array transistor run's operating point needs ngspice's
+  transient fallback (4 min), so the command takes 24.1 min alone (`signoff sim`, fs_cold, 45.7 %, as
+  before) and passed signoff's 30-minute default with the CI's other runs on every core. Fix: the
+  model bench may run 60 minutes (signoff/recolboost.toml).
 
 ## Fourth pass: the review of the drawn column (R16-R20)
 
