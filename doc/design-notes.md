@@ -143,6 +143,10 @@ and corner and marked schematic or extracted, unless they name the CI run (the C
   transient fallback (4 min), so the command takes 24.1 min alone (`signoff sim`, fs_cold, 45.7 %, as
   before) and passed signoff's 30-minute default with the CI's other runs on every core. Fix: the
   model bench may run 60 minutes (signoff/recolboost.toml).
+- The whole `.ci/run` in a fresh clone of commit 3aedc2b with an empty HOME, on this 8-core machine with
+  nothing else running (2026-12-24): 6279 s, exit 0; `time` gave 40718 s user and 293 s system CPU.
+  pytest 219 passed; the same verdicts and figures as the run of ad5e707 (SIGNOFF OPEN on
+  signoff/rcb_ctrl.toml and signoff/recolboost.toml, every unmet row on the pending list).
 
 ## Fourth pass: the review of the drawn column (R16-R20)
 
